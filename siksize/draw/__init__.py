@@ -1,0 +1,1 @@
+"""Schematic and layout writers"""
