@@ -1,0 +1,7 @@
+"""python -m siksize"""
+
+import sys
+
+from siksize.cli import main
+
+sys.exit(main())

@@ -1,0 +1,105 @@
+"""siksize command line"""
+
+import argparse
+import importlib
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from siksize import __version__
+
+COMMANDS = {
+    "lut": "gm/ID tables for devices at every corner",
+    "size": "sizes a variant's cells from its configuration",
+    "draw": "schematics, netlists and layouts of a variant",
+    "signoff": "runs signoff run signoff/NAME.toml",
+    "views": "LEF, Verilog and datasheet",
+}
+
+
+def fail(command, message, code=2):
+    print(f"siksize {command}: {message}", file=sys.stderr)
+    return code
+
+
+def one_line(error):
+    text = " ".join(str(error).split())
+    name = type(error).__name__
+    return f"{name}: {text}" if text else name
+
+
+def not_written(args):
+    return fail(args.command, f"not written yet (listed in signoff/pending as siksize:command:{args.command})")
+
+
+def draw(args):
+    root = Path.cwd()
+    config = Path("cfg") / f"{args.variant}.toml"
+    if not (root / config).is_file():
+        known = sorted(path.stem for path in (root / "cfg").glob("*.toml"))
+        listing = ", ".join(known) if known else "none"
+        return fail("draw", f"{config} does not exist in {root} (variants: {listing})")
+
+    # Import the writers here so a broken one cannot stop the other commands
+    written = []
+    for module_name, function_name in (
+        ("siksize.draw.schematic", "draw_schematics"),
+        ("siksize.draw.layout", "draw_layouts"),
+    ):
+        try:
+            module = importlib.import_module(module_name)
+            written += getattr(module, function_name)(args.variant, root) or []
+        except Exception as error:
+            return fail("draw", f"{args.variant}: {function_name} failed: {one_line(error)}", code=1)
+
+    # Report written files
+    for path in written:
+        path = Path(path)
+        if path.is_absolute() and path.is_relative_to(root):
+            path = path.relative_to(root)
+        print(f"wrote {path}")
+    print(f"siksize draw: {len(written)} files for {args.variant}")
+    return 0
+
+
+def signoff(args):
+    program = shutil.which("signoff")
+    if program is None:
+        return fail("signoff", "the signoff command is not on PATH")
+
+    # Flush first so our output cannot land after the tool's
+    sys.stdout.flush()
+    sys.stderr.flush()
+    status = subprocess.run([program, "run", f"signoff/{args.name}.toml"]).returncode
+
+    # Map a signal death to the shell's 128 + N
+    return 128 - status if status < 0 else status
+
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="siksize",
+        description="Sizes, draws and signs off sense latches and level shifters on SKY130.",
+    )
+    top.add_argument("--version", action="version", version=f"siksize {__version__}")
+    commands = top.add_subparsers(dest="command", metavar="COMMAND", required=True)
+
+    for name, summary in COMMANDS.items():
+        command = commands.add_parser(name, help=summary, description=summary)
+        if name == "draw":
+            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.set_defaults(run=draw)
+        elif name == "signoff":
+            command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")
+            command.set_defaults(run=signoff)
+        else:
+            command.add_argument("rest", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
+            command.set_defaults(run=not_written)
+
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    return args.run(args)

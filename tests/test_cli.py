@@ -1,0 +1,138 @@
+"""siksize command line"""
+
+import os
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from siksize import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMANDS = ("lut", "size", "draw", "signoff", "views")
+
+
+def siksize(*args, cwd=ROOT, path=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    if path is not None:
+        environment["PATH"] = path
+    print(f"run: siksize {' '.join(args)} (in {cwd})")
+    result = subprocess.run(
+        [sys.executable, "-m", "siksize", *args],
+        cwd=cwd, env=environment, capture_output=True, text=True, timeout=60,
+    )
+    print(f"  exit {result.returncode}, {len(result.stdout.splitlines())} lines out, "
+          f"{len(result.stderr.splitlines())} lines err")
+    return result
+
+
+def fake_signoff(folder, code):
+    folder.mkdir(exist_ok=True)
+    script = folder / "signoff"
+    script.write_text(
+        "#!/bin/sh\n"
+        'echo "signoff args: $*"\n'
+        'echo "signoff note on stderr" >&2\n'
+        f"exit {code}\n"
+    )
+    script.chmod(0o755)
+    return folder
+
+
+def test_help_lists_commands():
+    result = siksize("--help")
+    assert result.returncode == 0
+    listed = {line.split()[0] for line in result.stdout.splitlines() if line.startswith("    ")}
+    for command in COMMANDS:
+        print(f"check {command} is listed")
+        assert command in listed
+
+
+@pytest.mark.parametrize("command", ["lut", "size", "views"])
+def test_unwritten_command_fails_in_one_line(command):
+    result = siksize(command, "encoder-5v")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert f"siksize:command:{command}" in lines[0]
+
+
+def test_draw_without_config_fails_in_one_line(tmp_path):
+    result = siksize("draw", "nokit-variant", cwd=tmp_path)
+    assert result.returncode != 0
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert "cfg/nokit-variant.toml" in lines[0]
+    assert "Traceback" not in result.stderr
+
+
+def test_draw_calls_both_writers(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cfg").mkdir()
+    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
+    calls = []
+
+    # Stand in for the schematic and layout writers
+    def schematics(variant, root):
+        calls.append(("schematic", variant, Path(root)))
+        return [Path(root) / "designs" / variant / "netlists" / "sense_latch.spice"]
+
+    def layouts(variant, root):
+        calls.append(("layout", variant, Path(root)))
+        return [str(Path(root) / "build" / variant / "gds" / "sense_latch.gds")]
+
+    monkeypatch.setitem(sys.modules, "siksize.draw.schematic",
+                        types.SimpleNamespace(draw_schematics=schematics))
+    monkeypatch.setitem(sys.modules, "siksize.draw.layout",
+                        types.SimpleNamespace(draw_layouts=layouts))
+    monkeypatch.chdir(tmp_path)
+
+    print("run: siksize draw trial, with stand-in writers")
+    code = cli.main(["draw", "trial"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert [call[0] for call in calls] == ["schematic", "layout"]
+    assert all(call[1] == "trial" and call[2] == tmp_path for call in calls)
+    assert "designs/trial/netlists/sense_latch.spice" in output
+    assert "build/trial/gds/sense_latch.gds" in output
+
+
+def test_draw_error_becomes_one_line(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cfg").mkdir()
+    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
+
+    # Raise a multi-line error from the schematic writer
+    def schematics(variant, root):
+        raise ValueError("no sizing for sense_latch\nsee designs/trial/sizing.toml")
+
+    monkeypatch.setitem(sys.modules, "siksize.draw.schematic",
+                        types.SimpleNamespace(draw_schematics=schematics))
+    monkeypatch.chdir(tmp_path)
+
+    print("run: siksize draw trial, with a failing schematic writer")
+    code = cli.main(["draw", "trial"])
+    error = capsys.readouterr().err
+    assert code != 0
+    assert len(error.splitlines()) == 1
+    assert "no sizing for sense_latch" in error
+
+
+@pytest.mark.parametrize("code", [3, 0])
+def test_signoff_passes_output_and_status_through(tmp_path, code):
+    folder = fake_signoff(tmp_path / "bin", code)
+    result = siksize("signoff", "encoder-5v", path=f"{folder}{os.pathsep}{os.environ['PATH']}")
+    assert result.returncode == code
+    assert result.stdout == "signoff args: run signoff/encoder-5v.toml\n"
+    assert result.stderr == "signoff note on stderr\n"
+
+
+def test_signoff_missing_fails_clearly(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result = siksize("signoff", "encoder-5v", path=str(empty))
+    assert result.returncode == 2
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert "signoff" in lines[0] and "PATH" in lines[0]

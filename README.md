@@ -1,0 +1,58 @@
+# siksize
+
+siksize sizes, draws and signs off sensor read-out latches and their 1.8 V to 5 V level shifters on the SKY130 open PDK. Each variant is described by its own configuration in `cfg/`, and the first one is `encoder-5v`.
+
+## Getting started
+
+On a fresh machine, two commands do all of the set-up:
+
+    make          # create the venv, draw encoder-5v and sign it off
+    make check    # the same, with the tests run before sign-off
+
+`make check` passes only when the drawing, the tests and sign-off all succeed. Use `VARIANT=NAME` to work on another variant.
+
+The machine must have the following on `PATH`: ngspice, magic, netgen, klayout, xschem, python3.11 and `signoff`, the project's sign-off tool. The SKY130 PDK must be installed under `$PDK_ROOT` (e.g. `/opt/pdk`, which contains `sky130A`).
+
+## Sign-off
+
+`siksize signoff encoder-5v` runs `signoff run signoff/encoder-5v.toml` and returns its output and exit status unchanged. Only a last line of `SIGNOFF PASS` means the variant is signed off. `SIGNOFF OPEN` also exits 0, but it means that checks failed and every failure is listed in `signoff/pending`. Run `make pending` to see that list.
+
+## Commands
+
+| command | does | written |
+| --- | --- | --- |
+| `siksize lut` | gm/ID tables for the devices at every corner | not yet |
+| `siksize size VARIANT` | sizes the cells of a variant from its configuration | not yet |
+| `siksize draw VARIANT` | writes schematics, netlists and layouts of a variant | sense latch |
+| `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
+| `siksize views VARIANT` | writes the LEF, Verilog and datasheet | not yet |
+
+A command that is not written yet prints one line and exits with status 2.
+
+## Make targets
+
+| target | does |
+| --- | --- |
+| `all` (default) | `build`, then `signoff` |
+| `venv` | creates `.venv` and installs siksize with its test tools |
+| `build` | `siksize draw $(VARIANT)` |
+| `signoff` | `siksize signoff $(VARIANT)` |
+| `test` | runs pytest on `tests/` |
+| `check` | `venv`, `build`, `test` and `signoff`, stopping at the first failure |
+| `pending` | prints `signoff/pending` |
+| `lock` | copies the locked sign-off files into the project |
+| `clean` | removes `build/` |
+
+## Repository layout
+
+| folder | contains |
+| --- | --- |
+| `siksize/` | the Python package (command line, kit facts, drawing code) |
+| `cfg/` | one configuration for each variant |
+| `designs/` | sizing and netlists of each variant |
+| `benches/` | ngspice testbenches used by sign-off |
+| `signoff/` | sign-off configurations, limits and the pending list |
+| `tests/` | pytest tests of siksize |
+| `doc/` | design notes |
+
+Sign-off writes its reports to `build/signoff/`, and layouts are written to `build/VARIANT/gds/`.
