@@ -1,0 +1,273 @@
+"""Layout of the sense latch"""
+
+import os
+import random
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+from .devices import SizingError, devices, load_sizing, ports
+from .place import Floorplan, PlacementError, Row, Unit, cell_shape
+
+CELL = "sense_latch"
+MAGIC_MINUTES = 5
+ORDERS_TRIED = 120
+
+# Nets drawn by each wire group
+LATCH_NETS = ("LEFT", "RIGHT", "FOOT")
+CLOCK_NETS = ("CLK", "CLKN", "CLKB")
+OUTPUT_NETS = ("Q", "QB")
+SUPPLY_NETS = ("VDD", "VSS")
+
+
+class LayoutError(Exception):
+    pass
+
+
+def cell_name(device):
+    return f"{CELL}_{device.model}_w{device.w:.3f}_l{device.l:.3f}".replace(".", "p")
+
+
+# Transistors from Magic
+
+def magic_script(cells):
+    lines = []
+    for name, (model, w, l) in cells.items():
+        lines += [
+            f"load {name} -silent",
+            f"set p [sky130::sky130_fd_pr__{model}_defaults]",
+            f"dict set p w {w:.3f}",
+            f"dict set p l {l:.3f}",
+            "dict set p nf 1",
+            "dict set p m 1",
+            "dict set p guard 0",
+            "dict set p topc 1",
+            "dict set p botc 0",
+            f"sky130::sky130_fd_pr__{model}_draw $p",
+            f"save {name}",
+            f"gds write {name}.gds",
+        ]
+    lines += ['puts "TRANSISTORS DRAWN"', "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def draw_transistors(cells, folder):
+    """Draw each transistor cell with the kit's generator in one Magic run; returns {cell: GDS path}."""
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH; install Magic 8.3 to draw the transistors")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Remove old cells, which Magic would load instead of drawing anew
+    for old in [*folder.glob("*.mag"), *folder.glob("*.gds")]:
+        old.unlink()
+
+    script = folder / "script.tcl"
+    script.write_text(magic_script(cells))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
+    # Magic 8.3 crashes at start when HOME is unset, as it can be under CI
+    environment = dict(os.environ)
+    environment.setdefault("HOME", str(folder.resolve()))
+    try:
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                             env=environment, timeout=MAGIC_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"magic took more than {MAGIC_MINUTES} minutes; see {folder}") from None
+    log = folder / "magic.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "TRANSISTORS DRAWN" not in run.stdout:
+        raise LayoutError(f"magic failed (exit {run.returncode}); see {log}")
+    paths = {name: folder / f"{name}.gds" for name in cells}
+    missing = [name for name, path in paths.items() if not path.is_file()]
+    if missing:
+        raise LayoutError(f"magic wrote no GDS for {', '.join(missing)}; see {log}")
+    return paths
+
+
+# Rows
+
+def units_of(device):
+    return [Unit(f"{device.name}.{index}", cell_name(device), device.pins) for index in range(device.m)]
+
+
+def matched(left, right, rail):
+    """Units of two devices in common-centroid order (A B B A ...), with a dummy at each end."""
+    if left.m != right.m:
+        raise PlacementError(f"{left.name} and {right.name} are matched, so they need the same m, not {left.m} and {right.m}")
+    pool = {left.name: units_of(left), right.name: units_of(right)}
+    order = []
+    for index in range(left.m):
+        order += [left.name, right.name] if index % 2 == 0 else [right.name, left.name]
+    row = [pool[name].pop(0) for name in order]
+    tied = {"D": rail, "G": rail, "S": rail}
+    first = Unit(f"{left.name}.dummy_left", row[0].cell, tied, dummy=True)
+    last = Unit(f"{left.name}.dummy_right", row[-1].cell, tied, dummy=True)
+    return [first, *row, last]
+
+
+def single(*found):
+    return [unit for device in found for unit in units_of(device)]
+
+
+def latch_rows(named, small_nfets, small_pfets):
+    """An n row over the ground tap and a p row under the supply tap, with their gates facing each other."""
+    return [
+        ("n", "up", [matched(named["MNL"], named["MNR"], "VSS"), single(*(named[name] for name in small_nfets))]),
+        ("p", "down", [matched(named["MPL"], named["MPR"], "VDD"), matched(named["MPCL"], named["MPCR"], "VDD"),
+                       single(*(named[name] for name in small_pfets))]),
+    ]
+
+
+def orders():
+    """Orders of the foot and the inverters: the one that was smallest at the first sizing, then shuffles of it."""
+    small_nfets, small_pfets = ["MF", "MONQB", "MCN1", "MONQ", "MCN2"], ["MCP1", "MOPQB", "MOPQ", "MCP2"]
+    yield small_nfets, small_pfets
+    # Seed the shuffles so that every run draws the same layout
+    shuffler = random.Random(1)
+    for _ in range(ORDERS_TRIED - 1):
+        yield shuffler.sample(small_nfets, len(small_nfets)), shuffler.sample(small_pfets, len(small_pfets))
+
+
+def smallest_floorplan(layout, top, shapes, named):
+    best, failure = None, None
+    for small_nfets, small_pfets in orders():
+        rows = [Row(name, gates, groups) for name, gates, groups in latch_rows(named, small_nfets, small_pfets)]
+        try:
+            plan = Floorplan(layout, top, shapes, rows)
+        except PlacementError as error:
+            failure = failure or error
+            continue
+        if best is None or plan.width * plan.height < best.width * best.height:
+            best = plan
+    if best is None:
+        raise failure
+    return best
+
+
+def check_bodies(found):
+    for device in found:
+        rail = "VDD" if device.model.startswith("pfet") else "VSS"
+        if device.body != rail:
+            raise PlacementError(f"{device.name} has its body on {device.body}; this layout ties every {device.model} body to {rail}")
+
+
+# Wire groups
+
+def wire_latch(plan):
+    for net in LATCH_NETS:
+        plan.draw_stubs(net)
+        plan.draw_tracks(net)
+        plan.draw_trunk(net)
+
+
+def wire_clock(plan):
+    for net in CLOCK_NETS:
+        plan.draw_stubs(net)
+        plan.draw_tracks(net)
+        plan.draw_trunk(net)
+
+
+def wire_outputs(plan):
+    for net in OUTPUT_NETS:
+        plan.draw_stubs(net)
+        plan.draw_tracks(net)
+        plan.draw_trunk(net)
+
+
+def wire_supplies(plan):
+    for net in SUPPLY_NETS:
+        plan.draw_stubs(net)
+        plan.draw_tracks(net)
+        plan.draw_trunk(net)
+
+
+def check_nets(found):
+    nets = {net for device in found for net in (device.drain, device.gate, device.source)}
+    unwired = nets - {*LATCH_NETS, *CLOCK_NETS, *OUTPUT_NETS, *SUPPLY_NETS}
+    if unwired:
+        raise PlacementError(f"no wire group draws the nets {', '.join(sorted(unwired))}")
+
+
+# Cell
+
+def draw_sense_latch(found, magic_folder, gds):
+    """Draw the sense latch from its sized devices into gds; returns the cell's width and height in um."""
+    check_bodies(found)
+    check_nets(found)
+    named = {device.name: device for device in found}
+    cells = {cell_name(device): (device.model, device.w, device.l) for device in found}
+
+    # Draw the transistors
+    print(f"drawing {len(cells)} transistor cells with Magic in {magic_folder}", flush=True)
+    paths = draw_transistors(cells, magic_folder)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for path in paths.values():
+        layout.read(str(path))
+    shapes = {name: cell_shape(layout.cell(name)) for name in cells}
+
+    # Place the rows
+    print("placing and wiring", flush=True)
+    top = layout.create_cell(CELL)
+    plan = smallest_floorplan(layout, top, shapes, named)
+    plan.draw_devices()
+    plan.draw_wells()
+    plan.draw_taps()
+
+    # Wire and label
+    wire_latch(plan)
+    wire_clock(plan)
+    wire_outputs(plan)
+    wire_supplies(plan)
+    for port in ports(CELL):
+        plan.label(port)
+
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    box = top.dbbox()
+    return box.width(), box.height()
+
+
+def draw_layouts(variant: str, root: Path) -> list[Path]:
+    root = Path(root)
+    config_path = root / "cfg" / f"{variant}.toml"
+    if not config_path.is_file():
+        raise LayoutError(f"variant {variant!r} has no configuration {config_path}")
+    try:
+        config = tomllib.loads(config_path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LayoutError(f"{config_path} can't be read: {error}") from None
+    if not isinstance(config.get("sizing"), str):
+        raise LayoutError(f"{config_path} names no sizing file (key sizing)")
+    found = devices(CELL, load_sizing(root / config["sizing"]))
+
+    folder = root / "build" / variant
+    gds = folder / "gds" / f"{CELL}.gds"
+    started = time.monotonic()
+    width, height = draw_sense_latch(found, folder / "magic", gds)
+    print(f"{CELL}: {width:.2f} x {height:.2f} um ({width * height:.1f} um2), drawn in {time.monotonic() - started:.1f} s", flush=True)
+    return [gds]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m siksize.draw.layout VARIANT", file=sys.stderr)
+        return 2
+    try:
+        paths = draw_layouts(argv[0], Path.cwd())
+    except (LayoutError, SizingError, PlacementError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+# Sense latch testbenches
+
+The sense latch is measured by two ngspice decks in `benches/`. siksize and `signoff` run the same decks. Each deck instantiates the cell by name (`Xdut CLK LEFT RIGHT Q QB VDD VSS sense_latch`), feeds it from `{vdd}`, and prints every figure as `name = number` in every run. `signoff` supplies the models, the temperature, the mismatch seed and the cell netlist, either the schematic or the extracted layout.
+
+## Sensor model
+
+ngspice has no Hall effect, so both decks include the sensor model of the specification from `benches/sensor_model.sp`.
+
+| Element | Value |
+|---|---|
+| Sensor halves | two nfet_01v8, W = 10 um, L = 20 um, shared gate, sources at VSS |
+| Gate bias | a diode-connected nfet_01v8 of the same size, fed with 5 uA from a supply of its own (`VBIAS`) |
+| Drain probes | 0 V sources `VML` and `VMR` between LEFT and RIGHT and the drains |
+| Wiring | 10 fF from each of LEFT and RIGHT to VSS |
+| Output load | 10 fF on each of Q and QB |
+| Steering | `ISTEER` of dI/2 from LEFT to RIGHT, so that I(left) − I(right) = dI |
+| Branch noise | a `trrandom` Gaussian current source from each of LEFT and RIGHT to VSS |
+
+The sensor halves carry the kit's mismatch in every Monte Carlo sample, like every other device, so the decision figures include the sensor's own offset.
+
+The branch noise has a first size from the thermal noise of one sensor half, 4kT·γ·gm with γ = 2/3 and gm = 33.9 uS at tt and 27 °C, sampled every 0.3 ns. That gives σ = 25 nA, which `designs/encoder-5v/noise.sp` holds. The size from `.noise`, with the per-cycle flicker term, is still open (`siksize:study:noise` in `signoff/pending`). `trrandom` is used because it repeats under a fixed seed and `trnoise` does not.
+
+## Decision bench
+
+`benches/sense_latch_decision.sp` runs four evaluations in one ngspice session, with dI at +8 %, −8 %, +2 % and −2 % of the 5 uA branch current. `alterparam` and `reset` are placed between them, so that the sample's mismatch is kept and the models load once. Each transient has 40 ns of precharge and 60 ns of evaluation, with 1 ns clock edges. CLK crosses VDD/2 at 40.5 ns. The noise sources start at 37 ns and step every 0.3 ns.
+
+| Figure | Meaning |
+|---|---|
+| `correct_8pct` | 1 if both 8 % evaluations end with the expected output above 90 % of VDD and the other below 10 %, else 0 |
+| `resolve_ns` | the larger resolve time of the two 8 % evaluations |
+| `correct_2pct` | as `correct_8pct`, for the 2 % evaluations |
+| `resolve_2pct_ns` | as `resolve_ns`, for the 2 % evaluations |
+
+Q is expected high for a positive dI, because the left node then falls first. A resolve time runs from CLK crossing VDD/2 to the first time point after which both outputs stay on their final sides of VDD/2 until the end of the evaluation. Taking the first point after the last wrong one makes the figure an upper bound, by at most one time step. An evaluation that ends with both outputs on the same side of VDD/2 prints 60 ns, which fails the 50 ns row.
+
+The transient uses a 0.3 ns step ceiling. Without it, ngspice takes the 0.05 ns print step as its ceiling through the whole precharge, and one run cost 1.34 s of CPU instead of 0.76 s, with resolve times within 0.3 ns of each other.
+
+## Power bench
+
+`benches/sense_latch_power.sp` clocks the cell at 1 MHz with a 50 % duty cycle for five cycles. The steering source is at zero, because an ideal source that pulls on a node held at 0 V draws its current from VSS through the latch. The branch noise stays on with a 5 ns step, so that the latch decides in every cycle instead of hanging at its balance point.
+
+`supply_ua` is the mean current from VDD over the last four cycles minus the mean drain currents of both sensor halves over the same time, read at `VML` and `VMR`.
+
+## Running a bench
+
+While you design, `signoff sim` prints all that a bench prints, on the schematic or on the layout:
+
+    signoff sim signoff/encoder-5v.toml decision --schematic --corner tt --samples 0
+    signoff sim signoff/encoder-5v.toml power --schematic --corner tt --at temp=27 --at vdd=1.8
+
+Each run leaves its deck and log under `build/signoff/encoder-5v.sim.BENCH/spec/`.
