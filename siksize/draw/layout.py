@@ -158,29 +158,8 @@ def check_bodies(found):
 
 # Wire groups
 
-def wire_latch(plan):
-    for net in LATCH_NETS:
-        plan.draw_stubs(net)
-        plan.draw_tracks(net)
-        plan.draw_trunk(net)
-
-
-def wire_clock(plan):
-    for net in CLOCK_NETS:
-        plan.draw_stubs(net)
-        plan.draw_tracks(net)
-        plan.draw_trunk(net)
-
-
-def wire_outputs(plan):
-    for net in OUTPUT_NETS:
-        plan.draw_stubs(net)
-        plan.draw_tracks(net)
-        plan.draw_trunk(net)
-
-
-def wire_supplies(plan):
-    for net in SUPPLY_NETS:
+def wire(plan, nets):
+    for net in nets:
         plan.draw_stubs(net)
         plan.draw_tracks(net)
         plan.draw_trunk(net)
@@ -220,10 +199,8 @@ def draw_sense_latch(found, magic_folder, gds):
     plan.draw_taps()
 
     # Wire and label
-    wire_latch(plan)
-    wire_clock(plan)
-    wire_outputs(plan)
-    wire_supplies(plan)
+    for nets in (LATCH_NETS, CLOCK_NETS, OUTPUT_NETS, SUPPLY_NETS):
+        wire(plan, nets)
     for port in ports(CELL):
         plan.label(port)
 

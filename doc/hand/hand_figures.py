@@ -1,0 +1,116 @@
+"""Device figures for the sense latch hand calculation"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = ROOT / "designs/encoder-5v/netlists/sense_latch.spice"
+
+SENSOR = """
+XSB SG SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+XSL DL SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+IBIAS 0 SG 5u
+VDL DL 0 {vdd}
+XSB2 SG2 SG2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+IBIAS2 0 SG2 5.05u
+"""
+
+# sensor half at its bias: gate voltage, and gm from a second diode fed 1 % more current
+SENSOR_DECK = """
+.control
+op
+let vgs = v(sg)
+let ihalf = -i(vdl) * 1e6
+let gm = 0.05e-6 / (v(sg2) - v(sg))
+echo "sensor_vgs = $&vgs"
+echo "sensor_ua = $&ihalf"
+echo "sensor_gm = $&gm"
+.endc
+"""
+
+# foot current with both latch nodes at the supply and the clock high
+FOOT = """
+.include {netlist}
+VDD VDD 0 {vdd}
+VCLK CLK 0 {vdd}
+VL LEFT 0 {vdd}
+VR RIGHT 0 {vdd}
+Xdut CLK LEFT RIGHT Q QB VDD 0 sense_latch
+.control
+op
+let foot = -(i(vl) + i(vr)) * 1e6
+echo "foot_ua = $&foot"
+.endc
+"""
+
+# latch node capacitance from the admittance at 100 MHz during precharge
+CAPACITANCE = """
+.include {netlist}
+VDD VDD 0 {vdd}
+VCLK CLK 0 0
+Xdut CLK LEFT RIGHT Q QB VDD 0 sense_latch
+XSL LEFT SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+XSR RIGHT SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+XSB SG SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+IBIAS 0 SG 5u
+CWL LEFT 0 10f
+CWR RIGHT 0 10f
+CQ Q 0 10f
+CQB QB 0 10f
+IAC 0 LEFT dc 0 ac 1
+.control
+ac lin 1 100meg 100meg
+let node_ff = 1e15 * imag(1 / v(left)) / (2 * pi * 100e6)
+print node_ff
+.endc
+"""
+
+
+def run(deck, corner, temperature, supply):
+    text = f"* hand figures\n.lib {LIBRARY} {corner}\n.temp {temperature}\n.param vdd={supply}\n{deck}\n.end\n"
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "deck.sp"
+        path.write_text(text.replace("{netlist}", str(NETLIST)).replace("{vdd}", str(supply)))
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+    values = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout))
+    if done.returncode != 0 or not values:
+        sys.exit(f"ngspice failed at {corner} {temperature} C {supply} V:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return {name: float(value) for name, value in values.items()}
+
+
+def main():
+    print("sensor half at 27 C, tt")
+    sensor = run(SENSOR + SENSOR_DECK, "tt", 27, 1.8)
+    print(f"  VGS {sensor['sensor_vgs']:.3f} V, drain {sensor['sensor_ua']:.2f} uA, gm {sensor['sensor_gm'] * 1e6:.1f} uS")
+
+    # white current noise of a half, sampled every 0.3 ns
+    boltzmann, kelvin, gamma, step = 1.380649e-23, 300.15, 2 / 3, 0.3e-9
+    density = 4 * boltzmann * kelvin * gamma * sensor["sensor_gm"]
+    sigma = math.sqrt(density / (2 * step))
+    print(f"  4kT*gamma*gm {density:.3g} A2/Hz, sigma at a 0.3 ns step {sigma * 1e9:.1f} nA")
+
+    print("foot current with LEFT = RIGHT = VDD, clock high")
+    print("  corner  temp  vdd   foot uA")
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        for temperature in (-40, 27, 125):
+            for supply in (1.62, 1.8, 1.98):
+                if temperature == 27 and supply != 1.8 or temperature != 27 and supply == 1.8:
+                    continue
+                foot = run(FOOT, corner, temperature, supply)["foot_ua"]
+                print(f"  {corner:6s} {temperature:5d} {supply:5.2f} {foot:8.2f}")
+
+    print("latch node capacitance during precharge, 100 MHz")
+    for corner in ("tt", "ss", "ff"):
+        node = run(CAPACITANCE, corner, 27, 1.8)["node_ff"]
+        print(f"  {corner}: {node:.1f} fF")
+
+
+if __name__ == "__main__":
+    main()

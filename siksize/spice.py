@@ -1,0 +1,142 @@
+"""ngspice bench runs"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from siksize.kit import KitError, kit_folder
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+# A failed measure counts as an error too. ngspice then goes on with the name
+# undefined or holding an older value, and the figures built on it are wrong.
+ERRORS = re.compile(
+    r"^\s*(Error|ERROR|error:)(?!\s*=)|Timestep too small|simulation\(s\) aborted|no such vector"
+    r"|no such command|interrupted due to error|Could not find include file|failed!\s*$"
+)
+INCLUDE = re.compile(r"""^(\.inc\w*)\s+(['"]?)([^'"\s]+)\2\s*$""", re.IGNORECASE)
+LIBRARY_CALL = re.compile(r"""^(\.lib)\s+(['"]?)([^'"\s]+)\2\s+(\S+)\s*$""", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def model_lines(process, mismatch=False, kit="sky130"):
+    if process not in CORNERS:
+        raise KitError(f"unknown corner {process!r}; the corners are {', '.join(CORNERS)}")
+    library = kit_folder(kit) / LIBRARY
+    if not library.is_file():
+        raise KitError(f"{library} does not exist; the kit is not installed in full")
+
+    # Find the corner's section
+    section = process + ("_mm" if mismatch else "")
+    found = re.search(rf"^\.lib {section}[ \t]*\n(.*?)^\.endl", library.read_text(), re.MULTILINE | re.DOTALL)
+    if not found:
+        raise KitError(f"{library} has no section .lib {section}")
+
+    # Keep its parameters and the continuous models only
+    lines = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if line.startswith(".param"):
+            lines.append(line.strip())
+        elif len(words) == 2 and words[0] == ".include" and words[1].strip("\"'").startswith("continuous/"):
+            path = library.parent / words[1].strip("\"'")
+            if not path.is_file():
+                raise KitError(f"{path}, named in section {section} of {library}, does not exist")
+            lines.append(f'.include "{path}"')
+    return lines
+
+
+def absolute_includes(line, folder):
+    for pattern in (INCLUDE, LIBRARY_CALL):
+        match = pattern.match(line.strip())
+        if match and not Path(match[3]).is_absolute():
+            path = (folder / match[3]).resolve()
+            section = f" {match[4]}" if pattern is LIBRARY_CALL else ""
+            return f'{match[1]} "{path}"{section}'
+    return line
+
+
+def parameter_lines(vdd, params):
+    return [f".param vdd={vdd}", *(f".param {name}={value}" for name, value in (params or {}).items())]
+
+
+def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, params=None, timeout_s=120):
+    deck, netlist, folder = Path(deck).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    if not deck.is_file():
+        raise SpiceError(f"deck {deck} does not exist")
+    if not netlist.is_file():
+        raise SpiceError(f"netlist {netlist} does not exist")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "run.log"
+
+    # Drop the title and the final .end, and anchor relative includes at the deck
+    body = deck.read_text(errors="replace").splitlines()[1:]
+    body = [absolute_includes(line, deck.parent) for line in body]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+
+    # Write the run deck
+    # The conditions are given again after the deck, because ngspice keeps the last
+    # .param of a name and a deck may carry its own defaults (.param vdd=1.8).
+    conditions = parameter_lines(vdd, params)
+    sample = "" if seed is None else f", sample {seed}"
+    lines = [f"{deck.name} with {netlist.name} at {process}, {temp} C, {vdd} V{sample}"]
+    lines += model_lines(process, mismatch=seed is not None)
+    lines += [f".option seed={1 if seed is None else seed}", f".temp {temp}", *conditions]
+    lines += [f'.include "{netlist}"', *body, *conditions, ".end"]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # Run ngspice in the folder, where it reads the .spiceinit
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            [ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+            stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace", timeout=timeout_s,
+        )
+    except subprocess.TimeoutExpired as error:
+        log.write_text(text_of(error.stdout) + text_of(error.stderr))
+        raise SpiceError(f"ngspice took longer than {timeout_s} s on {deck.name}; see {log}") from None
+    log.write_text(done.stdout + done.stderr)
+
+    # Check the log
+    problems = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERRORS.search(line)]
+    if problems:
+        raise SpiceError(f"ngspice reported on {deck.name}: {' | '.join(problems[:3])}; see {log}")
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with status {done.returncode} on {deck.name}; see {log}")
+    return figures(done.stdout, deck.name, log)
+
+
+def figures(text, name, log):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        value = match[2]
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise SpiceError(f"{name} printed {line.strip()!r}, which is not a number; see {log}")
+        found[match[1].lower()] = float(value)
+    if not found:
+        raise SpiceError(f"{name} printed no figure; see {log}")
+    return found
+
+
+def text_of(output):
+    if isinstance(output, bytes):
+        return output.decode(errors="replace")
+    return output or ""
