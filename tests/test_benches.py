@@ -154,6 +154,14 @@ def test_undecided_latch_gets_the_window(tmp_path):
     assert found["resolve_2pct_ns"] == WINDOW_NS
 
 
+def test_latch_decided_before_the_edge_prints_a_negative_time(tmp_path):
+    # A latch that never precharged has no resolve time of its own. The figure goes
+    # negative, which sign-off refuses under a lone maximum, so it is not clamped to 0.
+    found = run(DECISION, "decided_early", tmp_path)
+    assert found["resolve_ns"] < 0
+    assert found["resolve_2pct_ns"] < 0
+
+
 def test_resolve_time_counts_to_the_last_crossing(tmp_path):
     found = run(DECISION, "bounce", tmp_path)
     assert found["correct_8pct"] == 1

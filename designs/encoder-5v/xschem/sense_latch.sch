@@ -120,7 +120,7 @@ N 740 220 860 220 {lab=VDD}
 C {lab_pin.sym} 860 220 0 1 {name=MPCR_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MF
 W=0.42
-L=2
+L=4
 nf=1
 mult=1
 model=nfet_01v8

@@ -1,0 +1,143 @@
+# Sense latch hand calculation
+
+The sense latch is a clocked pair of cross-coupled inverters whose nodes LEFT and RIGHT are discharged by the two drains of the sensor. While CLK is low, two precharge pfets hold both nodes at VDD. When CLK rises, the foot joins the sources of the cross-coupled nfets to VSS, both nodes fall, and the node that receives the larger sensor current falls first and wins. Q is the inverted LEFT and QB the inverted RIGHT, so Q is high when the left branch carried more current.
+
+This page gives the first sizing of `designs/encoder-5v/sizing.toml` and the estimates behind it. The device figures come from `doc/hand/hand_figures.py`, which runs ngspice on the kit's models and prints the tables below. The simulated figures are schematic runs of the testbenches in `benches/`, made with the commands that each section names.
+
+## Sizing
+
+| Group | Devices | W/L per unit (um) | Units | Reason |
+|---|---|---|---|---|
+| Cross-coupled nfets | MNL, MNR | 1.0/2.0 | 2 | offset against the 8 % input, at least 0.84 um wide |
+| Cross-coupled pfets | MPL, MPR | 1.0/1.0 | 2 | offset once the nodes have fallen below VDD − \|Vtp\| |
+| Precharge | MPCL, MPCR | 0.42/0.15 | 2 | minimum, restores 30 fF in well under 40 ns |
+| Foot | MF | 0.42/4.0 | 1 | foot current inside the window, see below |
+| Clock buffer | MCN1, MCP1, MCN2, MCP2 | 0.42/0.15 and 0.84/0.15 | 1 | minimum |
+| Output inverters | MONQ, MOPQ, MONQB, MOPQB | 0.42/0.15 and 0.84/0.15 | 1 | minimum, 10 fF load |
+
+Each pair device has two units, so that the layout can place the pairs as ABBA rows with a dummy at each end.
+
+## Sensor operating point
+
+At tt and 27 °C one sensor half (10/20 um) biased by its diode sits at VGS = 0.812 V and carries 5.09 uA with gm = 33.9 uS (gm from a second diode fed 1 % more current). Its white current noise density is 4kT·γ·gm = 3.74e-25 A²/Hz with γ = 2/3. Sampled every 0.3 ns, a white source of that density has σ = √(S / 2Δt) = 25 nA, which is the first size of the branch noise in `designs/encoder-5v/noise.sp`.
+
+## Mismatch
+
+The kit gives each device a threshold deviation of σVth = A / √(W·L·m), with A = 3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8. The difference of a pair is √2 larger.
+
+| Pair | W·L·m per device (um²) | σVth per device (mV) | σΔVth (mV) |
+|---|---|---|---|
+| Cross-coupled nfets | 4 | 1.68 | 2.37 |
+| Cross-coupled pfets | 2 | 4.14 | 5.86 |
+| Sensor halves | 200 | 0.24 | 0.34 |
+
+Referred to the sensor current, the pairs add an offset current that competes with dI, which is 0.4 uA at 8 % and 0.1 uA at 2 %.
+
+| Source | Estimate | σ (uA) |
+|---|---|---|
+| nfet pair at I_F/2 = 6.4 uA, gm/ID ≈ 9 /V | (I_F/2)·(gm/ID)·σΔVth | 0.14 |
+| pfet pair at turn-on, nodes falling at (I_S + I_F/2)/C | σΔVth·(I_S + I_F/2)/\|Vtp\| with \|Vtp\| ≈ 0.6 V | 0.11 |
+| sensor halves at 5 uA, gm/ID = 6.8 /V | I_S·(gm/ID)·σΔVth | 0.011 |
+| total | root sum of squares | 0.18 |
+
+The 8 % row needs about 4σ over 800 runs, so the estimate asks for σ ≤ 0.1 uA, and this budget says the sizing is short by a factor of 1.8. The Monte Carlo does better. The schematic run below failed the 2 % pair of evaluations in 110 of 800 runs, which a Gaussian offset explains with σ = 0.066 uA, and it met the 8 % row in all 800 runs. The budget treats the nfet pair as if it held its full gate drive until the decision. In simulation both nodes fall to about 0.6 V before they split, where the nfets are nearly off and much of their offset has not yet acted. The budget is therefore kept only as a bound, and the Monte Carlo decides.
+
+## Foot current
+
+The foot current I_F is the main sizing choice. Measured with LEFT and RIGHT held at VDD and the clock high, the 0.42/4 um foot gives the currents below (uA).
+
+| Corner | −40 °C, 1.62 V | −40 °C, 1.98 V | 27 °C, 1.80 V | 125 °C, 1.62 V | 125 °C, 1.98 V |
+|---|---|---|---|---|---|
+| tt | 12.3 | 21.3 | 12.8 | 7.4 | 11.9 |
+| ss | 10.4 | 18.2 | 11.0 | 6.4 | 10.4 |
+| ff | 14.3 | 24.6 | 14.7 | 8.5 | 13.6 |
+| sf | 13.4 | 22.8 | 13.7 | 8.0 | 12.7 |
+| fs | 11.2 | 19.9 | 11.9 | 6.8 | 11.2 |
+
+The foot current has a window. Above it, the nfet pair's offset, which grows with I_F, beats the 8 % input. Below about three times dI at the strongest corner, a cross-coupled nfet at half width survives, because the wider nfet then carries only I_F/3 more than the narrow one. The 0.42/4 um foot sits inside this window. At ff, −40 °C and 1.98 V the half-width fault adds I_F/3 = 8.2 uA against a dI of 0.4 uA, a margin of about 20, and even at ss, 125 °C and 1.62 V the margin is 2.1 uA against 0.4 uA.
+
+The foot length was chosen from three schematic Monte Carlo runs of the whole decision testbench, with all else as in the table above.
+
+| Foot W/L (um) | 8 % runs missed | 2 % runs missed | Worst resolve |
+|---|---|---|---|
+| 0.42/2 | 0 of 800 | 231 of 800 | 17.8 ns |
+| 0.42/4 | 0 of 800 | 110 of 800 | 17.2 ns |
+| 0.42/8 | 0 of 800 | 91 of 800 | 18.8 ns |
+
+Halving the foot current from the 0.42/2 um foot halves the misses of the 2 % evaluations at no cost in speed. It also halves the common-mode current that turns a capacitance difference between LEFT and RIGHT into an input, which matters after extraction (see Layout symmetry). A longer foot gains little more and costs area.
+
+The foot and the precharge pair share the buffered clock CLKB, so the foot conducts for the few tens of picoseconds in which the precharge is still releasing. With a foot of 6 to 25 uA this race costs a little supply current and no decision, so no delayed foot clock is added.
+
+## Node capacitance
+
+The capacitance of LEFT, measured as the imaginary part of the admittance at 100 MHz during precharge with the sensor, the wiring and the output loads in place, is 28.2 fF at tt, 28.4 fF at ss and 28.0 fF at ff. The hand sum is 25 fF.
+
+| Part | Estimate (fF) |
+|---|---|
+| Wiring of the specification | 10 |
+| Sensor half drain (junction and overlap of a 10 um wide device) | 6.5 |
+| Latch drains (MNL, MPL, MPCL) | 3.5 |
+| Gate of MNR, with its source near VDD − Vtn, so in weak inversion | 3 |
+| Gate of MPR, off during precharge | 0.5 |
+| Output inverter gate | 2 |
+| Total | 25.5 |
+
+During evaluation the nfet pair turns on and the gate of the opposite nfet adds up to Cox·W·L·m = 8.4 fF/um² × 4 um² = 34 fF, so the node behaves as roughly 35 to 60 fF while it falls.
+
+## Resolve time
+
+At tt, 27 °C and 1.8 V the estimate is the sum of four parts.
+
+| Part | Estimate |
+|---|---|
+| Clock buffer delay to CLKB | 0.2 ns |
+| Common fall of both nodes from 1.8 V to about 0.6 V at (I_S + I_F/2) = 11.4 uA into 35 fF | 3.7 ns |
+| Regeneration from dI·t/C = 42 mV to 0.3 V with τ = C/gm_p = 35 fF / 77 uS | 0.9 ns |
+| Losing node back above VDD/2 through its pfet, and the output inverters | 0.7 ns |
+| Total | 5.5 ns |
+
+The schematic at the same point resolves in 7.3 ns (`signoff sim signoff/encoder-5v.toml decision --schematic --corner tt --samples 0`), so the estimate is 25 % short. Both nodes fall below VDD/2 before they split, so both outputs go high for a few nanoseconds and the losing one returns low. The resolve time includes that return. The slowest conditions are at 1.62 V and −40 °C, where the schematic Monte Carlo gives its largest resolve times (see the table in the last section), far below the 50 ns limit.
+
+## Supply current
+
+The figure is the mean current from VDD at a 1 MHz clock, less the sensor's drain currents. The charge per cycle is estimated term by term at tt, 27 °C and 1.8 V.
+
+| Term | Basis | Charge (fC) |
+|---|---|---|
+| Clock buffer | CLKN ≈ 3 fF and CLKB ≈ 17 fF (foot gate 1.68 um², precharge gates 0.25 um², drains), each charged once to 1.8 V | 36 |
+| Outputs | both nodes fall below VDD/2, so both outputs charge 12 fF to 1.8 V, plus about 10 fC of crowbar while the inputs pass mid-rail | 53 |
+| Winning node | 28 fF × 1.8 V, less the 20 fC that the sensor removes while the node falls | 30 |
+| Losing node | recharged from about 0.6 V, 28 fF × 1.2 V | 34 |
+| Inversion charge of the conducting pair nfet | Cox·W·L·m·(VDD − Vtn) = 8.4 fF/um² × 4 um² × 1.2 V, returned to VDD at precharge | 40 |
+| Foot node | junctions, charged to VDD − Vtn | 5 |
+| Crowbar during regeneration | both pfets pull up while the foot sinks 12.8 uA for about 1.5 ns | 19 |
+| Total | | 217 |
+
+At 1 MHz the hand figure is 0.22 uA. The power testbench gives 0.241 uA on the schematic at the same point (`signoff sim signoff/encoder-5v.toml power --schematic --corner tt --at temp=27 --at vdd=1.8`), 11 % above the estimate. A factor of 2 in either would show. The limit is 5 uA, so the latch uses about a twentieth of it. The largest figure in the schematic runs is at 125 °C and 1.98 V (see the table in the last section).
+
+## Schematic results
+
+The whole Monte Carlo on the schematic (`signoff sim signoff/encoder-5v.toml decision power --schematic`, 40 samples at each of the 20 conditions) gave these worst figures.
+
+| Row | Limit | Schematic worst | Where |
+|---|---|---|---|
+| latch_decision_8pct | at least 1 | 1 in all 800 runs | |
+| latch_resolve | at most 50 ns | 17.2 ns | sf, −40 °C, 1.62 V, sample 18 |
+| latch_supply | at most 5 uA | 1.20 uA | ff, 125 °C, 1.98 V |
+| latch_decision_2pct (stretch) | at least 1 | 0 in 110 of 800 runs | first at tt, −40 °C, 1.62 V, sample 2 |
+
+The figures after extraction are the ones that `signoff run` reports, and `doc/sense-latch-results.md` lists them.
+
+## The 2 % stretch row
+
+The 2 % row asks for an offset four times smaller than the 8 % row. Three schematic attempts beyond the committed sizing, each the whole 800-run decision Monte Carlo with the same testbench, lowered the foot current further and enlarged the pfet pair.
+
+| Attempt | Foot W/L (um) | pfet pair W/L per unit (um) | 2 % runs missed | Worst resolve | Note |
+|---|---|---|---|---|---|
+| first cut | 0.42/2 | 1/1 | 231 of 800 | 17.8 ns | |
+| committed | 0.42/4 | 1/1 | 110 of 800 | 17.2 ns | |
+| 1 | 0.42/8 | 1/1 | 91 of 800 | 18.8 ns | |
+| 2 | 0.42/8 | 2/2 | 41 of 800 | 27.2 ns | larger cell, misses concentrate at 1.98 V and −40 °C |
+| 3 | 0.42/20 | 2/2 | 1 of 40 at several conditions | up to 30 ns | every ss run stopped with "Timestep too small" about 7 ns after the clock edge |
+
+The misses follow the foot current, as the window argument says, and the pfet pair's area. Attempt 3 shows that a very weak foot leaves the nodes drifting near the nfet threshold, where ngspice failed to converge at ss in all 160 runs. A void run fails sign-off, so such a design can't be signed off as it stands. Meeting the 2 % row needs about four times less offset than the committed sizing has, which means a pfet pair of roughly 10 um² per device and a foot near the point where the decision hangs. The committed sizing keeps the most margin on the binding rows within the 150 um² area, and the 2 % row stays open in `signoff/pending` with its best figure. The attempts were run on copies of the netlist outside the repository, so this table is their record.
