@@ -16,6 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 VARIANT = "encoder-5v"
 METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
 DIFF, POLY = (65, 20), (66, 20)
+MATCHED = (("MNL", "MNR"), ("MPL", "MPR"), ("MPCL", "MPCR"))
+MIRRORED = {"diff": DIFF, "poly": POLY, "li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
+CONDUCTORS = {"diff": DIFF, "tap": (65, 44), "poly": POLY, "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+              "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
+TWIST_HALF_WIDTH = 600  # nm each side of the axis
 
 
 def project_copy(folder, sizing_text=None):
@@ -52,13 +57,53 @@ def gate_areas(path):
 
 
 def expected_gate_areas(found):
-    """One gate for each unit, and dummies as large as the units at the ends of the matched rows."""
+    """One gate for each unit, and two dummies in each row of a matched pair, as large as its wider device."""
     named = {device.name: device for device in found}
     units = [device for device in found for _ in range(device.m)]
-    for left, right in (("MNL", "MNR"), ("MPL", "MPR"), ("MPCL", "MPCR")):
-        # A B B A ... ends on B when m is odd
-        units += [named[left], named[left] if named[left].m % 2 == 0 else named[right]]
+    for left, right in MATCHED:
+        wider = max(named[left], named[right], key=lambda device: device.w)
+        units += [wider] * 2 * named[left].m
     return sorted(round(device.w * device.l, 4) for device in units)
+
+
+def conductors(found, top):
+    """The cell's nets, traced through diffusion, poly and the metals up to met3, with the labels' names."""
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(found, top, []))
+    layers = {name: tracer.make_layer(found.layer(*number), name) for name, number in CONDUCTORS.items()}
+    layers["sd"] = layers["diff"] - layers["poly"]
+    for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"):
+        tracer.connect(layers[name])
+    for lower, via, upper in (("sd", "licon", "li"), ("tap", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1"),
+                              ("met1", "via1", "met2"), ("met2", "via2", "met3")):
+        tracer.connect(layers[lower], layers[via])
+        tracer.connect(layers[via], layers[upper])
+    for metal, text in (("met1", (68, 5)), ("met2", (69, 5))):
+        tracer.connect(layers[metal], tracer.make_text_layer(found.layer(*text), f"{metal}_text"))
+    tracer.extract_netlist()
+    return tracer, layers
+
+
+def net_shapes(tracer, layers, name, layer):
+    net = tracer.netlist().circuit_by_name("sense_latch").net_by_name(name)
+    assert net is not None, f"no net {name} in the layout"
+    return tracer.shapes_of_net(net, layers[layer], True).merged()
+
+
+def axis_mirror(top):
+    box = top.bbox()
+    return box.center().x, db.Trans(db.Trans.M90, db.Vector(box.left + box.right, 0))
+
+
+def strip(top, axis, half_width):
+    box = top.bbox()
+    return db.Region(db.Box(axis - half_width, box.bottom, axis + half_width, box.top))
+
+
+def central_half_width(top, mirror):
+    """Half the width of the twist, or of the widest unit drawn on the axis, whose drain and source differ."""
+    axis = top.bbox().center().x
+    on_axis = [instance.bbox() for instance in top.each_inst() if instance.bbox().transformed(mirror) == instance.bbox()]
+    return max([TWIST_HALF_WIDTH, *(axis - box.left for box in on_axis)])
 
 
 @pytest.fixture(scope="module")
@@ -112,19 +157,79 @@ def test_half_width_of_one_device(tmp_path):
     assert gate_areas(gds) == expected_gate_areas(found)
 
 
-def test_common_centroid_order():
+def test_matched_rows():
     named = {device.name: device for device in sized_devices()}
-    for m in (1, 2, 3, 4):
+    for m in (2, 4):
         left, right = (dataclasses.replace(named[name], m=m) for name in ("MNL", "MNR"))
-        row = layout.matched(left, right, "VSS")
-        names = [unit.name.split(".")[0] for unit in row[1:-1]]
-        print(f"m={m}: {' '.join(names)}")
-        assert row[0].dummy and row[-1].dummy and not any(unit.dummy for unit in row[1:-1])
-        assert names.count("MNL") == names.count("MNR") == m
-        if m % 2 == 0:
-            centre = [sum(index for index, name in enumerate(names) if name == wanted) / m for wanted in ("MNL", "MNR")]
-            assert centre[0] == centre[1]
-        assert all(value == "VSS" for value in row[0].pins.values())
+        rows = layout.matched(left, right, "VSS")
+        print(f"m={m}: " + " / ".join(" ".join(unit.name.split(".")[0] if not unit.dummy else "dummy" for unit in row) for row in rows))
+        assert len(rows) == m
+        for index, row in enumerate(rows):
+            assert row[0].dummy and row[-1].dummy and not any(unit.dummy for unit in row[1:-1])
+            assert all(value == "VSS" for value in row[0].pins.values())
+            wanted = ["MNL", "MNR"] if index % 2 == 0 else ["MNR", "MNL"]
+            assert [unit.name.split(".")[0] for unit in row[1:-1]] == wanted
+    for m in (1, 3):
+        left, right = (dataclasses.replace(named[name], m=m) for name in ("MNL", "MNR"))
+        print(f"m={m} must be refused")
+        with pytest.raises(layout.PlacementError, match="even m"):
+            layout.matched(left, right, "VSS")
+
+
+def test_matched_pairs_are_cross_quads(tmp_path):
+    assert shutil.which("magic"), "magic is not on PATH; the layout tests need it"
+    _, _, plan = layout.plan_sense_latch(sized_devices(), tmp_path / "magic")
+    centres = {}
+    for row in plan.rows:
+        for unit, _, shape, _ in row.placed:
+            if not unit.dummy:
+                centre = shape.diff.center()
+                centres.setdefault(unit.name.split(".")[0], []).append((centre.x + row.dx, centre.y + row.dy))
+    for left, right in MATCHED:
+        print(f"check the units of {left} and {right}")
+        assert len(centres[left]) == len(centres[right]) == 2
+        for name in (left, right):
+            assert len({y for _, y in centres[name]}) == 2, f"{name} does not have a unit in each of two rows"
+        mean = {name: tuple(sum(values) / len(values) for values in zip(*centres[name])) for name in (left, right)}
+        assert mean[left] == mean[right], f"{left} and {right} have their centroids at {mean[left]} and {mean[right]}"
+        assert mean[left][0] == plan.axis
+        assert sorted((plan.mirror_x(x), y) for x, y in centres[left]) == sorted(centres[right])
+
+
+def test_layers_mirror_about_the_axis(drawn):
+    found, top = read_top(drawn)
+    axis, mirror = axis_mirror(top)
+    half_width = central_half_width(top, mirror)
+    print(f"axis at {axis * found.dbu:.3f} um, central strip {2 * half_width * found.dbu:.2f} um wide")
+    outside = db.Region(top.bbox()) - strip(top, axis, half_width)
+    for name, layer in MIRRORED.items():
+        shapes = region(found, top, layer)
+        differing = (shapes ^ shapes.transformed(mirror)) & outside
+        print(f"{name}: {differing.count()} differing shapes outside the strip")
+        assert differing.is_empty(), f"{name} is not mirror-symmetric at {differing.bbox().to_dtype(found.dbu)}"
+
+
+def test_paired_nets_mirror_each_other(drawn):
+    found, top = read_top(drawn)
+    axis, mirror = axis_mirror(top)
+    tracer, layers = conductors(found, top)
+    outside = db.Region(top.bbox()) - strip(top, axis, TWIST_HALF_WIDTH)
+    for net, partner in (("LEFT", "RIGHT"), ("Q", "QB")):
+        for layer in ("sd", "poly", "li", "met1", "met2", "met3"):
+            mine, theirs = net_shapes(tracer, layers, net, layer), net_shapes(tracer, layers, partner, layer)
+            differing = (mine.transformed(mirror) ^ theirs) & outside
+            print(f"{net} and {partner} on {layer}: {mine.area() * found.dbu ** 2:.2f} um2 each side, "
+                  f"{differing.count()} differing shapes")
+            assert differing.is_empty(), f"{net} and {partner} differ on {layer} at {differing.bbox().to_dtype(found.dbu)}"
+
+
+def test_long_foot(tmp_path):
+    assert shutil.which("magic"), "magic is not on PATH; the layout tests need it"
+    found = [dataclasses.replace(device, l=8.0) if device.name == "MF" else device for device in sized_devices()]
+    gds = tmp_path / "gds" / "sense_latch.gds"
+    print("drawing with an 8 um foot")
+    layout.draw_sense_latch(found, tmp_path / "magic", gds)
+    assert gate_areas(gds) == expected_gate_areas(found)
 
 
 def test_missing_sizing_fails_clearly(tmp_path):

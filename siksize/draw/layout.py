@@ -1,7 +1,6 @@
 """Layout of the sense latch"""
 
 import os
-import random
 import shutil
 import subprocess
 import sys
@@ -17,13 +16,13 @@ from .place import Floorplan, PlacementError, Row, Unit, cell_shape
 
 CELL = "sense_latch"
 MAGIC_MINUTES = 5
-ORDERS_TRIED = 120
 
 # Nets drawn by each wire group
 LATCH_NETS = ("LEFT", "RIGHT", "FOOT")
 CLOCK_NETS = ("CLK", "CLKN", "CLKB")
 OUTPUT_NETS = ("Q", "QB")
 SUPPLY_NETS = ("VDD", "VSS")
+MIRROR_PAIRS = {"LEFT": "RIGHT", "Q": "QB"}
 
 
 class LayoutError(Exception):
@@ -96,57 +95,49 @@ def units_of(device):
 
 
 def matched(left, right, rail):
-    """Units of two devices in common-centroid order (A B B A ...), with a dummy at each end."""
+    """The rows of a matched pair, bottom up, each a dummy, one unit of either device and a dummy: A B, then B A,
+    and so on. Two rows make a cross-quad."""
     if left.m != right.m:
         raise PlacementError(f"{left.name} and {right.name} are matched, so they need the same m, not {left.m} and {right.m}")
+    if left.m % 2:
+        raise PlacementError(f"{left.name} and {right.name} have m = {left.m}; their common-centroid rows need an even m")
     pool = {left.name: units_of(left), right.name: units_of(right)}
-    order = []
+
+    # Give every dummy the wider device's cell, so that both ends of a row stay alike
+    cell = cell_name(max((left, right), key=lambda device: device.w))
+    tied = {"D": rail, "G": rail, "S": rail, "B": rail}
+    rows = []
     for index in range(left.m):
-        order += [left.name, right.name] if index % 2 == 0 else [right.name, left.name]
-    row = [pool[name].pop(0) for name in order]
-    tied = {"D": rail, "G": rail, "S": rail}
-    first = Unit(f"{left.name}.dummy_left", row[0].cell, tied, dummy=True)
-    last = Unit(f"{left.name}.dummy_right", row[-1].cell, tied, dummy=True)
-    return [first, *row, last]
+        first, second = (left, right) if index % 2 == 0 else (right, left)
+        rows.append([Unit(f"{left.name}.dummy{index}_left", cell, tied, dummy=True),
+                     pool[first.name].pop(0), pool[second.name].pop(0),
+                     Unit(f"{left.name}.dummy{index}_right", cell, tied, dummy=True)])
+    return rows
 
 
 def single(*found):
     return [unit for device in found for unit in units_of(device)]
 
 
-def latch_rows(named, small_nfets, small_pfets):
-    """An n row over the ground tap and a p row under the supply tap, with their gates facing each other."""
+def pair_rows(name, left, right, rail):
+    """The matched rows with their gates turned up, down, up and so on, so that rows face in pairs."""
+    return [Row(f"{name}{index}", "down" if index % 2 else "up", [units])
+            for index, units in enumerate(matched(left, right, rail))]
+
+
+def latch_rows(named):
+    """Every row is centred on the axis, from the ground rail up."""
+    def group(*names):
+        return single(*(named[name] for name in names))
+
     return [
-        ("n", "up", [matched(named["MNL"], named["MNR"], "VSS"), single(*(named[name] for name in small_nfets))]),
-        ("p", "down", [matched(named["MPL"], named["MPR"], "VDD"), matched(named["MPCL"], named["MPCR"], "VDD"),
-                       single(*(named[name] for name in small_pfets))]),
+        *pair_rows("pair_nfet", named["MNL"], named["MNR"], "VSS"),
+        Row("foot", "up", [group("MF")]),
+        Row("clock_nfet", "up", [group("MONQ"), group("MCN1", "MCN2"), group("MONQB")], spread=True),
+        Row("clock_pfet", "down", [group("MOPQ"), group("MCP1", "MCP2"), group("MOPQB")], spread=True),
+        *pair_rows("pair_pfet", named["MPL"], named["MPR"], "VDD"),
+        *pair_rows("precharge", named["MPCL"], named["MPCR"], "VDD"),
     ]
-
-
-def orders():
-    """Orders of the foot and the inverters: the one that was smallest at the first sizing, then shuffles of it."""
-    small_nfets, small_pfets = ["MF", "MONQB", "MCN1", "MONQ", "MCN2"], ["MCP1", "MOPQB", "MOPQ", "MCP2"]
-    yield small_nfets, small_pfets
-    # Seed the shuffles so that every run draws the same layout
-    shuffler = random.Random(1)
-    for _ in range(ORDERS_TRIED - 1):
-        yield shuffler.sample(small_nfets, len(small_nfets)), shuffler.sample(small_pfets, len(small_pfets))
-
-
-def smallest_floorplan(layout, top, shapes, named):
-    best, failure = None, None
-    for small_nfets, small_pfets in orders():
-        rows = [Row(name, gates, groups) for name, gates, groups in latch_rows(named, small_nfets, small_pfets)]
-        try:
-            plan = Floorplan(layout, top, shapes, rows)
-        except PlacementError as error:
-            failure = failure or error
-            continue
-        if best is None or plan.width * plan.height < best.width * best.height:
-            best = plan
-    if best is None:
-        raise failure
-    return best
 
 
 def check_bodies(found):
@@ -174,8 +165,8 @@ def check_nets(found):
 
 # Cell
 
-def draw_sense_latch(found, magic_folder, gds):
-    """Draw the sense latch from its sized devices into gds; returns the cell's width and height in um."""
+def plan_sense_latch(found, magic_folder):
+    """Draw the transistors and place them; returns the layout, its empty top cell and the floorplan."""
     check_bodies(found)
     check_nets(found)
     named = {device.name: device for device in found}
@@ -191,16 +182,23 @@ def draw_sense_latch(found, magic_folder, gds):
     shapes = {name: cell_shape(layout.cell(name)) for name in cells}
 
     # Place the rows
-    print("placing and wiring", flush=True)
+    print("placing", flush=True)
     top = layout.create_cell(CELL)
-    plan = smallest_floorplan(layout, top, shapes, named)
+    return layout, top, Floorplan(layout, top, shapes, latch_rows(named), MIRROR_PAIRS)
+
+
+def draw_sense_latch(found, magic_folder, gds):
+    """Draw the sense latch from its sized devices into gds; returns the cell's width and height in um."""
+    layout, top, plan = plan_sense_latch(found, magic_folder)
     plan.draw_devices()
     plan.draw_wells()
     plan.draw_taps()
 
     # Wire and label
+    print("wiring", flush=True)
     for nets in (LATCH_NETS, CLOCK_NETS, OUTPUT_NETS, SUPPLY_NETS):
         wire(plan, nets)
+    plan.draw_twists()
     for port in ports(CELL):
         plan.label(port)
 

@@ -1,5 +1,6 @@
 """Placement and channel wiring"""
 
+from collections import namedtuple
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -52,6 +53,11 @@ CONTACT = 170
 CONTACT_PITCH = 480
 RAIL = 330
 LI_OVER_CONTACT = 80
+TWIST = 350  # from the axis to the vias where a pair of nets trade tracks
+# Other trunks keep well away from a twist, whose halves are drawn in different metals.
+TWIST_CLEARANCE = 2000
+METAL_GAP = 140
+METAL3_GAP = 300
 
 
 class PlacementError(Exception):
@@ -73,6 +79,7 @@ class Row:
     name: str
     gates: str  # "up" or "down"
     groups: list  # lists of Unit; the groups of an n row and a p row may share one row
+    spread: bool = False  # push the first and last groups out to the sides of the cell
     placed: list = field(default_factory=list)  # (Unit, trans, Shape, group number)
 
 
@@ -103,6 +110,11 @@ class Pin:
     side: str  # "below" or "above" the channel
     length: int = 0  # of the terminal, away from the channel
     row: object = None
+    half: str = ""  # "left" or "right" of the axis for a net that has a mirror partner
+
+
+# A track of a net in one channel; half and side are empty unless the net is split that way
+Key = namedtuple("Key", "net half side")
 
 
 @dataclass
@@ -112,23 +124,27 @@ class Channel:
     pins: list = field(default_factory=list)
     rail_below: str = ""
     rail_above: str = ""
+    keys: set = field(default_factory=set)
     tracks: dict = field(default_factory=dict)  # key: index
-    spans: dict = field(default_factory=dict)  # key: (x0, x1)
+    extents: dict = field(default_factory=dict)  # key: (left, right) of its second metal
     count: int = 0  # tracks, or beside a rail those between the row and the rail
     split: set = field(default_factory=set)  # nets with a track for each side
+    twist: tuple = ()  # two partner nets that trade tracks at the axis
 
     def key(self, pin):
-        """A track key: (net, side) for a net split in two, else (net, "")."""
-        return (pin.net, pin.side if pin.net in self.split else "")
+        return Key(pin.net, pin.half, pin.side if pin.net in self.split else "")
 
-    def keys(self, net):
-        return [key for key in self.tracks if key[0] == net]
+    def keys_of(self, net):
+        return sorted(key for key in self.tracks if key.net == net)
 
     def track_y(self, key):
         return self.first + self.tracks[key] * self.step
 
     def to_rail(self, pin):
         return (pin.side == "above" and pin.net == self.rail_below) or (pin.side == "below" and pin.net == self.rail_above)
+
+    def routed(self):
+        return [pin for pin in self.pins if not self.to_rail(pin)]
 
 
 def cell_shape(cell):
@@ -201,89 +217,34 @@ class Drawing:
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(text, x, y))
 
 
-def constraints(channel, trunks):
-    """The x span of each track key, and for each key the keys whose tracks must lie under it."""
-    routed = [pin for pin in channel.pins if not channel.to_rail(pin)]
-    spans = {}
-    for pin in routed:
-        key = channel.key(pin)
-        low, high = spans.get(key, (pin.x, pin.x))
-        spans[key] = (min(low, pin.x), max(high, pin.x))
-    for key, (low, high) in spans.items():
-        if key[0] in trunks:
-            spans[key] = (min(low, trunks[key[0]]), max(high, trunks[key[0]]))
-    under = {key: set() for key in spans}
+def clash(extent, other):
+    """Whether two tracks' second metal on one line would come closer than the spacing."""
+    return extent[0] < other[1] + METAL_GAP and other[0] < extent[1] + METAL_GAP
+
+
+def under_constraints(channel):
+    """For each key, the keys whose tracks must lie under it, so that stubs from both sides don't meet."""
+    routed = channel.routed()
+    under = {key: set() for key in channel.keys}
     for low in routed:
         for high in routed:
             if (low.side == "below" and high.side == "above" and channel.key(low) != channel.key(high)
-                    and abs(low.x - high.x) < STUB + 140):
+                    and abs(low.x - high.x) < STUB + METAL_GAP):
                 under[channel.key(high)].add(channel.key(low))
-    return spans, under
+    return under
 
 
-def ordered(spans, under):
-    """The keys, each after those that must lie under it; None if stubs from both sides would cross."""
-    order, pending = [], sorted(spans, key=lambda key: spans[key])
+def ordered(groups, under):
+    """The groups of keys, each after those that must lie under it; None if stubs from both sides would cross."""
+    order, done, pending = [], set(), list(groups)
     while pending:
-        ready = [key for key in pending if under[key] <= set(order)]
+        ready = [group for group in pending if all(under[key] <= done | set(group) for key in group)]
         if not ready:
             return None
         order.append(ready[0])
+        done |= set(ready[0])
         pending.remove(ready[0])
     return order
-
-
-def assign_tracks(channel, trunks):
-    """Give each key of the channel a track, packed from the left edge."""
-    spans, under = constraints(channel, trunks)
-    order = ordered(spans, under)
-    if order is None:
-        raise PlacementError(f"stubs of {', '.join(sorted(key[0] for key in spans))} would cross in a channel")
-
-    # Put each key on the lowest free track above those it must clear
-    used = []
-    for key in order:
-        low, high = spans[key]
-        index = max((channel.tracks[other] + 1 for other in under[key]), default=0)
-        while index < len(used) and any(low < other_high + 2 * TRACK_END + 140 and other_low < high + 2 * TRACK_END + 140
-                                         for other_low, other_high in used[index]):
-            index += 1
-        if index == len(used):
-            used.append([])
-        used[index].append((low, high))
-        channel.tracks[key] = index
-    channel.spans = spans
-    channel.count = len(used)
-
-
-def assign_rail_tracks(channel, trunks):
-    """Give each key a track beside a rail, where the row's drains and sources face it.
-
-    Track 0 runs over the row at INNER_TRACK from its edge, track 1 a pitch further in, and so on, as far as every
-    terminal of the key still holds the via; negative tracks lie between the row and the rail. Keys that can go
-    deepest are placed first, to leave the shallow tracks to short terminals.
-    """
-    spans, _ = constraints(channel, trunks)
-
-    # Find how deep each key's shortest terminal lets it go
-    reach = {}
-    for pin in channel.pins:
-        if not channel.to_rail(pin):
-            depth = (pin.length - INNER_TRACK - VIA1_REACH) // TRACK_PITCH
-            reach[channel.key(pin)] = min(reach.get(channel.key(pin), depth), depth)
-
-    # Put each key on the deepest free track it reaches
-    used = {}
-    for key in sorted(spans, key=lambda key: (-reach[key], spans[key])):
-        low, high = spans[key]
-        level = reach[key]
-        while any(low < other_high + 2 * TRACK_END + 140 and other_low < high + 2 * TRACK_END + 140
-                  for other_low, other_high in used.get(level, [])):
-            level -= 1
-        used.setdefault(level, []).append((low, high))
-        channel.tracks[key] = level
-    channel.spans = spans
-    channel.count = max([0, *(-level for level in used)])
 
 
 def channel_height(channel):
@@ -295,82 +256,135 @@ def snap(value, grid=5):
 
 
 class Floorplan:
-    """Rows of transistors between a bottom and a top tap rail, with a wiring channel under, between and over them.
+    """Rows of transistors between a bottom and a top tap rail, mirror-symmetric about a vertical axis.
 
-    A terminal is joined by a first-metal stub to a second-metal track in the channel beside it, and a net that
-    lies in several channels, or on a rail, gets one third-metal trunk across them.
+    A terminal is joined by a first-metal stub to a second-metal track in the channel beside it, and the tracks of a
+    net in several channels, or on a rail, are joined by a third-metal trunk. The mirror maps each net of pairs onto
+    its partner and every other net onto itself. A paired net gets separate tracks and trunks on each side of the
+    axis, mirror images of its partner's, and its two sides are joined in one channel where it trades tracks with
+    its partner at the axis (the twist). Every other net's tracks are centred on the axis, and its trunk lies on the
+    axis or is drawn twice, once on each side.
     """
 
-    def __init__(self, layout, top, shapes, rows, rails=("VSS", "VDD")):
+    def __init__(self, layout, top, shapes, rows, pairs, rails=("VSS", "VDD")):
         self.drawing = Drawing(layout, top)
         self.layout, self.top = layout, top
         self.shapes, self.rows = shapes, rows
+        self.pairs = {**pairs, **{partner: net for net, partner in pairs.items()}}
         self.low_rail, self.high_rail = rails
         self.channels = [Channel() for _ in range(len(rows) + 1)]
         self.channels[0].rail_below = self.low_rail
         self.channels[-1].rail_above = self.high_rail
-        self.trunks = {}
         self._place_units()
         self._collect_pins()
         self._split_crossings()
+        self._choose_twists()
         self._place_trunks()
         for index, channel in enumerate(self.channels):
+            channel.extents = self._extents(channel)
             if self._beside_rail(index):
-                assign_rail_tracks(channel, self.trunks)
+                self._assign_rail_tracks(channel)
             else:
-                assign_tracks(channel, self.trunks)
+                self._assign_tracks(channel)
         self._stack()
+
+    # Mirror
+
+    def mirror_net(self, net):
+        return self.pairs.get(net, net)
+
+    def mirror_key(self, key):
+        return Key(self.mirror_net(key.net), {"left": "right", "right": "left"}.get(key.half, ""), key.side)
+
+    def mirror_x(self, x):
+        return 2 * self.axis - x
+
+    def _is_mirror(self, unit, other):
+        """Whether the unit is the mirror image of the other, net for net."""
+        return unit.dummy == other.dummy and unit.pins == {terminal: self.mirror_net(net) for terminal, net in other.pins.items()}
+
+    def _bundles(self, keys):
+        """The keys in groups that take one track: a key with its mirror image."""
+        groups, seen = [], set()
+        for key in sorted(keys):
+            if key not in seen:
+                group = tuple(sorted({key, self.mirror_key(key)} & set(keys)))
+                groups.append(group)
+                seen |= set(group)
+        return groups
 
     # Placement
 
     def _place_units(self):
-        widths = []
-        for row in self.rows:
-            x, row.placed, previous_well = 0, [], None
-            for number, group in enumerate(row.groups):
-                last = None  # (turned shape at x, net on its right)
-                mirrors = []
-                symmetric = all((unit.cell, unit.pins) == (other.cell, other.pins) for unit, other in zip(group, reversed(group)))
-                for index, unit in enumerate(group):
-                    shape = self.shapes[unit.cell]
-                    well = not shape.well.empty()
-                    if index == 0 and number > 0:
-                        x += (WELL_GAP if well != previous_well else GROUP_GAP) - DIFF_GAP
-                    previous_well = well
-
-                    # Turn the unit to share a drain or source with the last, else mirror the right half of the
-                    # group. A symmetric group's right half is always the mirror image of its left half.
-                    partner = len(group) - 1 - index
-                    if symmetric and partner < index:
-                        choices = [not mirrors[partner]]
-                    else:
-                        choices = [index >= len(group) / 2, index < len(group) / 2]
-                    mirror, overlap = choices[0], None
-                    for choice in choices:
-                        turned = shape.moved(db.Trans(self._orientation(choice, row)))
-                        if last and unit.pins["S" if choice else "D"] == last[1]:
-                            overlap = shareable(last[0], turned.moved(db.Trans(db.Vector(x - turned.diff.left, 0))))
-                            if overlap is not None:
-                                mirror = choice
-                                break
-                    mirrors.append(mirror)
-                    turned = shape.moved(db.Trans(self._orientation(mirror, row)))
-                    if overlap is not None:
-                        x -= DIFF_GAP + overlap
-
-                    # Line up the drains and sources of the row
-                    anchor = turned.diff.bottom if row.gates == "up" else turned.diff.top
-                    trans = db.Trans(self._orientation(mirror, row), db.Vector(x - turned.diff.left, -anchor))
-                    row.placed.append((unit, trans, shape.moved(trans), number))
-                    last = (shape.moved(trans).moved(db.Trans(db.Vector(0, anchor))), unit.pins["D" if mirror else "S"])
-                    x += turned.diff.width() + DIFF_GAP
-            widths.append(x - DIFF_GAP)
-
-        # Centre the rows
+        widths = [self._place_row(row) for row in self.rows]
         widest = max(widths)
         self.width = widest + 2 * MARGIN
+        self.axis = self.width // 2
         for row, width in zip(self.rows, widths):
-            row.dx = MARGIN + snap((widest - width) / 2)
+            row.dx = self.axis - width // 2
+            if row.spread and len(row.groups) > 1:
+                push = (widest - width) // 2
+                last = len(row.groups) - 1
+                for index, (unit, trans, shape, number) in enumerate(row.placed):
+                    shift = {0: -push, last: push}.get(number, 0)
+                    if shift:
+                        move = db.Trans(db.Vector(shift, 0))
+                        row.placed[index] = (unit, move * trans, shape.moved(move), number)
+            self._check_symmetry(row)
+
+    def _place_row(self, row):
+        """Place the row's units from x = 0; returns the row's width.
+
+        Each unit is turned to share a drain or source with the last, else the right half of its group is mirrored.
+        A unit right of the middle whose partner left of it is its mirror image, net for net, is turned the other way.
+        Dummies share no diffusion with units, so that the drains at the ends of a matched row stay alike.
+        """
+        units = [(unit, number, index, len(group)) for number, group in enumerate(row.groups) for index, unit in enumerate(group)]
+        x, row.placed, mirrors, previous_well, last = 0, [], [], None, None
+        for position, (unit, number, index, size) in enumerate(units):
+            shape = self.shapes[unit.cell]
+            well = not shape.well.empty()
+            if index == 0:
+                last = None
+                if number > 0:
+                    x += (WELL_GAP if well != previous_well else GROUP_GAP) - DIFF_GAP
+            previous_well = well
+
+            # Pick the turn
+            partner = len(units) - 1 - position
+            if partner < position and self._is_mirror(unit, units[partner][0]):
+                choices = [not mirrors[partner]]
+            else:
+                choices = [index >= size / 2, index < size / 2]
+            mirror, overlap = choices[0], None
+            for choice in choices:
+                turned = shape.moved(db.Trans(self._orientation(choice, row)))
+                if last and unit.pins["S" if choice else "D"] == last[2] and last[1] == unit.dummy:
+                    overlap = shareable(last[0], turned.moved(db.Trans(db.Vector(x - turned.diff.left, 0))))
+                    if overlap is not None:
+                        mirror = choice
+                        break
+            mirrors.append(mirror)
+            turned = shape.moved(db.Trans(self._orientation(mirror, row)))
+            if overlap is not None:
+                x -= DIFF_GAP + overlap
+
+            # Line up the drains and sources of the row
+            anchor = turned.diff.bottom if row.gates == "up" else turned.diff.top
+            trans = db.Trans(self._orientation(mirror, row), db.Vector(x - turned.diff.left, -anchor))
+            row.placed.append((unit, trans, shape.moved(trans), number))
+            last = (shape.moved(trans).moved(db.Trans(db.Vector(0, anchor))), unit.dummy, unit.pins["D" if mirror else "S"])
+            x += turned.diff.width() + DIFF_GAP
+        return x - DIFF_GAP
+
+    def _check_symmetry(self, row):
+        left = min(shape.diff.left for _, _, shape, _ in row.placed) + row.dx
+        right = max(shape.diff.right for _, _, shape, _ in row.placed) + row.dx
+        if left + right != 2 * self.axis:
+            raise PlacementError(f"row {row.name} is not centred on the axis")
+        for (_, _, shape, _), (_, _, other, _) in zip(row.placed, reversed(row.placed)):
+            if shape.diff.left + other.diff.right != left + right - 2 * row.dx:
+                raise PlacementError(f"the units of row {row.name} do not lie in mirror-image places")
 
     @staticmethod
     def _orientation(mirror, row):
@@ -391,46 +405,211 @@ class Floorplan:
                 toward_below = (row.gates == "down") == (terminal == "G")
                 channel, side = (below, "above") if toward_below else (above, "below")
                 edge = box.bottom if toward_below else box.top
-                channel.pins.append(Pin(unit.pins[terminal], box.center().x, edge, side, box.height(), row))
+                net, x = unit.pins[terminal], box.center().x
+                half = ""
+                if net in self.pairs:
+                    if x == self.axis:
+                        raise PlacementError(f"a terminal of {net} lies on the axis, where its mirror partner {self.pairs[net]} would be")
+                    half = "left" if x < self.axis else "right"
+                channel.pins.append(Pin(net, x, edge, side, box.height(), row, half))
+        for channel in self.channels:
+            channel.keys = {channel.key(pin) for pin in channel.routed()}
 
     def _split_crossings(self):
         """Split the nets on both sides of a channel whose stubs would otherwise cross; their trunk joins the halves."""
         for channel in self.channels:
-            if ordered(*constraints(channel, {})) is None:
+            if ordered(self._bundles(channel.keys), under_constraints(channel)) is None:
                 sides = {}
-                for pin in channel.pins:
-                    if not channel.to_rail(pin):
-                        sides.setdefault(pin.net, set()).add(pin.side)
+                for pin in channel.routed():
+                    sides.setdefault(pin.net, set()).add(pin.side)
                 channel.split = {net for net, found in sides.items() if len(found) == 2}
+                channel.keys = {channel.key(pin) for pin in channel.routed()}
 
-    def _places(self, net):
-        """(channel index, track key) of each of the net's tracks, and (-1 or len(channels), None) for its rail."""
-        places = sorted({(index, channel.key(pin)) for index, channel in enumerate(self.channels)
-                         for pin in channel.pins if pin.net == net and not channel.to_rail(pin)})
-        if places and net == self.low_rail:
-            places.insert(0, (-1, None))
-        if places and net == self.high_rail:
-            places.append((len(self.channels), None))
-        return places
+    def _choose_twists(self):
+        """Pick for each pair with terminals on both sides of the axis the channel where the two trade tracks.
 
-    def _place_y(self, place):
-        index, key = place
-        return self.channels[index].track_y(key) if key else self.rail_y(self.low_rail if index < 0 else self.high_rail)
+        This is the lowest channel that holds both nets, away from the rails, with no terminal near the axis.
+        """
+        self.twists = []
+        for net, partner in sorted(self.pairs.items()):
+            halves = {pin.half for channel in self.channels for pin in channel.routed() if pin.net == net}
+            if net > partner or len(halves) < 2:
+                continue
+            for index, channel in enumerate(self.channels):
+                nets = {pin.net for pin in channel.routed()}
+                near = any(abs(pin.x - self.axis) < TWIST + STUB + METAL_GAP for pin in channel.routed())
+                if ({net, partner} <= nets and not near and not channel.twist and not self._beside_rail(index)
+                        and not {net, partner} & channel.split):
+                    channel.twist = (net, partner)
+                    channel.keys |= {Key(name, half, "") for name in (net, partner) for half in ("left", "right")}
+                    self.twists.append(index)
+                    break
+            else:
+                raise PlacementError(f"no channel has room for {net} and {partner} to cross at the axis")
+
+    # Trunks
+
+    def _systems(self):
+        """The places that each trunk joins, by (net, half): (channel index, key), or (-1 or len(channels), None) for a rail."""
+        systems = {}
+        for index, channel in enumerate(self.channels):
+            for key in channel.keys:
+                systems.setdefault((key.net, key.half), []).append((index, key))
+        for (net, _), places in systems.items():
+            if net == self.low_rail:
+                places.append((-1, None))
+            if net == self.high_rail:
+                places.append((len(self.channels), None))
+        return {system: sorted(places, key=lambda place: (place[0], place[1] or ())) for system, places in systems.items()
+                if len(places) > 1}
+
+    def _wanted(self, system):
+        """The mean distance of the system's terminals from the axis."""
+        xs = [abs(pin.x - self.axis) for channel in self.channels for pin in channel.routed() if (pin.net, pin.half) == system]
+        return sum(xs) / len(xs) if xs else TWIST
 
     def _place_trunks(self):
-        nets = sorted({pin.net for channel in self.channels for pin in channel.pins})
-        for net in nets:
-            if len(self._places(net)) < 2:
+        """Place each trunk near the mean of its terminals, the mirror images together, the axis first to nets near it."""
+        self.systems = self._systems()
+        self.trunks = {}
+        placed = []  # (x, lowest channel, highest channel)
+        twisted = {net for index in self.twists for net in self.channels[index].twist}
+
+        def free(x, net, low, high):
+            if not MARGIN + TRUNK // 2 <= x <= self.width - MARGIN - TRUNK // 2:
+                return False
+            clearance = TWIST + TRUNK + METAL3_GAP if net in twisted else TWIST_CLEARANCE
+            if any(low <= index <= high for index in self.twists) and abs(x - self.axis) < clearance:
+                return False
+            return all(abs(x - other) >= TRUNK_PITCH or high < other_low or other_high < low
+                       for other, other_low, other_high in placed)
+
+        for system in sorted(self.systems, key=lambda system: (self._wanted(system), system)):
+            if system in self.trunks:
                 continue
-            xs = [pin.x for channel in self.channels for pin in channel.pins if pin.net == net and not channel.to_rail(pin)]
-            wanted = snap(sum(xs) / len(xs), 10)
-            for step in range(200):
-                x = wanted + (step + 1) // 2 * TRUNK_PITCH // 2 * (1 if step % 2 else -1)
-                if MARGIN <= x <= self.width - MARGIN and all(abs(x - other) >= TRUNK_PITCH for other in self.trunks.values()):
-                    self.trunks[net] = x
+            net, half = system
+            places = self.systems[system]
+            low, high = places[0][0], places[-1][0]
+            wanted = self._wanted(system)
+            # Offer the axis first to a net whose terminals lie near it
+            distances = sorted(range(0, self.width // 2, TRUNK_PITCH // 2), key=lambda distance: (abs(distance - wanted), distance))
+            if not half and wanted < TRUNK_PITCH:
+                distances.remove(0)
+                distances.insert(0, 0)
+            for distance in distances:
+                if half:
+                    if distance < TRUNK_PITCH // 2:
+                        continue
+                    x = self.axis - distance if half == "left" else self.axis + distance
+                    xs = [x, self.mirror_x(x)]
+                else:
+                    xs = [self.axis] if distance == 0 else [self.axis - distance, self.axis + distance]
+                if all(free(x, net, low, high) for x in xs):
                     break
             else:
                 raise PlacementError(f"no room for a trunk of {net}")
+            if half:
+                self.trunks[system] = [xs[0]]
+                self.trunks[(self.mirror_net(net), {"left": "right", "right": "left"}[half])] = [xs[1]]
+            else:
+                self.trunks[system] = xs
+            placed += [(x, low, high) for x in xs]
+
+    # Tracks
+
+    def _extents(self, channel):
+        """The second metal of each key: from its terminals and trunks, and on the axis's side from its twist."""
+        extents = {}
+        for key in channel.keys:
+            xs = [pin.x for pin in channel.routed() if channel.key(pin) == key]
+            xs += self.trunks.get((key.net, key.half), [])
+            if not xs:
+                raise PlacementError(f"{key.net} has a track with nothing on it")
+            low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
+            if key.net in channel.twist:
+                if key.half == "left":
+                    high = self.axis - TWIST + TRUNK // 2
+                else:
+                    low = self.axis + TWIST - TRUNK // 2
+                if low >= high:
+                    raise PlacementError(f"{key.net} has terminals too near the axis to cross over there")
+            if not key.half:
+                low, high = min(low, self.mirror_x(high)), max(high, self.mirror_x(low))
+            extents[key] = (low, high)
+        return extents
+
+    def _assign_tracks(self, channel):
+        """Give each key of the channel a track, the lowest free one above those it must clear; a key and its mirror
+        image share a track, and a twist's keys go first."""
+        under = under_constraints(channel)
+        groups = sorted(self._bundles(channel.keys),
+                        key=lambda group: (group[0].net not in channel.twist, min(channel.extents[key][0] for key in group), group))
+        order = ordered(groups, under)
+        if order is None:
+            raise PlacementError(f"stubs of {', '.join(sorted({key.net for key in channel.keys}))} would cross in a channel")
+        used = []
+        for group in order:
+            self._check_group(channel, group, under)
+            index = max((channel.tracks[other] + 1 for key in group for other in under[key]), default=0)
+            while index < len(used) and any(clash(channel.extents[key], other) for key in group for other in used[index]):
+                index += 1
+            if index == len(used):
+                used.append([])
+            used[index] += [channel.extents[key] for key in group]
+            for key in group:
+                channel.tracks[key] = index
+        channel.count = len(used)
+        self._settle(channel, order)
+
+    def _settle(self, channel, groups):
+        """Move keys whose stubs all come from above up, and those whose stubs all come from below down, as far as
+        the tracks are free, to keep stubs short and out of each other's way."""
+        sides = {}
+        for pin in channel.routed():
+            sides.setdefault(channel.key(pin), set()).add(pin.side)
+        for side, direction in (("above", -1), ("below", 1)):
+            movable = [group for group in groups if all(sides.get(key) == {side} and key.net not in channel.twist for key in group)]
+            for group in sorted(movable, key=lambda group: direction * channel.tracks[group[0]]):
+                current = channel.tracks[group[0]]
+                targets = range(channel.count - 1, current, -1) if side == "above" else range(0, current)
+                for target in targets:
+                    others = [channel.extents[key] for key, index in channel.tracks.items() if index == target and key not in group]
+                    if not any(clash(channel.extents[key], other) for key in group for other in others):
+                        for key in group:
+                            channel.tracks[key] = target
+                        break
+
+    def _assign_rail_tracks(self, channel):
+        """Give each key a track beside a rail, where the row's drains and sources face it.
+
+        Track 0 runs over the row at INNER_TRACK from its edge, track 1 a pitch further in, and so on, as far as every
+        terminal of the key still holds the via; negative tracks lie between the row and the rail. Keys that can go
+        deepest are placed first, to leave the shallow tracks to short terminals.
+        """
+        reach = {}
+        for pin in channel.routed():
+            depth = (pin.length - INNER_TRACK - VIA1_REACH) // TRACK_PITCH
+            reach[channel.key(pin)] = min(reach.get(channel.key(pin), depth), depth)
+        used = {}
+        groups = self._bundles(channel.keys)
+        for group in sorted(groups, key=lambda group: (-min(reach[key] for key in group), min(channel.extents[key][0] for key in group), group)):
+            self._check_group(channel, group)
+            level = min(reach[key] for key in group)
+            while any(clash(channel.extents[key], other) for key in group for other in used.get(level, [])):
+                level -= 1
+            used.setdefault(level, []).extend(channel.extents[key] for key in group)
+            for key in group:
+                channel.tracks[key] = level
+        channel.count = max([0, *(-level for level in used)])
+
+    def _check_group(self, channel, group, under=None):
+        """A key and its mirror image share a track, so they must neither meet at the axis nor need to cross."""
+        if len(group) < 2:
+            return
+        if clash(channel.extents[group[0]], channel.extents[group[1]]):
+            raise PlacementError(f"the tracks of {group[0].net} and {group[1].net} meet at the axis")
+        if under and (group[0] in under[group[1]] or group[1] in under[group[0]]):
+            raise PlacementError(f"the stubs of {group[0].net} and {group[1].net} would cross at the axis")
 
     def _beside_rail(self, index):
         """Whether the channel lies between a rail and a row that turns its drains and sources to it."""
@@ -480,7 +659,7 @@ class Floorplan:
 
     def _row_edges(self, row):
         boxes = [box for _, _, box in self._terminals(row)]
-        boxes += [shape.gate for _, _, shape, _ in row.placed]
+        boxes += [shape.gate.moved(row.dx, 0) for _, _, shape, _ in row.placed]
         return min(box.bottom for box in boxes), max(box.top for box in boxes)
 
     # Devices, wells and taps
@@ -569,7 +748,7 @@ class Floorplan:
 
         # Contact it to the rail, keeping 0.12 um of tap beyond the end contacts
         count = (right - left - 2 * 120 - CONTACT) // CONTACT_PITCH + 1
-        start = snap((left + right - (count - 1) * CONTACT_PITCH) / 2)
+        start = self.axis - (count - 1) * CONTACT_PITCH // 2
         for index in range(count):
             x = start + index * CONTACT_PITCH
             self.drawing.centred("licon", x, y, CONTACT, CONTACT)
@@ -604,43 +783,77 @@ class Floorplan:
 
     def draw_tracks(self, net):
         for channel in self.channels:
-            for key in channel.keys(net):
-                low, high = channel.spans[key]
+            for key in channel.keys_of(net):
+                low, high = channel.extents[key]
                 y = channel.track_y(key)
-                self.drawing.box("met2", low - TRACK_END, y - TRACK // 2, high + TRACK_END, y + TRACK // 2)
+                self.drawing.box("met2", low, y - TRACK // 2, high, y + TRACK // 2)
 
     def draw_trunk(self, net):
-        """Join the net's tracks and its rail in third metal."""
-        if net not in self.trunks:
-            return
-        x = self.trunks[net]
-        places = self._places(net)
-        ys = [self._place_y(place) for place in places]
-        self.drawing.box("met3", x - TRUNK // 2, min(ys) - TRUNK // 2, x + TRUNK // 2, max(ys) + TRUNK // 2)
-        for (index, key), y in zip(places, ys):
-            if key is None:
-                self.drawing.centred("via1", x, y, VIA1, VIA1)
-            self.drawing.via2(x, y)
+        """Join the net's tracks and its rail in third metal, each side on its own for a paired net."""
+        for system, places in self.systems.items():
+            if system[0] != net:
+                continue
+            ys = [self._place_y(place) for place in places]
+            for x in self.trunks[system]:
+                self.drawing.box("met3", x - TRUNK // 2, min(ys) - TRUNK // 2, x + TRUNK // 2, max(ys) + TRUNK // 2)
+                for (index, key), y in zip(places, ys):
+                    if key is None:
+                        self.drawing.centred("via1", x, y, VIA1, VIA1)
+                    self.drawing.via2(x, y)
+
+    def _place_y(self, place):
+        index, key = place
+        return self.channels[index].track_y(key) if key else self.rail_y(self.low_rail if index < 0 else self.high_rail)
+
+    def draw_twists(self):
+        """Draw where each pair trades tracks: the net on the lower track at the left rises in third metal, the other
+        falls in first metal under it."""
+        for channel in self.channels:
+            if not channel.twist:
+                continue
+            lower, upper = sorted(channel.twist, key=lambda net: channel.tracks[Key(net, "left", "")])
+            low, high = channel.track_y(Key(lower, "left", "")), channel.track_y(Key(upper, "left", ""))
+            left, right = self.axis - TWIST, self.axis + TWIST
+            half = TRUNK // 2
+
+            # Lift the lower net over the axis
+            self.drawing.via2(left, low)
+            self.drawing.box("met3", left - half, low - half, right + half, low + half)
+            self.drawing.box("met3", right - half, low - half, right + half, high + half)
+            self.drawing.via2(right, high)
+
+            # Drop the upper net under it
+            self.drawing.via1(left, high)
+            self.drawing.box("met1", left - STUB // 2, low - VIA1_REACH, left + STUB // 2, high + VIA1_REACH)
+            self.drawing.box("met1", left - STUB // 2, low - VIA1_REACH, right + STUB // 2, low + VIA1_REACH)
+            self.drawing.via1(right, low)
 
     def _vias(self, xs, y):
-        """Draw the vias of one track; stubs that meet from both sides share a pad and, if close, one via."""
-        previous = last_via = None
+        """Draw the vias of one track. Stubs closer than the first-metal spacing share a pad, and if too close for a
+        via each they share one in their middle, which keeps a symmetric group of stubs symmetric."""
+        clusters = []
         for x in xs:
-            if previous is not None and x - previous < STUB + 140:
-                self.drawing.box("met1", previous - STUB // 2, y - VIA1_REACH, x + STUB // 2, y + VIA1_REACH)
-            if last_via is None or x - last_via >= VIA1 + 170:
-                self.drawing.via1(x, y)
-                last_via = x
-            previous = x
+            if clusters and x - clusters[-1][-1] < STUB + METAL_GAP:
+                clusters[-1].append(x)
+            else:
+                clusters.append([x])
+        for cluster in clusters:
+            if cluster[-1] > cluster[0]:
+                self.drawing.box("met1", cluster[0] - STUB // 2, y - VIA1_REACH, cluster[-1] + STUB // 2, y + VIA1_REACH)
+            if all(later - earlier >= VIA1 + 170 for earlier, later in zip(cluster, cluster[1:])):
+                for x in cluster:
+                    self.drawing.via1(x, y)
+            else:
+                self.drawing.via1(snap((cluster[0] + cluster[-1]) / 2), y)
 
     def label(self, net):
         """Put the net's text on its first track, or on its rail."""
         if net in (self.low_rail, self.high_rail):
-            self.drawing.label("met1", net, self.width // 2, self.rail_y(net))
+            self.drawing.label("met1", net, self.axis, self.rail_y(net))
             return
         for channel in self.channels:
-            for key in channel.keys(net):
-                low, high = channel.spans[key]
+            for key in channel.keys_of(net):
+                low, high = channel.extents[key]
                 self.drawing.label("met2", net, snap((low + high) / 2), channel.track_y(key))
                 return
         raise PlacementError(f"the net {net} has no track to carry its label")

@@ -43,6 +43,14 @@ A command that is not written yet prints one line and exits with status 2.
 | `lock` | copies the locked sign-off files into the project |
 | `clean` | removes `build/` |
 
+## Documents
+
+| document | contains |
+| --- | --- |
+| `doc/sense-latch-hand-calculation.md` | the sense latch sizing and the estimates behind it |
+| `doc/sense-latch-results.md` | the sense latch figures after extraction, from the last whole sign-off run |
+| `doc/benches.md` | the sensor model and the decision and power testbenches |
+
 ## Repository layout
 
 | folder | contains |
