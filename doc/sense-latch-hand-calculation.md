@@ -115,6 +115,14 @@ The figure is the mean current from VDD at a 1 MHz clock, less the sensor's drai
 
 At 1 MHz the hand figure is 0.22 uA. The power testbench gives 0.241 uA on the schematic at the same point (`signoff sim signoff/encoder-5v.toml power --schematic --corner tt --at temp=27 --at vdd=1.8`), 11 % above the estimate. A factor of 2 in either would show. The limit is 5 uA, so the latch uses about a twentieth of it. The largest figure in the schematic runs is at 125 °C and 1.98 V (see the table in the last section).
 
+## Layout symmetry
+
+Both nodes fall together at (I_S + I_F/2)/C before they split, so any difference ΔC between the capacitances of LEFT and RIGHT acts as an input current of (ΔC/C)·(I_S + I_F/2). At 11 uA into 35 fF, 1 fF of difference is worth 0.3 uA, or 6 % of the branch current. Unequal coupling from CLK, CLKN and CLKB kicks the two nodes unequally at the clock edge in the same way. The layout must therefore give LEFT and RIGHT equal parasitics to a small fraction of a femtofarad.
+
+The first layout placed each pair as one ABBA row with shared diffusion (LEFT, FOOT, RIGHT, FOOT, LEFT), which gave LEFT twice the nfet drain junction of RIGHT, and routed the clock wires nearer to LEFT. Its extracted netlist passed DRC and LVS but missed the 8 % row in 129 of 800 runs. The offset study (`doc/hand/latch_offset.py`, which sweeps dI in 0.5 % steps without mismatch or noise) found a systematic offset of +4.75 % to +7.25 % of the branch current at the four conditions it runs, against ±0.25 % for the schematic. Removing the clock couplings from that netlist moved the offset to −3.25 %, and equalising the junctions as well moved it to −5.75 %, so no single parasitic was to blame.
+
+The layout is now mirror-symmetric about a vertical axis that maps LEFT onto RIGHT and Q onto QB. Each pair is a cross-quad in two rows (A B over B A), which is common-centroid and maps onto itself with A and B exchanged. The shared devices and the clock wires sit on the axis, and LEFT and RIGHT trade tracks once, on the axis, where they cross. In the extraction, every coupling of LEFT and of RIGHT to another net agrees within 0.02 fF, and the offset study gives +0.25 % at all four conditions, the same as the schematic within its step. The symmetry costs area, because six matched rows are needed, so the cell is 245 um² against the 150 um² stretch row.
+
 ## Schematic results
 
 The whole Monte Carlo on the schematic (`signoff sim signoff/encoder-5v.toml decision power --schematic`, 40 samples at each of the 20 conditions) gave these worst figures.
@@ -140,4 +148,4 @@ The 2 % row asks for an offset four times smaller than the 8 % row. Three schema
 | 2 | 0.42/8 | 2/2 | 41 of 800 | 27.2 ns | larger cell, misses concentrate at 1.98 V and −40 °C |
 | 3 | 0.42/20 | 2/2 | 1 of 40 at several conditions | up to 30 ns | every ss run stopped with "Timestep too small" about 7 ns after the clock edge |
 
-The misses follow the foot current, as the window argument says, and the pfet pair's area. Attempt 3 shows that a very weak foot leaves the nodes drifting near the nfet threshold, where ngspice failed to converge at ss in all 160 runs. A void run fails sign-off, so such a design can't be signed off as it stands. Meeting the 2 % row needs about four times less offset than the committed sizing has, which means a pfet pair of roughly 10 um² per device and a foot near the point where the decision hangs. The committed sizing keeps the most margin on the binding rows within the 150 um² area, and the 2 % row stays open in `signoff/pending` with its best figure. The attempts were run on copies of the netlist outside the repository, so this table is their record.
+The misses follow the foot current, as the window argument says, and the pfet pair's area. Attempt 3 shows that a very weak foot leaves the nodes drifting near the nfet threshold, where ngspice failed to converge at ss in all 160 runs. A void run fails sign-off, so such a design can't be signed off as it stands. Meeting the 2 % row needs about four times less offset than the committed sizing has, which means a pfet pair of roughly 10 um² per device and a foot near the point where the decision hangs. The committed sizing keeps the most margin on the binding rows, and the 2 % row stays open in `signoff/pending` with its best figure. After extraction the committed design misses it in only 14 of 800 runs, because the symmetric wiring capacitance slows the common fall (`doc/sense-latch-results.md`). The attempts were run on copies of the netlist outside the repository, so this table is their record.
