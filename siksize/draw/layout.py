@@ -5,12 +5,12 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import kit
+from ..config import ConfigError, read_variant
 from .devices import SizingError, devices, load_sizing, ports
 from .place import Floorplan, PlacementError, Row, Unit, cell_shape
 
@@ -210,15 +210,10 @@ def draw_sense_latch(found, magic_folder, gds):
 
 def draw_layouts(variant: str, root: Path) -> list[Path]:
     root = Path(root)
-    config_path = root / "cfg" / f"{variant}.toml"
-    if not config_path.is_file():
-        raise LayoutError(f"variant {variant!r} has no configuration {config_path}")
     try:
-        config = tomllib.loads(config_path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LayoutError(f"{config_path} can't be read: {error}") from None
-    if not isinstance(config.get("sizing"), str):
-        raise LayoutError(f"{config_path} names no sizing file (key sizing)")
+        config = read_variant(variant, root)
+    except ConfigError as error:
+        raise LayoutError(str(error)) from None
     found = devices(CELL, load_sizing(root / config["sizing"]))
 
     folder = root / "build" / variant

@@ -7,12 +7,12 @@ import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from pathlib import Path
 
 import jinja2
 
 from .. import kit
+from ..config import ConfigError, read_variant
 from .devices import CELLS, SizingError, devices, load_sizing, ports
 
 XSCHEM_VERSION = "3.4.7"
@@ -61,19 +61,6 @@ def number(value):
 
 def command(variant):
     return f"siksize draw {variant}"
-
-
-def read_config(variant, root):
-    path = root / "cfg" / f"{variant}.toml"
-    if not path.is_file():
-        raise SchematicError(f"{path} does not exist; every variant needs cfg/<variant>.toml")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SchematicError(f"{path} can't be read: {error}") from None
-    if not isinstance(config.get("sizing"), str) or not config["sizing"]:
-        raise SchematicError(f"{path} has no sizing = \"...\" path")
-    return config
 
 
 def place_devices(found):
@@ -301,7 +288,10 @@ def draw_cell(cell, found, variant, root, kit_name, sizing_name):
 
 def draw_schematics(variant: str, root: Path) -> list[Path]:
     root = Path(root).resolve()
-    config = read_config(variant, root)
+    try:
+        config = read_variant(variant, root)
+    except ConfigError as error:
+        raise SchematicError(str(error)) from None
     kit_name = config.get("kit", "sky130")
     sizing_path = root / config["sizing"]
     sizing = load_sizing(sizing_path)
