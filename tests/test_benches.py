@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DECISION = BENCHES / "sense_latch_decision.sp"
 POWER = BENCHES / "sense_latch_power.sp"
+OFFSET = ROOT / "doc" / "hand" / "latch_offset.sp"
 CASES = Path(__file__).parent / "cases" / "benches"
 STEP_NS = 0.3
 WINDOW_NS = 60
@@ -280,3 +281,16 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(spice.SpiceError, match="not on PATH"):
         spice.run_deck(POWER, CASES / "supply_2ua.sp", tmp_path / "run")
+
+
+# Offset study
+
+def test_offset_study_finds_the_turning_point(tmp_path):
+    found = run(OFFSET, "offset_3pct", tmp_path)
+    assert 2.7 <= found["offset_pct"] <= 3.3
+
+
+def test_offset_study_without_a_turn_fails(tmp_path):
+    print("run: latch_offset.sp with never.sp, which never decides")
+    with pytest.raises(spice.SpiceError, match="printed no figure"):
+        spice.run_deck(OFFSET, CASES / "never.sp", tmp_path / "never")

@@ -30,7 +30,12 @@ while fraction le 0.1201
   let previous = winner
   let fraction = fraction + 0.005
 end
-let offset_pct = 100 * offset
-echo "offset_pct = $&offset_pct"
+* print the figure only where the decision turned, so that a latch that never turns fails the run
+if offset = 1
+  echo "the decision did not turn from QB to Q between -12 % and +12 %"
+else
+  let offset_pct = 100 * offset
+  echo "offset_pct = $&offset_pct"
+end
 .endc
 .end
