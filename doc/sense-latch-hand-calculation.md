@@ -15,7 +15,7 @@ This page gives the first sizing of `designs/encoder-5v/sizing.toml` and the est
 | Clock buffer | MCN1, MCP1, MCN2, MCP2 | 0.42/0.15 and 0.84/0.15 | 1 | minimum |
 | Output inverters | MONQ, MOPQ, MONQB, MOPQB | 0.42/0.15 and 0.84/0.15 | 1 | minimum, 10 fF load |
 
-Each pair device has two units, so that the layout can place the pairs as ABBA rows with a dummy at each end.
+Each pair device has two units, so that the layout can place each pair as a cross-quad (A B over B A) with a dummy at each end of every row.
 
 ## Sensor operating point
 
