@@ -3,6 +3,8 @@
 import tomllib
 from pathlib import Path
 
+PLANNED_CELLS = ("sense_latch", "level_shifter")
+
 
 class ConfigError(Exception):
     pass
@@ -18,4 +20,17 @@ def read_variant(variant, root):
         raise ConfigError(f"{path} can't be read: {error}") from None
     if not isinstance(config.get("sizing"), str) or not config["sizing"]:
         raise ConfigError(f"{path} has no sizing = \"...\" path")
+    cells = config.get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ConfigError(f"{path} needs cells = [...], a list of cell names")
+    unknown = [cell for cell in cells if cell not in PLANNED_CELLS]
+    if unknown:
+        raise ConfigError(f"{path} names unknown cells {', '.join(unknown)}; the cells are {', '.join(PLANNED_CELLS)}")
     return config
+
+
+def report_undrawn(config, drawn, what):
+    """Print the configured cells that a writer has no drawing for yet."""
+    undrawn = [cell for cell in config["cells"] if cell not in drawn]
+    if undrawn:
+        print(f"{what} not drawn yet: {', '.join(undrawn)} (siksize:command:draw in signoff/pending)", flush=True)

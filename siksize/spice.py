@@ -53,6 +53,8 @@ def model_lines(process, mismatch=False, kit="sky130"):
             if not path.is_file():
                 raise KitError(f"{path}, named in section {section} of {library}, does not exist")
             lines.append(f'.include "{path}"')
+    if not any(line.startswith(".include") for line in lines):
+        raise KitError(f"section {section} of {library} includes no continuous model file")
     return lines
 
 

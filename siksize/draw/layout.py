@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from ..config import ConfigError, read_variant
+from ..config import ConfigError, read_variant, report_undrawn
 from .devices import SizingError, devices, load_sizing, ports
 from .place import Floorplan, PlacementError, Row, Unit, cell_shape
 
@@ -214,6 +214,7 @@ def draw_layouts(variant: str, root: Path) -> list[Path]:
         config = read_variant(variant, root)
     except ConfigError as error:
         raise LayoutError(str(error)) from None
+    report_undrawn(config, [CELL], "layout")
     found = devices(CELL, load_sizing(root / config["sizing"]))
 
     folder = root / "build" / variant

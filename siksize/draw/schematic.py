@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from .. import kit
-from ..config import ConfigError, read_variant
+from ..config import ConfigError, read_variant, report_undrawn
 from .devices import CELLS, SizingError, devices, load_sizing, ports
 
 XSCHEM_VERSION = "3.4.7"
@@ -297,7 +297,8 @@ def draw_schematics(variant: str, root: Path) -> list[Path]:
     sizing = load_sizing(sizing_path)
 
     # Check every cell's sizing before anything is written
-    cells = [cell for cell in config.get("cells", list(CELLS)) if cell in CELLS]
+    cells = [cell for cell in config["cells"] if cell in CELLS]
+    report_undrawn(config, cells, "schematic")
     if not cells:
         raise SchematicError(f"cfg/{variant}.toml names none of the drawable cells {', '.join(CELLS)}")
     sized = {cell: devices(cell, sizing) for cell in cells}

@@ -1,0 +1,2 @@
+variant = "trial"
+sizing = "designs/encoder-5v/sizing.toml"

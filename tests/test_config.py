@@ -1,0 +1,54 @@
+"""Variant configuration and model header checks"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from siksize import spice
+from siksize.config import ConfigError, read_variant, report_undrawn
+from siksize.kit import KitError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "config"
+
+
+def variant_from(case, folder):
+    (folder / "cfg").mkdir(parents=True)
+    shutil.copy(CASES / f"{case}.toml", folder / "cfg" / "trial.toml")
+    return folder
+
+
+def test_encoder_variant_reads():
+    config = read_variant("encoder-5v", ROOT)
+    print(f"encoder-5v cells: {config['cells']}")
+    assert config["cells"] == ["sense_latch", "level_shifter"]
+
+
+def test_unknown_cell_fails(tmp_path):
+    print("reading a variant that names sense_lach")
+    with pytest.raises(ConfigError, match="unknown cells sense_lach"):
+        read_variant("trial", variant_from("unknown_cell", tmp_path))
+
+
+def test_missing_cell_list_fails(tmp_path):
+    print("reading a variant without cells")
+    with pytest.raises(ConfigError, match="needs cells"):
+        read_variant("trial", variant_from("no_cells", tmp_path))
+
+
+def test_undrawn_cells_are_named(capsys):
+    report_undrawn({"cells": ["sense_latch", "level_shifter"]}, ["sense_latch"], "layout")
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "layout not drawn yet: level_shifter" in printed
+
+
+def test_section_without_continuous_models_fails(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(".lib tt\n.param MC_MM_SWITCH=0\n.include corners/tt.spice\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    print("loading tt from a library whose section names only legacy files")
+    with pytest.raises(KitError, match="no continuous model file"):
+        spice.model_lines("tt")
