@@ -32,6 +32,28 @@ meas tran right_mean avg i(VMR) from=1u to=5u
 let latch = -supply_mean - left_mean - right_mean
 let supply_ua = 1e6 * latch
 echo "supply_ua = $&supply_ua"
+
+* read both outputs just before every falling clock edge
+* Each sample is taken 1 ns before the edge starts and interpolated between the two nearest time
+* points, because the transient has none of its own there. The samples are one VCLK period (1 us) apart.
+let supply = vecmax(v(vdd))
+let points = vector(length(time))
+let held = 1
+foreach cycle 1 2 3 4 5
+  let sample = $cycle * 1e-6 - 1e-9
+  let before = vecmax((time le sample) * points)
+  let after = before + 1
+  let weight = (sample - time[before]) / (time[after] - time[before])
+  let qlevel = v(q)[before] + weight * (v(q)[after] - v(q)[before])
+  let qblevel = v(qb)[before] + weight * (v(qb)[after] - v(qb)[before])
+  * accept either output above 90 % of supply with the other below 10 %
+  let qset = (qlevel gt 0.9 * supply) and (qblevel lt 0.1 * supply)
+  let qbset = (qblevel gt 0.9 * supply) and (qlevel lt 0.1 * supply)
+  let decided = qset or qbset
+  let held = held and decided
+  echo "cycle $cycle at $&sample s: Q $&qlevel V, QB $&qblevel V, decided $&decided"
+end
+echo "held = $&held"
 .endc
 
 .end

@@ -15,6 +15,12 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
+# Figures that each project bench must print in every run
+EXPECTED = {
+    "sense_latch_decision.sp": ("correct_8pct", "resolve_ns", "correct_2pct", "resolve_2pct_ns"),
+    "sense_latch_power.sp": ("supply_ua", "held"),
+}
+
 # A failed measure counts as an error too. ngspice then goes on with the name
 # undefined or holding an older value, and the figures built on it are wrong.
 ERRORS = re.compile(
@@ -72,8 +78,11 @@ def parameter_lines(vdd, params):
     return [f".param vdd={vdd}", *(f".param {name}={value}" for name, value in (params or {}).items())]
 
 
-def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, params=None, timeout_s=120):
+def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, params=None, timeout_s=120,
+             expect=None):
     deck, netlist, folder = Path(deck).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    if expect is None:
+        expect = EXPECTED.get(deck.name, ())
     if not deck.is_file():
         raise SpiceError(f"deck {deck} does not exist")
     if not netlist.is_file():
@@ -120,10 +129,10 @@ def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, p
         raise SpiceError(f"ngspice reported on {deck.name}: {' | '.join(problems[:3])}; see {log}")
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with status {done.returncode} on {deck.name}; see {log}")
-    return figures(done.stdout, deck.name, log)
+    return figures(done.stdout, deck.name, log, expect)
 
 
-def figures(text, name, log):
+def figures(text, name, log, expect=()):
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -133,6 +142,11 @@ def figures(text, name, log):
         if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
             raise SpiceError(f"{name} printed {line.strip()!r}, which is not a number; see {log}")
         found[match[1].lower()] = float(value)
+
+    # Check that every expected figure was printed
+    missing = [figure for figure in expect if figure.lower() not in found]
+    if missing:
+        raise SpiceError(f"{name} printed no {', '.join(missing)}; see {log}")
     if not found:
         raise SpiceError(f"{name} printed no figure; see {log}")
     return found

@@ -61,13 +61,16 @@ def fake_ngspice(folder, script):
     return folder
 
 
-def garbled_copy(folder, old, new):
-    """The decision deck with one line changed, and its includes pointed back at benches/."""
-    text = DECISION.read_text()
+def garbled_copy(folder, old, new, source=DECISION):
+    """A bench deck with one line changed, and its includes pointed back at benches/.
+
+    The copy keeps the bench's file name, so the runner expects the bench's own figures from it.
+    """
+    text = source.read_text()
     assert old in text
     text = text.replace(old, new)
     text = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {BENCHES / match[1]}", text)
-    deck = folder / "garbled.sp"
+    deck = folder / source.name
     deck.write_text(text)
     return deck
 
@@ -198,6 +201,53 @@ def test_supply_current_leaves_out_the_sensor(tmp_path):
     assert found["supply_ua"] == pytest.approx(2.00, rel=0.02)
 
 
+@pytest.mark.parametrize("qwins", [1, 0])
+@pytest.mark.parametrize("stand_in, held", [
+    ("hold_high_89", 0), ("hold_high_91", 1), ("hold_low_11", 0), ("hold_low_09", 1)])
+def test_output_levels_decide_held(stand_in, held, qwins, tmp_path):
+    found = run(POWER, stand_in, tmp_path, params={"qwins": qwins})
+    assert found["held"] == held
+
+
+@pytest.mark.parametrize("stand_in", ["hold_lost_high", "hold_lost_low"])
+def test_decision_lost_in_a_middle_cycle_is_not_held(stand_in, tmp_path):
+    found = run(POWER, stand_in, tmp_path)
+    assert found["held"] == 0
+
+
+def test_outputs_may_swap_between_cycles(tmp_path):
+    found = run(POWER, "hold_swap", tmp_path)
+    assert found["held"] == 1
+
+
+@pytest.mark.parametrize("old, new", [
+    ('echo "held = $&held"', 'echo "held = $&hled"'),
+    ('echo "held = $&held"', 'echo "held = "'),
+    ("  let held = held and decided", "  let held = held and decided)"),
+])
+def test_garbled_power_deck_fails(old, new, tmp_path):
+    deck = garbled_copy(tmp_path, old, new, source=POWER)
+    print(f"run: power deck with {new.strip()!r}")
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run_deck(deck, CASES / "hold_swap.sp", tmp_path / "run")
+    print(error.value)
+    assert "run.log" in str(error.value)
+
+
+@pytest.mark.parametrize("source, stand_in, figure", [
+    (POWER, "hold_swap", "held"),
+    (POWER, "hold_swap", "supply_ua"),
+    (DECISION, "resolve_5_9", "resolve_2pct_ns"),
+])
+def test_bench_without_a_figure_fails(source, stand_in, figure, tmp_path):
+    line = next(line for line in source.read_text().splitlines(True) if line.startswith(f'echo "{figure} = '))
+    deck = garbled_copy(tmp_path, line, "", source=source)
+    print(f"run: {source.name} without its {figure} line")
+    with pytest.raises(spice.SpiceError, match=f"printed no {figure};") as error:
+        spice.run_deck(deck, CASES / f"{stand_in}.sp", tmp_path / "run")
+    print(error.value)
+
+
 # Runner
 
 def test_conditions_reach_the_deck(tmp_path):
@@ -235,6 +285,19 @@ def test_garbled_decision_deck_fails(old, new, tmp_path):
         spice.run_deck(deck, CASES / "resolve_5_9.sp", tmp_path / "run")
     print(error.value)
     assert "run.log" in str(error.value)
+
+
+def test_bench_figures_are_expected_by_deck_name():
+    print(f"expected: {spice.EXPECTED}")
+    assert spice.EXPECTED[DECISION.name] == ("correct_8pct", "resolve_ns", "correct_2pct", "resolve_2pct_ns")
+    assert spice.EXPECTED[POWER.name] == ("supply_ua", "held")
+
+
+def test_missing_expected_figure_fails(tmp_path):
+    deck = small_deck(tmp_path, 'op\nlet supply = v(vdd)\necho "supply_v = $&supply"')
+    print("run: small deck that prints supply_v, expected to print scaled too")
+    with pytest.raises(spice.SpiceError, match="printed no scaled"):
+        spice.run_deck(deck, no_cells(tmp_path), tmp_path / "run", expect=("supply_v", "scaled"))
 
 
 def test_text_figure_fails(tmp_path):

@@ -1,0 +1,16 @@
+* Stand-in sense latch that sets Q in cycles 1, 3 and 5 and QB in cycles 2 and 4
+.subckt sense_latch CLK LEFT RIGHT Q QB VDD VSS
+* hold the sensor drains at VDD
+VLEFT VDD LEFT 0
+VRIGHT VDD RIGHT 0
+* drive the outputs after every rising clock edge and low in every precharge
+VQ QDRIVE VSS PWL(0 0
++ 504.95n 0 505.05n {vdd} 1001.95n {vdd} 1002.05n 0
++ 2504.95n 0 2505.05n {vdd} 3001.95n {vdd} 3002.05n 0
++ 4504.95n 0 4505.05n {vdd} 5001.95n {vdd} 5002.05n 0)
+VQB QBDRIVE VSS PWL(0 0
++ 1504.95n 0 1505.05n {vdd} 2001.95n {vdd} 2002.05n 0
++ 3504.95n 0 3505.05n {vdd} 4001.95n {vdd} 4002.05n 0)
+RQ QDRIVE Q 100
+RQB QBDRIVE QB 100
+.ends

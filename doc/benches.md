@@ -41,6 +41,8 @@ The transient uses a 0.3 ns step ceiling. Without it, ngspice takes the 0.05 ns 
 
 `supply_ua` is the mean current from VDD over the last four cycles minus the mean drain currents of both sensor halves over the same time, read at `VML` and `VMR`.
 
+`held` is 1 if one of Q and QB is above 90 % of VDD and the other below 10 % at 1 ns before each of the five falling clock edges starts (999 ns, 1999 ns and so on up to 4999 ns), and 0 otherwise. Because the latch decides on noise in every cycle, the high output may change sides from one cycle to the next. The `latch_hold` row of the specification needs `held` = 1 at every corner and condition, and the deck prints the levels of every cycle to help you find a failing one.
+
 ## Running a bench
 
 While you design, `signoff sim` prints all that a bench prints, on the schematic or on the layout:
