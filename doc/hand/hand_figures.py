@@ -6,11 +6,13 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 NETLIST = ROOT / "designs/encoder-5v/netlists/sense_latch.spice"
+SIZING = ROOT / "designs/encoder-5v/sizing.toml"
 
 SENSOR = """
 XSB SG SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
@@ -49,6 +51,24 @@ echo "foot_ua = $&foot"
 .endc
 """
 
+# pair pfet holding the losing node at 90 % of VDD against one sensor half at full drain voltage
+HOLD = """
+VS S 0 {vdd}
+VD D 0 {0.9 * vdd}
+XP D 0 S S sky130_fd_pr__pfet_01v8 W={pfet_w} L={pfet_l} m={pfet_m}
+XSB SG SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+IBIAS 0 SG 5u
+XSH DH SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
+VDH DH 0 {vdd}
+.control
+op
+let pfet = i(vd) * 1e6
+let sensor = -i(vdh) * 1e6
+echo "pfet_ua = $&pfet"
+echo "sensor_ua = $&sensor"
+.endc
+"""
+
 # latch node capacitance from the admittance at 100 MHz during precharge
 CAPACITANCE = """
 .include {netlist}
@@ -74,6 +94,8 @@ print node_ff
 
 def run(deck, corner, temperature, supply):
     text = f"* hand figures\n.lib {LIBRARY} {corner}\n.temp {temperature}\n.param vdd={supply}\n{deck}\n.end\n"
+    for name, value in pair_pfet().items():
+        text = text.replace("{pfet_" + name + "}", str(value))
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(text.replace("{netlist}", str(NETLIST)).replace("{vdd}", str(supply)))
@@ -83,6 +105,11 @@ def run(deck, corner, temperature, supply):
     if done.returncode != 0 or not values:
         sys.exit(f"ngspice failed at {corner} {temperature} C {supply} V:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return {name: float(value) for name, value in values.items()}
+
+
+def pair_pfet():
+    sizing = tomllib.loads(SIZING.read_text())["sense_latch"]["pair_pfet"]
+    return {"w": sizing["w"], "l": sizing["l"], "m": sizing["m"]}
 
 
 def main():
@@ -105,6 +132,13 @@ def main():
                     continue
                 foot = run(FOOT, corner, temperature, supply)["foot_ua"]
                 print(f"  {corner:6s} {temperature:5d} {supply:5.2f} {foot:8.2f}")
+
+    print("pair pfet at 10 % drop and gate at 0 V, against a sensor half, 1.62 V")
+    print("  corner  temp  pfet uA  sensor uA")
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        for temperature in (-40, 125):
+            hold = run(HOLD, corner, temperature, 1.62)
+            print(f"  {corner:6s} {temperature:5d} {hold['pfet_ua']:8.2f} {hold['sensor_ua']:9.2f}")
 
     print("latch node capacitance during precharge, 100 MHz")
     for corner in ("tt", "ss", "ff"):

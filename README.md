@@ -50,6 +50,7 @@ A command that is not written yet prints one line and exits with status 2.
 | `doc/sense-latch-hand-calculation.md` | the sense latch sizing and the estimates behind it |
 | `doc/sense-latch-results.md` | the sense latch figures after extraction, from the last whole sign-off run |
 | `doc/benches.md` | the sensor model and the decision and power testbenches |
+| `doc/design_review.rst` | the findings of the design reviews, their fixes and the tests or runs that cover them |
 
 ## Repository layout
 
