@@ -11,7 +11,7 @@ This page gives the first sizing of `designs/encoder-5v/sizing.toml` and the est
 | Cross-coupled nfets | MNL, MNR | 1.0/2.0 | 2 | offset against the 8 % input, at least 0.84 um wide |
 | Cross-coupled pfets | MPL, MPR | 1.0/1.0 | 2 | offset once the nodes have fallen below VDD − \|Vtp\| |
 | Precharge | MPCL, MPCR | 0.42/0.15 | 2 | minimum, restores 30 fF in well under 40 ns |
-| Foot | MF | 0.42/4.0 | 1 | foot current inside the window, see below |
+| Foot | MF | 0.42/4.0 | 1 | foot current below the offset bound, see below |
 | Clock buffer | MCN1, MCP1, MCN2, MCP2 | 0.42/0.15 and 0.84/0.15 | 1 | minimum |
 | Output inverters | MONQ, MOPQ, MONQB, MOPQB | 0.42/0.15 and 0.84/0.15 | 1 | minimum, 10 fF load |
 
@@ -54,7 +54,7 @@ The foot current I_F is the main sizing choice. Measured with LEFT and RIGHT hel
 | sf | 13.4 | 22.8 | 13.7 | 8.0 | 12.7 |
 | fs | 11.2 | 19.9 | 11.9 | 6.8 | 11.2 |
 
-The foot current has a window. Above it, the nfet pair's offset, which grows with I_F, beats the 8 % input. Below about three times dI at the strongest corner, a cross-coupled nfet at half width survives, because the wider nfet then carries only I_F/3 more than the narrow one. The 0.42/4 um foot sits inside this window. At ff, −40 °C and 1.98 V the half-width fault adds I_F/3 = 8.2 uA against a dI of 0.4 uA, a margin of about 20, and even at ss, 125 °C and 1.62 V the margin is 2.1 uA against 0.4 uA.
+The foot current has an upper bound only. Above it, the nfet pair's offset, which grows with I_F, beats the input. The foot is sized from the decision, resolve and supply rows and the 2 % stretch row, and from nothing else. It is not made stronger so that the half-width fault gets caught, and that fault's margin is worked out in the section Half-width fault.
 
 The foot length was chosen from three schematic Monte Carlo runs of the whole decision testbench, with all else as in the table above.
 
@@ -115,6 +115,37 @@ The figure is the mean current from VDD at a 1 MHz clock, less the sensor's drai
 
 At 1 MHz the hand figure is 0.22 uA. The power testbench gives 0.241 uA on the schematic at the same point (`signoff sim signoff/encoder-5v.toml power --schematic --corner tt --at temp=27 --at vdd=1.8`), 11 % above the estimate. A factor of 2 in either would show. The limit is 5 uA, so the latch uses about a twentieth of it. The largest figure in the schematic runs is at 125 °C and 1.98 V (see the table in the last section).
 
+## Holding the decision
+
+After the decision the winning node sits at 0 V, and the losing node is held up by its pair pfet, whose gate is the winning node. The losing node's sensor half keeps drawing its branch current for the rest of the 500 ns evaluation phase at 1 MHz. When the winning node falls to 0 V, its own sensor half leaves saturation and pulls charge from the shared sensor gate, which recovers through the 5 uA diode over tens of nanoseconds. The losing branch therefore returns to its full current late in the phase, and the pfet must supply that full current with a drop of less than 10 % of VDD, or the losing output leaves its 10 % band.
+
+The table gives the current of one pair pfet (1/1 um, two units) with its gate at 0 V and a drop of 10 % of VDD, against the current of a sensor half at full drain voltage, both at 1.62 V (`doc/hand/hand_figures.py`).
+
+| Corner | pfet at −40 °C (uA) | pfet at 125 °C (uA) | Sensor half (uA) |
+|---|---|---|---|
+| tt | 13.6 | 12.0 | 5.06 to 5.09 |
+| ss | 12.5 | 11.2 | 5.06 to 5.09 |
+| ff | 14.7 | 12.7 | 5.06 to 5.10 |
+| sf | 12.0 | 11.1 | 5.06 to 5.10 |
+| fs | 15.1 | 12.8 | 5.06 to 5.09 |
+
+The weakest case is sf at 125 °C, where the pfet supplies 2.2 times the branch current, and at ss, −40 °C it is 2.45 times. The losing node settles where the pfet current equals the branch current, about 60 mV below VDD at ss, −40 °C. The pair pfets keep their first size.
+
+The power testbench checks this on the whole circuit with its figure `held`. On the schematic it gives held = 1 at tt, 27 °C, 1.8 V and at ss, −40 °C, 1.62 V, without mismatch and with mismatch seed 1 (`spice.run_deck` on `benches/sense_latch_power.sp`). After extraction the `latch_hold` row is met at all 20 conditions (Sense latch results).
+
+To see whether a weak pfet can pass the 60 ns decision testbench and still lose its decision later in the phase, `doc/hand/weak_pfet.py` runs both testbenches at ss, −40 °C, 1.62 V with the pair pfets cut to one unit of W/1 um.
+
+| pfet W (um) | correct_8pct | resolve_ns | held |
+|---|---|---|---|
+| 0.42 | 0 | 60.0 | 0 |
+| 0.48 | 0 | 60.0 | 0 |
+| 0.54 | 0 | 60.0 | 0 |
+| 0.60 | 0 | 59.2 | 1 |
+| 0.66 | 1 | 50.5 | 1 |
+| 0.72 | 1 | 43.3 | 1 |
+
+In this latch a pfet too weak to hold the node fails the decision testbench first, because the losing node then recovers too slowly to pass VDD/2 within the 60 ns window. No width passes the decision testbench and fails `held` at this condition. The check is kept, because it is the only one that covers the whole phase.
+
 ## Layout symmetry
 
 Both nodes fall together at (I_S + I_F/2)/C before they split, so any difference ΔC between the capacitances of LEFT and RIGHT acts as an input current of (ΔC/C)·(I_S + I_F/2). At 11 uA into 35 fF, 1 fF of difference is worth 0.3 uA, or 6 % of the branch current. Unequal coupling from CLK, CLKN and CLKB kicks the two nodes unequally at the clock edge in the same way. The layout must therefore give LEFT and RIGHT equal parasitics to a small fraction of a femtofarad.
@@ -122,6 +153,33 @@ Both nodes fall together at (I_S + I_F/2)/C before they split, so any difference
 The first layout placed each pair as one ABBA row with shared diffusion (LEFT, FOOT, RIGHT, FOOT, LEFT), which gave LEFT twice the nfet drain junction of RIGHT, and routed the clock wires nearer to LEFT. Its extracted netlist passed DRC and LVS but missed the 8 % row in 129 of 800 runs. The offset study (`doc/hand/latch_offset.py`, which sweeps dI in 0.5 % steps without mismatch or noise) found a systematic offset of +4.75 % to +7.25 % of the branch current at the four conditions it runs, against ±0.25 % for the schematic. Removing the clock couplings from that netlist moved the offset to −3.25 %, and equalising the junctions as well moved it to −5.75 %, so no single parasitic was to blame.
 
 The layout is now mirror-symmetric about a vertical axis that maps LEFT onto RIGHT and Q onto QB. Each pair is a cross-quad in two rows (A B over B A), which is common-centroid and maps onto itself with A and B exchanged. The shared devices and the clock wires sit on the axis, and LEFT and RIGHT trade tracks once, on the axis, where they cross. In the extraction, every coupling of LEFT and of RIGHT to another net agrees within 0.02 fF, and the offset study gives +0.25 % at all four conditions, the same as the schematic within its step. The symmetry costs area, because six matched rows are needed, so the cell is 245 um² against the 150 um² stretch row.
+
+## Half-width fault
+
+The planned fault latch_nfet_half_width halves the width of MNL (0.5/2 um per unit), which opposes a positive dI. The first estimate said that the wider MNR then carries a third of the foot current more than MNL, 4 to 8 uA against a dI of 0.4 uA, so the fault would fail by a factor of about 20. The schematic shows otherwise. With MNL at half width and no mismatch, the decision testbench decides correctly at +8 % and −8 % at all five corners at 27 °C and 1.8 V, and also at ss, −40 °C, 1.62 V and ff, −40 °C, 1.98 V.
+
+The first estimate treated the pair as if it split a steady foot current while the decision was made. In simulation both nodes fall together to about 0.6 V before they split, and the pair carries its largest current (2 to 7 uA per device) only for the first one or two nanoseconds after the clock edge. The latch weighs each charge that a node loses by the regeneration still ahead of it, so what counts is the charge that the missing half of MNL would have moved in that time, in three parts:
+
+| Term | Effect of the missing half of MNL | Sign |
+|---|---|---|
+| current | LEFT loses half of MNL's drain current, so RIGHT falls faster | favours RIGHT |
+| turn-on | as FOOT falls and the pair inverts, the full MNR draws its inversion charge (1.9 to 3.7 fC) from LEFT, while RIGHT gives only half as much to MNL | favours LEFT |
+| fall | while both nodes fall, the pair's gate charge is given back, and RIGHT, which carries only half of MNL's gate capacitance, is about 10 fF lighter and falls faster, as in Layout symmetry | favours RIGHT |
+
+Each term is the charge weighted by w(t) = (C₀/C(t))·exp(−∫(gm_n + gm_p − gds_n)/C dt) from the clock edge, divided by the window ∫w dt, which turns it into an equal input current. The drain current, gate charge, gm and gds of the pair devices come from one transient of the unfaulted schematic with no input, and C(t) is the node capacitance during precharge plus the change of the pair's own gate capacitance. The turn-on term nearly cancels the current term, and the fall term is what is left. Note that the schematic's FOOT node has almost no capacitance of its own, so the foot's channel charge lifts it to 2.7 to 4.6 V for about 0.1 ns at the clock edge, which the study script prints. With the extracted wiring the peak is 2.24 V at ff, 125 °C and 1.98 V (one transient of the extracted netlist from the sign-off run on commit 4757ec0), so the pair sees no overstress in the layout. `doc/hand/half_width_fault.py` computes the model and runs the offset sweep on the fault netlist in 0.25 % steps, without mismatch or noise. Offsets are in % of the 5 uA branch current, and a positive offset favours RIGHT.
+
+| Condition | Window | Current | Turn-on | Fall | Model offset | Simulated offset | Model margin at 8 % | Simulated margin at 8 % |
+|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C, 1.98 V | 1.14 ns | +22.5 | −25.3 | +10.4 | +7.5 | +4.6 | +0.5 | +3.4 |
+| tt, 27 °C, 1.80 V | 1.78 ns | +11.5 | −13.4 | +8.4 | +6.5 | +4.9 | +1.5 | +3.1 |
+| ss, −40 °C, 1.62 V | 2.46 ns | +5.8 | −7.2 | +8.7 | +7.4 | +5.9 | +0.6 | +2.1 |
+| ff, 125 °C, 1.98 V | 1.68 ns | +14.2 | −17.4 | +7.8 | +4.6 | +3.1 | +3.4 | +4.9 |
+
+The model explains why the fault survives, and it gives the sign of the margin at all four conditions. It overestimates the fault's offset by 26 % to 62 %, so it understates the margin by a factor of 1.5 to 6, and this miss is listed as `siksize:prediction:latch_nfet_half_width` in `signoff/pending`. Two further offset sweeps, made on scratch copies of the netlist outside the repository, kept only the current part or only the gate-charge part of the fault (with a half-width helper device that carries the other part), and they show why. The gate-charge terms agree with their run within 12 % to 28 %, but the current term is 8 % to 3 times too high, and the two parts do not add up to the whole fault in simulation, so no linear sum of these terms can do much better.
+
+The fault's predicted margin is therefore the simulated one, 2.1 % of the branch current (0.11 uA) at ss, −40 °C and 1.62 V, where the fault's offset is +5.9 %. Against the spread of the latch's offset with mismatch, about σ = 0.066 uA (1.3 %) from the schematic Monte Carlo, this margin is 1.6σ. About 5 % of the samples at that condition are therefore expected to fail the 8 % row, about 2 of 40, so the 40-sample Monte Carlo of the fault entry should catch the fault at the slow, cold, low-supply condition and leave it alive at most others. The model's own margin, 0.5 % at tt, −40 °C and 1.98 V, would predict failures in about a third of the samples there. If the fault survives every sample after extraction, it is listed under `encoder-5v:faults:latch_nfet_half_width` with this margin.
+
+The foot is not changed for the fault. In the first-cut mismatch runs that the siksize architecture reports (section Sense latch), a stronger 0.42/1 um foot caught the fault in all 40 samples at ff, −40 °C and 1.98 V, but decided only 37 of 40 samples correctly at +2 % there. The committed foot keeps the accuracy.
 
 ## Schematic results
 
@@ -134,7 +192,7 @@ The whole Monte Carlo on the schematic (`signoff sim signoff/encoder-5v.toml dec
 | latch_supply | at most 5 uA | 1.20 uA | ff, 125 °C, 1.98 V |
 | latch_decision_2pct (stretch) | at least 1 | 0 in 110 of 800 runs | first at tt, −40 °C, 1.62 V, sample 2 |
 
-The figures after extraction are the ones that `signoff run` reports, and `doc/sense-latch-results.md` lists them.
+The figures after extraction are the ones that `signoff run` reports, and the sense latch results list them.
 
 ## The 2 % stretch row
 
@@ -148,4 +206,4 @@ The 2 % row asks for an offset four times smaller than the 8 % row. Three schema
 | 2 | 0.42/8 | 2/2 | 41 of 800 | 27.2 ns | larger cell, misses concentrate at 1.98 V and −40 °C |
 | 3 | 0.42/20 | 2/2 | 1 of 40 at several conditions | up to 30 ns | every ss run stopped with "Timestep too small" about 7 ns after the clock edge |
 
-The misses follow the foot current, as the window argument says, and the pfet pair's area. Attempt 3 shows that a very weak foot leaves the nodes drifting near the nfet threshold, where ngspice failed to converge at ss in all 160 runs. A void run fails sign-off, so such a design can't be signed off as it stands. Meeting the 2 % row needs about four times less offset than the committed sizing has, which means a pfet pair of roughly 10 um² per device and a foot near the point where the decision hangs. The committed sizing keeps the most margin on the binding rows, and the 2 % row stays open in `signoff/pending` with its best figure. After extraction the committed design misses it in only 14 of 800 runs, because the symmetric wiring capacitance slows the common fall (`doc/sense-latch-results.md`). The attempts were run on copies of the netlist outside the repository, so this table is their record.
+The misses follow the foot current, as the offset bound says, and the pfet pair's area. Attempt 3 shows that a very weak foot leaves the nodes drifting near the nfet threshold, where ngspice failed to converge at ss in all 160 runs. A void run fails sign-off, so such a design can't be signed off as it stands. Meeting the 2 % row needs about four times less offset than the committed sizing has, which means a pfet pair of roughly 10 um² per device and a foot near the point where the decision hangs. The committed sizing keeps the most margin on the binding rows, and the 2 % row stays open in `signoff/pending` with its best figure. After extraction the committed design misses it in only 14 of 800 runs, because the symmetric wiring capacitance slows the common fall (Sense latch results). The attempts were run on copies of the netlist outside the repository, so this table is their record.
