@@ -175,9 +175,9 @@ Each term is the charge weighted by w(t) = (C₀/C(t))·exp(−∫(gm_n + gm_p �
 | ss, −40 °C, 1.62 V | 2.46 ns | +5.8 | −7.2 | +8.7 | +7.4 | +5.9 | +0.6 | +2.1 |
 | ff, 125 °C, 1.98 V | 1.68 ns | +14.2 | −17.4 | +7.8 | +4.6 | +3.1 | +3.4 | +4.9 |
 
-The model explains why the fault survives, and it gives the sign of the margin at all four conditions. It overestimates the fault's offset by 26 % to 62 %, so it understates the margin by a factor of 1.5 to 6, and this miss is listed as `siksize:prediction:latch_nfet_half_width` in `signoff/pending`. Two further offset sweeps, made on scratch copies of the netlist outside the repository, kept only the current part or only the gate-charge part of the fault (with a half-width helper device that carries the other part), and they show why. The gate-charge terms agree with their run within 12 % to 28 %, but the current term is 8 % to 3 times too high, and the two parts do not add up to the whole fault in simulation, so no linear sum of these terms can do much better.
+The model explains why the fault survives, and it gives the sign of the margin at all four conditions. It overestimates the fault's offset by 26 % to 62 %, so it understates the margin by a factor of 1.5 to 6, and this miss is listed as `siksize:prediction:latch_nfet_half_width` in `signoff/pending`. Two further offset sweeps, made on scratch copies of the netlist outside the repository, kept only the current part or only the gate-charge part of the fault (with a half-width helper device that carries the other part), and they show why. The gate-charge terms agree with their run within 12 % to 28 %, but the current term is between 8 % and 210 % too high, and the two parts do not add up to the whole fault in simulation, so no linear sum of these terms can do much better.
 
-The fault's predicted margin is therefore the simulated one, 2.1 % of the branch current (0.11 uA) at ss, −40 °C and 1.62 V, where the fault's offset is +5.9 %. Against the spread of the latch's offset with mismatch, about σ = 0.066 uA (1.3 %) from the schematic Monte Carlo, this margin is 1.6σ. About 5 % of the samples at that condition are therefore expected to fail the 8 % row, about 2 of 40, so the 40-sample Monte Carlo of the fault entry should catch the fault at the slow, cold, low-supply condition and leave it alive at most others. The model's own margin, 0.5 % at tt, −40 °C and 1.98 V, would predict failures in about a third of the samples there. If the fault survives every sample after extraction, it is listed under `encoder-5v:faults:latch_nfet_half_width` with this margin.
+The fault's predicted margin is therefore the simulated one, 2.1 % of the branch current (0.11 uA) at ss, −40 °C and 1.62 V, where the fault's offset is +5.9 %. Against the spread of the latch's offset with mismatch, about σ = 0.066 uA (1.3 %) from the schematic Monte Carlo, this margin is 1.6σ. With the fault in place, about 5 % of the samples at that condition are therefore expected to fail the 8 % row, about 2 of 40, so the 40-sample Monte Carlo of the fault entry should catch the fault at the slow, cold, low-supply condition and leave it alive at most others. The model's own margin, 0.5 % at tt, −40 °C and 1.98 V, would predict failures in about a third of the samples there. If the fault survives every sample after extraction, it is listed under `encoder-5v:faults:latch_nfet_half_width` with this margin.
 
 The foot is not changed for the fault. In the first-cut mismatch runs that the siksize architecture reports (section Sense latch), a stronger 0.42/1 um foot caught the fault in all 40 samples at ff, −40 °C and 1.98 V, but decided only 37 of 40 samples correctly at +2 % there. The committed foot keeps the accuracy.
 
