@@ -15,7 +15,6 @@ BENCHES = ROOT / "benches"
 DECISION = BENCHES / "sense_latch_decision.sp"
 POWER = BENCHES / "sense_latch_power.sp"
 OFFSET = ROOT / "doc" / "hand" / "latch_offset.sp"
-FAULT_OFFSET = ROOT / "doc" / "hand" / "half_width_fault.sp"
 CASES = Path(__file__).parent / "cases" / "benches"
 STEP_NS = 0.3
 WINDOW_NS = 60
@@ -356,18 +355,18 @@ def test_offset_study_finds_the_turning_point(tmp_path):
 
 def test_offset_study_without_a_turn_fails(tmp_path):
     print("run: latch_offset.sp with never.sp, which never decides")
-    with pytest.raises(spice.SpiceError, match="printed no figure"):
-        spice.run_deck(OFFSET, CASES / "never.sp", tmp_path / "never")
+    with pytest.raises(spice.SpiceError, match="printed no offset_pct"):
+        spice.run_deck(OFFSET, CASES / "never.sp", tmp_path / "never", expect=("turns", "offset_pct"))
 
 
-# Offset sweep of the half-width fault study
+# Offset sweep with a settable range
 
 SWEEP = {"low": -0.04, "high": 0.1, "step": 0.005}
 
 
 @pytest.mark.parametrize("stand_in, turns, offset", [("offset_3pct", 1, 3), ("offset_band", 2, 3), ("never", 0, None)])
-def test_fault_offset_sweep_counts_its_turns(stand_in, turns, offset, tmp_path):
-    found = run(FAULT_OFFSET, stand_in, tmp_path, params=SWEEP, expect=("turns",))
+def test_offset_sweep_counts_its_turns(stand_in, turns, offset, tmp_path):
+    found = run(OFFSET, stand_in, tmp_path, params=SWEEP, expect=("turns",))
     assert found["turns"] == turns
     if offset is None:
         assert "offset_pct" not in found

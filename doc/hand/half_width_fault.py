@@ -72,7 +72,7 @@ def model_terms(condition):
 
 
 def simulated_offset(netlist, condition):
-    found = run("half_width_fault.sp", netlist, f"offset_{'_'.join(map(str, condition))}", condition,
+    found = run("latch_offset.sp", netlist, f"offset_{'_'.join(map(str, condition))}", condition,
                 params={"low": -0.12, "high": 0.2, "step": 0.0025}, expect=("turns",), timeout_s=600)
     if "offset_pct" not in found:
         sys.exit(f"the fault's decision did not turn at {condition_name(condition)}")

@@ -18,7 +18,12 @@ def main(argv):
     print(f"offset of {netlist}, in % of the 5 uA branch current, nominal models, no noise")
     for process, temp, vdd in CONDITIONS:
         folder = ROOT / "build" / "offset" / f"{netlist.stem}_{process}_{temp}_{vdd}"
-        found = run_deck(ROOT / "doc/hand/latch_offset.sp", netlist, folder, process, temp, vdd)
+        found = run_deck(ROOT / "doc/hand/latch_offset.sp", netlist, folder, process, temp, vdd,
+                         expect=("turns", "offset_pct"))
+
+        # Refuse a sweep whose decision turned more than once
+        if found["turns"] != 1:
+            sys.exit(f"the decision turned {found['turns']:.0f} times at {process} {temp} C {vdd} V")
         print(f"  {process} {temp:4d} C {vdd:.2f} V: {found['offset_pct']:+.2f} %", flush=True)
 
 
