@@ -49,7 +49,7 @@ def draw(args):
     ):
         try:
             module = importlib.import_module(module_name)
-            written += getattr(module, function_name)(args.variant, root) or []
+            written += getattr(module, function_name)(args.variant, root, cells=args.cell) or []
         except Exception as error:
             return fail("draw", f"{args.variant}: {function_name} failed: {one_line(error)}", code=1)
 
@@ -89,6 +89,8 @@ def parser():
         command = commands.add_parser(name, help=summary, description=summary)
         if name == "draw":
             command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.add_argument("--cell", action="append", metavar="CELL",
+                                 help="draw only this cell of the variant; may be given more than once")
             command.set_defaults(run=draw)
         elif name == "signoff":
             command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")

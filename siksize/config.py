@@ -34,3 +34,16 @@ def report_undrawn(config, drawn, what):
     undrawn = [cell for cell in config["cells"] if cell not in drawn]
     if undrawn:
         print(f"{what} not drawn yet: {', '.join(undrawn)} (siksize:command:draw in signoff/pending)", flush=True)
+
+
+def chosen_cells(config, drawable, wanted, what):
+    """The cells to draw: the variant's drawable cells, or only those named in wanted, each of which must be one."""
+    if wanted is None:
+        report_undrawn(config, drawable, what)
+        return [cell for cell in config["cells"] if cell in drawable]
+    for cell in wanted:
+        if cell not in config["cells"]:
+            raise ConfigError(f"{cell} is not a cell of this variant; its cells are {', '.join(config['cells'])}")
+        if cell not in drawable:
+            raise ConfigError(f"the {what} of {cell} is not drawn yet (siksize:command:draw in signoff/pending)")
+    return [cell for cell in config["cells"] if cell in wanted]

@@ -75,11 +75,11 @@ def test_draw_calls_both_writers(tmp_path, monkeypatch, capsys):
     calls = []
 
     # Stand in for the schematic and layout writers
-    def schematics(variant, root):
+    def schematics(variant, root, cells=None):
         calls.append(("schematic", variant, Path(root)))
         return [Path(root) / "designs" / variant / "netlists" / "sense_latch.spice"]
 
-    def layouts(variant, root):
+    def layouts(variant, root, cells=None):
         calls.append(("layout", variant, Path(root)))
         return [str(Path(root) / "build" / variant / "gds" / "sense_latch.gds")]
 
@@ -99,12 +99,43 @@ def test_draw_calls_both_writers(tmp_path, monkeypatch, capsys):
     assert "build/trial/gds/sense_latch.gds" in output
 
 
+def test_draw_passes_the_chosen_cells(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cfg").mkdir()
+    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
+    chosen = []
+
+    # Stand in for the writers, recording the cells each is asked for
+    def writer(variant, root, cells=None):
+        chosen.append(cells)
+        return []
+
+    monkeypatch.setitem(sys.modules, "siksize.draw.schematic", types.SimpleNamespace(draw_schematics=writer))
+    monkeypatch.setitem(sys.modules, "siksize.draw.layout", types.SimpleNamespace(draw_layouts=writer))
+    monkeypatch.chdir(tmp_path)
+
+    print("run: siksize draw trial, then with --cell sense_latch")
+    assert cli.main(["draw", "trial"]) == 0
+    assert cli.main(["draw", "trial", "--cell", "sense_latch"]) == 0
+    assert chosen == [None, None, ["sense_latch"], ["sense_latch"]]
+
+
+def test_draw_of_an_undrawn_cell_fails_before_writing(tmp_path):
+    for folder in ("cfg", "designs/encoder-5v"):
+        (tmp_path / folder).mkdir(parents=True)
+    for name in ("cfg/encoder-5v.toml", "designs/encoder-5v/sizing.toml"):
+        (tmp_path / name).write_text((ROOT / name).read_text())
+    result = siksize("draw", "encoder-5v", "--cell", "level_shifter", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "level_shifter is not drawn yet" in result.stderr
+    assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["encoder-5v.toml", "sizing.toml"]
+
+
 def test_draw_error_becomes_one_line(tmp_path, monkeypatch, capsys):
     (tmp_path / "cfg").mkdir()
     (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
 
     # Raise a multi-line error from the schematic writer
-    def schematics(variant, root):
+    def schematics(variant, root, cells=None):
         raise ValueError("no sizing for sense_latch\nsee designs/trial/sizing.toml")
 
     monkeypatch.setitem(sys.modules, "siksize.draw.schematic",

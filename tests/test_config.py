@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from siksize import spice
-from siksize.config import ConfigError, read_variant, report_undrawn
+from siksize.config import ConfigError, chosen_cells, read_variant, report_undrawn
 from siksize.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,6 +42,29 @@ def test_undrawn_cells_are_named(capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert "layout not drawn yet: level_shifter" in printed
+
+
+def test_chosen_cells():
+    config = {"cells": ["sense_latch", "level_shifter"]}
+    print("choosing all drawable cells, then each cell by name")
+    assert chosen_cells(config, ["sense_latch"], None, "layout") == ["sense_latch"]
+    assert chosen_cells(config, ["sense_latch"], ["sense_latch"], "layout") == ["sense_latch"]
+    assert chosen_cells(config, ["sense_latch", "level_shifter"], ["level_shifter", "sense_latch"], "layout") == \
+        ["sense_latch", "level_shifter"]
+
+
+def test_chosen_cell_outside_the_variant_fails():
+    config = {"cells": ["sense_latch"]}
+    print("choosing level_shifter from a variant that has only sense_latch")
+    with pytest.raises(ConfigError, match="level_shifter is not a cell of this variant"):
+        chosen_cells(config, ["sense_latch", "level_shifter"], ["level_shifter"], "layout")
+
+
+def test_chosen_undrawn_cell_fails():
+    config = {"cells": ["sense_latch", "level_shifter"]}
+    print("choosing level_shifter, which has no layout writer")
+    with pytest.raises(ConfigError, match="layout of level_shifter is not drawn yet"):
+        chosen_cells(config, ["sense_latch"], ["sense_latch", "level_shifter"], "layout")
 
 
 def test_section_without_continuous_models_fails(tmp_path, monkeypatch):

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from ..config import ConfigError, read_variant, report_undrawn
+from ..config import ConfigError, chosen_cells, read_variant
 from .devices import SizingError, devices, load_sizing, ports
 from .place import Floorplan, PlacementError, Row, Unit, cell_shape
 
@@ -208,13 +208,15 @@ def draw_sense_latch(found, magic_folder, gds):
     return box.width(), box.height()
 
 
-def draw_layouts(variant: str, root: Path) -> list[Path]:
+def draw_layouts(variant: str, root: Path, cells=None) -> list[Path]:
     root = Path(root)
     try:
         config = read_variant(variant, root)
+        cells = chosen_cells(config, [CELL], cells, "layout")
     except ConfigError as error:
         raise LayoutError(str(error)) from None
-    report_undrawn(config, [CELL], "layout")
+    if CELL not in cells:
+        return []
     found = devices(CELL, load_sizing(root / config["sizing"]))
 
     folder = root / "build" / variant

@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from .. import kit
-from ..config import ConfigError, read_variant, report_undrawn
+from ..config import ConfigError, chosen_cells, read_variant
 from .devices import CELLS, SizingError, devices, load_sizing, ports
 
 XSCHEM_VERSION = "3.4.7"
@@ -286,10 +286,11 @@ def draw_cell(cell, found, variant, root, kit_name, sizing_name):
     return [schematic, symbol, netlist]
 
 
-def draw_schematics(variant: str, root: Path) -> list[Path]:
+def draw_schematics(variant: str, root: Path, cells=None) -> list[Path]:
     root = Path(root).resolve()
     try:
         config = read_variant(variant, root)
+        cells = chosen_cells(config, list(CELLS), cells, "schematic")
     except ConfigError as error:
         raise SchematicError(str(error)) from None
     kit_name = config.get("kit", "sky130")
@@ -297,8 +298,6 @@ def draw_schematics(variant: str, root: Path) -> list[Path]:
     sizing = load_sizing(sizing_path)
 
     # Check every cell's sizing before anything is written
-    cells = [cell for cell in config["cells"] if cell in CELLS]
-    report_undrawn(config, cells, "schematic")
     if not cells:
         raise SchematicError(f"cfg/{variant}.toml names none of the drawable cells {', '.join(CELLS)}")
     sized = {cell: devices(cell, sizing) for cell in cells}
