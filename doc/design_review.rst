@@ -21,7 +21,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The fault runs, with a full sizing in the best-corner fault, take 70 to 90 minutes of CI on two cores.
      - high
      - The best-corner fault re-sizes only the level shifter with eight trials. One decision run may take at most 1.2 s of CPU. Each fault copy rebuilds only its own cell.
-     - Partly. One decision run on the extracted latch takes 0.83 s of CPU (sense latch results, section Simulation cost). The timed ``.ci/run`` under two cores comes with the sense latch faults (``siksize:fault:*``).
+     - The timed ``.ci/run`` of commit acb970b under ``taskset -c 0,1``, 19 min 52 s with the three latch faults, signoff running two simulations at once in the spec check and one in the faults check, and a decision run of 0.64 s to 1.24 s of CPU inside signoff (CI timing). The level shifter's benches and faults and the best-corner fault are not in that run yet.
    * - R3
      - The LEF and Verilog views were to be written after the sign-off that compares them, and the datasheet before the report it reads.
      - high
@@ -36,12 +36,12 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - A pair nfet under 0.84 um would leave the modelled range at half width, and a weak foot was said to let the half-width fault survive.
      - medium
      - Pair nfets are at least 0.84 um wide. A surviving fault is listed with its margin. The margin of I_F/3 against dI is withdrawn (see R8).
-     - The sizing test case ``pair_nfet_too_narrow``. The fault entry itself comes with the sense latch faults (``siksize:fault:latch_nfet_half_width``).
+     - The sizing test case ``pair_nfet_too_narrow``, and the ``latch_nfet_half_width`` fault entry, which draws a 0.5 um legal device and fails 383 of 800 decision runs after extraction in the sign-off run on commit acb970b.
    * - R6
      - One long decision transient with fine noise steps cost 2.5 to 3.4 s a run, and the power bench 10 s.
      - medium
      - Four short transients in one ngspice session, noise from 3 ns before the clock edge in 0.3 ns steps, and a 5 ns noise step in the power bench.
-     - 0.83 s of CPU for one decision run on the extracted latch, and about 1.1 s for one power run on the schematic (sense latch results, section Simulation cost).
+     - A median of 1.05 s of CPU for one decision run on the extracted latch inside signoff (CI timing, section Decision run), and about 1.1 s for one power run on the schematic (sense latch results, section Simulation cost).
    * - R7
      - The plan named no locked pending row that could carry a surviving fault or a missing bench.
      - medium
@@ -51,7 +51,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The foot window had a lower edge that existed only to catch the half-width fault, so a designer would ship the less accurate latch.
      - medium
      - The lower edge is gone. The foot is sized from the decision, resolve, supply and 2 % rows only, and the half-width fault is listed where it survives.
-     - The offset study of the half-width fault on the schematic (sense latch hand calculation, section Half-width fault), and later the fault entry.
+     - The offset study of the half-width fault on the schematic and after extraction (sense latch hand calculation, section Half-width fault), and the ``latch_nfet_half_width`` fault entry. The committed foot is unchanged, and the fault is caught after extraction at every 1.98 V condition, where the wiring capacitance raises its offset above 8 %.
    * - R9
      - No bench showed that the latch keeps its decision through the 500 ns evaluation phase at 1 MHz.
      - medium

@@ -1,5 +1,7 @@
 """Offset of the half-width nfet fault"""
 
+import multiprocessing
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from siksize.spice import SpiceError, run_deck  # noqa: E402
 
 CONDITIONS = [("tt", -40, 1.98), ("tt", 27, 1.8), ("ss", -40, 1.62), ("ff", 125, 1.98)]
+EXTRACTED_CONDITIONS = [("tt", -40, 1.62), ("tt", -40, 1.98), ("tt", 125, 1.62), ("tt", 125, 1.98),
+                        ("ss", -40, 1.62), ("ff", 125, 1.98)]
 NETLIST = ROOT / "designs/encoder-5v/netlists/sense_latch.spice"
 BUILD = ROOT / "build" / "half_width_fault"
 MNL = "XMNL LEFT RIGHT FOOT VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 m=2"
@@ -71,14 +75,15 @@ def model_terms(condition):
     return window, terms
 
 
-def simulated_offset(netlist, condition):
-    found = run("latch_offset.sp", netlist, f"offset_{'_'.join(map(str, condition))}", condition,
-                params={"low": -0.12, "high": 0.2, "step": 0.0025}, expect=("turns",), timeout_s=600)
+def simulated_offset(netlist, condition, high=0.2):
+    folder = f"offset_{netlist.stem}_{'_'.join(map(str, condition))}"
+    found = run("latch_offset.sp", netlist, folder, condition,
+                params={"low": -0.12, "high": high, "step": 0.0025}, expect=("turns",), timeout_s=900)
     if "offset_pct" not in found:
-        sys.exit(f"the fault's decision did not turn at {condition_name(condition)}")
+        sys.exit(f"the decision of {netlist.stem} did not turn at {condition_name(condition)}")
     if found["turns"] != 1:
-        sys.exit(f"the fault's decision turned {found['turns']:.0f} times at {condition_name(condition)}")
-    print(f"  {condition_name(condition)}: {found['offset_pct']:+.3f} %", flush=True)
+        sys.exit(f"the decision of {netlist.stem} turned {found['turns']:.0f} times at {condition_name(condition)}")
+    print(f"  {netlist.stem}, {condition_name(condition)}: {found['offset_pct']:+.3f} %", flush=True)
     return found["offset_pct"]
 
 
@@ -87,7 +92,67 @@ def condition_name(condition):
     return f"{process} {temp:4d} C {vdd:.2f} V"
 
 
+def without_junctions(netlist):
+    """A copy of an extracted netlist with the drain and source areas and perimeters left out."""
+    text, count = re.subn(r" (ad|as|pd|ps)=\S+", "", netlist.read_text())
+    if count == 0:
+        sys.exit(f"{netlist} gives no drain or source area or perimeter")
+    path = BUILD / f"{netlist.stem}_no_junctions.spice"
+    path.write_text(text)
+    return path
+
+
+def with_wiring(netlist, extracted_netlist, name, keep=lambda first, second: True):
+    """A copy of a schematic netlist with the wiring capacitors of an extracted one that keep() accepts."""
+    wires = [line for line in extracted_netlist.read_text().splitlines()
+             if line.startswith("Cw") and keep(*line.split()[1:3])]
+    text = netlist.read_text()
+    if text.count(".ends") != 1:
+        sys.exit(f"{netlist} does not hold exactly one .ends")
+    if not wires:
+        sys.exit(f"{extracted_netlist} has no wiring capacitors to add")
+
+    # Refuse a capacitor on a net that the schematic does not have
+    nets = {word.lower() for line in text.splitlines() if not line.startswith("*") for word in line.split()}
+    strays = {net for line in wires for net in line.split()[1:3] if net.lower() not in nets}
+    if strays:
+        sys.exit(f"{netlist} has no nets {', '.join(sorted(strays))} for the wiring of {extracted_netlist}")
+    path = BUILD / f"{netlist.stem}_{name}.spice"
+    path.write_text(text.replace(".ends", "\n".join(wires) + "\n.ends"))
+    return path
+
+
+def offsets_of(netlist):
+    return [simulated_offset(netlist, condition, high=0.3) for condition in EXTRACTED_CONDITIONS]
+
+
+def extracted(fault, clean):
+    """Offsets of the fault before and after extraction, without the junctions, and of the latch it came from."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    schematic = fault_netlist()
+    columns = {"schematic fault": schematic, "extracted fault": fault,
+               "fault, no junctions": without_junctions(fault),
+               "schematic + wiring": with_wiring(schematic, fault, "wiring"),
+               "wiring, no LEFT-RIGHT": with_wiring(schematic, fault, "wiring_to_others",
+                                                    lambda first, second: {first, second} != {"LEFT", "RIGHT"}),
+               "extracted latch": clean}
+    print("offsets, 0.25 % steps from -12 % to +30 %, nominal models, no noise, one worker a netlist")
+    with multiprocessing.Pool(len(columns)) as pool:
+        found = dict(zip(columns, pool.map(offsets_of, columns.values())))
+
+    # Print the table in % of the 5 uA branch current
+    print()
+    print(f"{'condition':18s}" + "".join(f" {name:>21s}" for name in columns))
+    for index, condition in enumerate(EXTRACTED_CONDITIONS):
+        print(f"{condition_name(condition):18s}" + "".join(f" {found[name][index]:+21.2f}" for name in columns))
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--extracted":
+        extracted(Path(sys.argv[2]).resolve(), Path(sys.argv[3]).resolve())
+        return
+    if len(sys.argv) != 1:
+        sys.exit("usage: half_width_fault.py [--extracted FAULT_NETLIST LATCH_NETLIST]")
     netlist = fault_netlist()
     print(f"fault netlist {netlist.relative_to(ROOT)}")
 

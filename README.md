@@ -17,13 +17,15 @@ The machine must have the following on `PATH`: ngspice, magic, netgen, klayout, 
 
 `siksize signoff encoder-5v` runs `signoff run signoff/encoder-5v.toml` and returns its output and exit status unchanged. Only a last line of `SIGNOFF PASS` means the variant is signed off. `SIGNOFF OPEN` also exits 0, but it means that checks failed and every failure is listed in `signoff/pending`. Run `make pending` to see that list.
 
+The faults check of sign-off applies each patch in `tests/faults/` to a copy of the project, rebuilds only the cell that the patch touches (for example `.venv/bin/python -m siksize draw encoder-5v --cell sense_latch`) and checks that the check or row named in its `[[fault]]` entry then fails. Each patch begins with a note that it is a deliberate test bug. The build runs siksize as a module, so that the copy imports its own patched package instead of the one that the venv was installed from.
+
 ## Commands
 
 | command | does | written |
 | --- | --- | --- |
 | `siksize lut` | gm/ID tables for the devices at every corner | not yet |
 | `siksize size VARIANT` | sizes the cells of a variant from its configuration | not yet |
-| `siksize draw VARIANT` | writes schematics, netlists and layouts of a variant | sense latch |
+| `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | sense latch |
 | `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
 | `siksize views VARIANT` | writes the LEF, Verilog and datasheet | not yet |
 
@@ -51,6 +53,7 @@ A command that is not written yet prints one line and exits with status 2.
 | `doc/sense-latch-results.md` | the sense latch figures after extraction, from the last whole sign-off run |
 | `doc/benches.md` | the sensor model and the decision and power testbenches |
 | `doc/design_review.rst` | the findings of the design reviews, their fixes and the tests or runs that cover them |
+| `doc/ci-timing.md` | the time of each CI step on two cores, and the cost of one decision run |
 
 ## Repository layout
 

@@ -33,7 +33,7 @@ The branch noise has a first size from the thermal noise of one sensor half, 4kT
 
 Q is expected high for a positive dI, because the left node then falls first. A resolve time runs from CLK crossing VDD/2 to the first time point after which both outputs stay on their final sides of VDD/2 until the end of the evaluation. Taking the first point after the last wrong one makes the figure an upper bound, by at most one time step. An evaluation that ends with both outputs on the same side of VDD/2 prints 60 ns, which fails the 50 ns row. A latch whose outputs already sat on their final sides before the clock edge, because it never precharged, prints a negative resolve time. `signoff` refuses a figure that meets a lone maximum only by being negative, so that case fails too.
 
-The transient uses a 0.3 ns step ceiling. Without it, ngspice takes the 0.05 ns print step as its ceiling through the whole precharge, and one schematic run cost 1.34 s of CPU instead of 0.76 s, with resolve times within 0.3 ns of each other. On the extracted netlist one run takes 0.83 s of CPU with the model load, against a budget of 1.2 s (Sense latch results).
+The transient uses a 0.3 ns step ceiling. Without it, ngspice takes the 0.05 ns print step as its ceiling through the whole precharge, and one schematic run cost 1.34 s of CPU instead of 0.76 s, with resolve times within 0.3 ns of each other. On the extracted netlist one run takes about 1 s of CPU with the model load, against a budget of 1.2 s (CI timing, section Decision run).
 
 ## Power bench
 

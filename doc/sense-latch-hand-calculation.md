@@ -177,9 +177,35 @@ Each term is the charge weighted by w(t) = (C₀/C(t))·exp(−∫(gm_n + gm_p �
 
 The model explains why the fault survives, and it gives the sign of the margin at all four conditions. It overestimates the fault's offset by 26 % to 62 %, so it understates the margin by a factor of 1.5 to 6, and this miss is listed as `siksize:prediction:latch_nfet_half_width` in `signoff/pending`. Two further offset sweeps, made on scratch copies of the netlist outside the repository, kept only the current part or only the gate-charge part of the fault (with a half-width helper device that carries the other part), and they show why. The gate-charge terms agree with their run within 12 % to 28 %, but the current term is between 8 % and 210 % too high, and the two parts do not add up to the whole fault in simulation, so no linear sum of these terms can do much better.
 
-The fault's predicted margin is therefore the simulated one, 2.1 % of the branch current (0.11 uA) at ss, −40 °C and 1.62 V, where the fault's offset is +5.9 %. Against the spread of the latch's offset with mismatch, about σ = 0.066 uA (1.3 %) from the schematic Monte Carlo, this margin is 1.6σ. With the fault in place, about 5 % of the samples at that condition are therefore expected to fail the 8 % row, about 2 of 40, so the 40-sample Monte Carlo of the fault entry should catch the fault at the slow, cold, low-supply condition and leave it alive at most others. The model's own margin, 0.5 % at tt, −40 °C and 1.98 V, would predict failures in about a third of the samples there. If the fault survives every sample after extraction, it is listed under `encoder-5v:faults:latch_nfet_half_width` with this margin.
+The fault's predicted margin is therefore the simulated one, 2.1 % of the branch current (0.11 uA) at ss, −40 °C and 1.62 V, where the fault's offset is +5.9 %. Against the spread of the latch's offset with mismatch, about σ = 0.066 uA (1.3 %) from the schematic Monte Carlo, this margin is 1.6σ. With the fault in place, about 5 % of the samples at that condition are therefore expected to fail the 8 % row, about 2 of 40, so the 40-sample Monte Carlo of the fault entry should catch the fault at the slow, cold, low-supply condition and leave it alive at most others. The model's own margin, 0.5 % at tt, −40 °C and 1.98 V, would predict failures in about a third of the samples there.
 
 The foot is not changed for the fault. In the first-cut mismatch runs that the siksize architecture reports (section Sense latch), a stronger 0.42/1 um foot caught the fault in all 40 samples at ff, −40 °C and 1.98 V, but decided only 37 of 40 samples correctly at +2 % there. The committed foot keeps the accuracy.
+
+### After extraction
+
+The fault entry `latch_nfet_half_width` in `signoff/encoder-5v.toml` patches the device list so that MNL is drawn at half width in both the schematic and the layout, rebuilds only the sense latch, extracts it and runs the 8 % row with its 40 samples at all 20 conditions. The fault is caught, but not where the schematic study expected. In the sign-off run on commit acb970b, 383 of the 800 runs failed, every one of them in the +8 % evaluation that MNL opposes.
+
+| Conditions | Runs failed |
+|---|---|
+| every corner at −40 °C and 1.98 V | 40 of 40 |
+| every corner at 125 °C and 1.98 V | 36 or 37 of 40 |
+| fs, −40 °C, 1.62 V | 2 of 40 |
+| every other condition at 1.62 V, ss at −40 °C included | 0 of 40 |
+
+To find the cause, `python doc/hand/half_width_fault.py --extracted FAULT LATCH` sweeps the offset of six netlists in 0.25 % steps, without mismatch or noise. FAULT and LATCH are the extracted netlists that the same sign-off run simulated, `cells.spice` in any run folder under `build/signoff/encoder-5v/faults/latch_nfet_half_width/run/spec/decision/` and under `build/signoff/encoder-5v/spec/decision/`. The other columns are built from them. The junction column leaves out every drain and source area and perimeter, and the two wiring columns add the extracted fault's wiring capacitors to the schematic fault netlist, with and without the 3.9 fF between LEFT and RIGHT.
+
+| Condition | Schematic fault | Extracted fault | Extracted, no junctions | Schematic with wiring | Wiring without LEFT–RIGHT | Extracted latch |
+|---|---|---|---|---|---|---|
+| tt, −40 °C, 1.62 V | +4.9 | +5.4 | +6.4 | +6.4 | +4.9 | +0.1 |
+| tt, −40 °C, 1.98 V | +4.6 | +12.9 | +13.9 | +14.1 | +10.4 | +0.4 |
+| tt, 125 °C, 1.62 V | +3.9 | +4.9 | +5.4 | +5.4 | +4.9 | +0.1 |
+| tt, 125 °C, 1.98 V | +4.4 | +9.6 | +10.1 | +10.1 | +8.4 | +0.1 |
+| ss, −40 °C, 1.62 V | +5.9 | +5.6 | +6.6 | +6.6 | +5.6 | +0.1 |
+| ff, 125 °C, 1.98 V | +3.1 | +9.9 | +10.4 | +10.4 | +8.1 | +0.1 |
+
+The wiring capacitance, about 12.5 fF from each latch node to the other nets and equal on both, with 3.9 fF between the two, is what raises the fault's offset above 8 % at 1.98 V. Added to the schematic fault, it gives the extracted figure within 1.3 %, and the junctions, which the schematic leaves out, lower the offset by 0.5 % to 1 % instead of raising it. The coupling between LEFT and RIGHT accounts for 30 % to 40 % of the rise at 1.98 V. In the terms of the model above, the turn-on term is a fixed charge, whose equivalent current shrinks as the extra capacitance lengthens the window, while the current term is a current and stays. The cancellation that let the fault survive on the schematic is therefore lost, most of all at 1.98 V, where the current term is largest. The model itself was not rerun with the wiring. At 1.62 V the extracted fault's offset stays at 4.9 % to 5.6 %, and the margin at ss, −40 °C and 1.62 V is 2.4 % against the 2.1 % predicted, which with σ = 1.3 % leaves nearly every sample correct, as the sign-off run shows.
+
+The schematic study chose the right evaluation and gave the margin at 1.62 V, but it missed the failures at 1.98 V, because it had no wiring. This miss is listed as `siksize:prediction:latch_nfet_half_width` in `signoff/pending`. A prediction of a fault's margin in this latch must be made on a netlist with the expected wiring capacitance.
 
 ## Schematic results
 

@@ -27,4 +27,4 @@ Add `--schematic` to the first two commands for the schematic column. The hand c
 
 ## Simulation cost
 
-One decision run on the extracted netlist, model load included, takes 0.83 s of CPU (median of five runs of `ngspice -b run.sp` at ss, −40 °C, 1.62 V, sample 29, on this 8-core machine), inside the 1.2 s budget. The whole sign-off run on commit 4757ec0 took 2 min 1 s and 14 min 3 s of CPU on 8 cores, of which the spec check took 120 s. One power testbench run with the `held` check takes about 1.1 s of CPU on the schematic.
+One decision run on the extracted netlist, model load included, took 0.83 s of CPU (median of five runs of `ngspice -b run.sp` at ss, −40 °C, 1.62 V, sample 29, on this 8-core machine) when these figures were made. Inside a later sign-off run on commit acb970b the 800 decision runs took 0.64 s to 1.24 s each, with a median of 1.05 s, and the CI timing document gives these figures and how they were taken. The whole sign-off run on commit 4757ec0 took 2 min 1 s and 14 min 3 s of CPU on 8 cores, of which the spec check took 120 s. One power testbench run with the `held` check takes about 1.1 s of CPU on the schematic.
