@@ -80,7 +80,7 @@ Three cases were filed against the plan in the second round. Each held for the p
      - The committed latch with one pair nfet at half width, decision bench without mismatch at the five corners at 27 °C and 1.8 V, decides correctly at ±8 %, so the fault survives a foot sized for accuracy. The window is removed from the hand calculation.
    * - 2
      - R9
-     - The power bench now prints ``held``. The committed latch holds at ss, −40 °C and 1.62 V, where each pair pfet supplies 2.45 times the branch current. Copies with pair pfets cut until they can't carry the branch current fail the 60 ns decision bench before they fail ``held``, so the case as written does not arise in this latch, but the check stays (sense latch hand calculation, section Holding the decision).
+     - The power bench now prints ``held``. The committed latch holds at ss, −40 °C and 1.62 V, where each pair pfet supplies 2.47 times the branch current. Copies with pair pfets cut until they can't carry the branch current fail the 60 ns decision bench before they fail ``held``, so the case as written does not arise in this latch, but the check stays (sense latch hand calculation, section Holding the decision).
    * - 3
      - R10
      - The level shifter is not built yet, so nothing was run. The mismatch rows are in the specification and stay pending with the shifter.

@@ -113,7 +113,13 @@ def with_wiring(netlist, extracted_netlist, name, keep=lambda first, second: Tru
         sys.exit(f"{extracted_netlist} has no wiring capacitors to add")
 
     # Refuse a capacitor on a net that the schematic does not have
-    nets = {word.lower() for line in text.splitlines() if not line.startswith("*") for word in line.split()}
+    nets = set()
+    for line in text.splitlines():
+        words = line.split()
+        if line.lower().startswith(".subckt"):
+            nets.update(word.lower() for word in words[2:])
+        elif line[:1] in ("X", "x"):
+            nets.update(word.lower() for word in words[1:5])
     strays = {net for line in wires for net in line.split()[1:3] if net.lower() not in nets}
     if strays:
         sys.exit(f"{netlist} has no nets {', '.join(sorted(strays))} for the wiring of {extracted_netlist}")

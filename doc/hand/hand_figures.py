@@ -1,18 +1,18 @@
 """Device figures for the sense latch hand calculation"""
 
 import math
-import os
-import re
-import subprocess
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, str(ROOT))
+
+from siksize.spice import SpiceError, run_deck  # noqa: E402
+
 NETLIST = ROOT / "designs/encoder-5v/netlists/sense_latch.spice"
 SIZING = ROOT / "designs/encoder-5v/sizing.toml"
+BUILD = ROOT / "build" / "hand_figures"
 
 SENSOR = """
 XSB SG SG 0 0 sky130_fd_pr__nfet_01v8 W=10 L=20
@@ -38,7 +38,6 @@ echo "sensor_gm = $&gm"
 
 # foot current with both latch nodes at the supply and the clock high
 FOOT = """
-.include {netlist}
 VDD VDD 0 {vdd}
 VCLK CLK 0 {vdd}
 VL LEFT 0 {vdd}
@@ -71,7 +70,6 @@ echo "sensor_ua = $&sensor"
 
 # latch node capacitance from the admittance at 100 MHz during precharge
 CAPACITANCE = """
-.include {netlist}
 VDD VDD 0 {vdd}
 VCLK CLK 0 0
 Xdut CLK LEFT RIGHT Q QB VDD 0 sense_latch
@@ -92,19 +90,19 @@ print node_ff
 """
 
 
-def run(deck, corner, temperature, supply):
-    text = f"* hand figures\n.lib {LIBRARY} {corner}\n.temp {temperature}\n.param vdd={supply}\n{deck}\n.end\n"
-    for name, value in pair_pfet().items():
-        text = text.replace("{pfet_" + name + "}", str(value))
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "deck.sp"
-        path.write_text(text.replace("{netlist}", str(NETLIST)).replace("{vdd}", str(supply)))
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    values = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout))
-    if done.returncode != 0 or not values:
-        sys.exit(f"ngspice failed at {corner} {temperature} C {supply} V:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return {name: float(value) for name, value in values.items()}
+def run(name, deck, corner, temperature, supply, expect):
+    """Run one deck with the latch netlist included, and return the figures that it must print."""
+    folder = BUILD / f"{name}_{corner}_{temperature}_{supply}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck
+    for key, value in pair_pfet().items():
+        text = text.replace("{pfet_" + key + "}", str(value))
+    path = folder / "deck.sp"
+    path.write_text(f"Hand figure {name}\n{text}\n.end\n")
+    try:
+        return run_deck(path, NETLIST, folder / "run", corner, temperature, supply, expect=expect)
+    except SpiceError as error:
+        sys.exit(f"{name} failed at {corner} {temperature} C {supply} V: {error}")
 
 
 def pair_pfet():
@@ -114,7 +112,7 @@ def pair_pfet():
 
 def main():
     print("sensor half at 27 C, tt")
-    sensor = run(SENSOR + SENSOR_DECK, "tt", 27, 1.8)
+    sensor = run("sensor", SENSOR + SENSOR_DECK, "tt", 27, 1.8, ("sensor_vgs", "sensor_ua", "sensor_gm"))
     print(f"  VGS {sensor['sensor_vgs']:.3f} V, drain {sensor['sensor_ua']:.2f} uA, gm {sensor['sensor_gm'] * 1e6:.1f} uS")
 
     # white current noise of a half, sampled every 0.3 ns
@@ -130,19 +128,19 @@ def main():
             for supply in (1.62, 1.8, 1.98):
                 if temperature == 27 and supply != 1.8 or temperature != 27 and supply == 1.8:
                     continue
-                foot = run(FOOT, corner, temperature, supply)["foot_ua"]
+                foot = run("foot", FOOT, corner, temperature, supply, ("foot_ua",))["foot_ua"]
                 print(f"  {corner:6s} {temperature:5d} {supply:5.2f} {foot:8.2f}")
 
     print("pair pfet at 10 % drop and gate at 0 V, against a sensor half, 1.62 V")
     print("  corner  temp  pfet uA  sensor uA")
     for corner in ("tt", "ss", "ff", "sf", "fs"):
         for temperature in (-40, 125):
-            hold = run(HOLD, corner, temperature, 1.62)
+            hold = run("hold", HOLD, corner, temperature, 1.62, ("pfet_ua", "sensor_ua"))
             print(f"  {corner:6s} {temperature:5d} {hold['pfet_ua']:8.2f} {hold['sensor_ua']:9.2f}")
 
     print("latch node capacitance during precharge, 100 MHz")
     for corner in ("tt", "ss", "ff"):
-        node = run(CAPACITANCE, corner, 27, 1.8)["node_ff"]
+        node = run("capacitance", CAPACITANCE, corner, 27, 1.8, ("node_ff",))["node_ff"]
         print(f"  {corner}: {node:.1f} fF")
 
 

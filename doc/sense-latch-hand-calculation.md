@@ -2,7 +2,7 @@
 
 The sense latch is a clocked pair of cross-coupled inverters whose nodes LEFT and RIGHT are discharged by the two drains of the sensor. While CLK is low, two precharge pfets hold both nodes at VDD. When CLK rises, the foot joins the sources of the cross-coupled nfets to VSS, both nodes fall, and the node that receives the larger sensor current falls first and wins. Q is the inverted LEFT and QB the inverted RIGHT, so Q is high when the left branch carried more current.
 
-This page gives the first sizing of `designs/encoder-5v/sizing.toml` and the estimates behind it. The device figures come from `doc/hand/hand_figures.py`, which runs ngspice on the kit's models and prints the tables below. The simulated figures are schematic runs of the testbenches in `benches/`, made with the commands that each section names.
+This page gives the first sizing of `designs/encoder-5v/sizing.toml` and the estimates behind it. The device figures come from `doc/hand/hand_figures.py`, which runs ngspice on the kit's continuous models for each corner, as sign-off does, and prints the tables below. The simulated figures are schematic runs of the testbenches in `benches/`, made with the commands that each section names.
 
 ## Sizing
 
@@ -70,7 +70,7 @@ The foot and the precharge pair share the buffered clock CLKB, so the foot condu
 
 ## Node capacitance
 
-The capacitance of LEFT, measured as the imaginary part of the admittance at 100 MHz during precharge with the sensor, the wiring and the output loads in place, is 28.2 fF at tt, 28.4 fF at ss and 28.0 fF at ff. The hand sum is 25 fF.
+The capacitance of LEFT, measured as the imaginary part of the admittance at 100 MHz during precharge with the sensor, the wiring and the output loads in place, is 28.2 fF at tt, 28.3 fF at ss and 28.0 fF at ff. The hand sum is 25 fF.
 
 | Part | Estimate (fF) |
 |---|---|
@@ -124,12 +124,12 @@ The table gives the current of one pair pfet (1/1 um, two units) with its gate a
 | Corner | pfet at −40 °C (uA) | pfet at 125 °C (uA) | Sensor half (uA) |
 |---|---|---|---|
 | tt | 13.6 | 12.0 | 5.06 to 5.09 |
-| ss | 12.5 | 11.2 | 5.06 to 5.09 |
-| ff | 14.7 | 12.7 | 5.06 to 5.10 |
+| ss | 12.6 | 11.1 | 5.06 to 5.09 |
+| ff | 14.6 | 12.9 | 5.06 to 5.10 |
 | sf | 12.0 | 11.1 | 5.06 to 5.10 |
 | fs | 15.1 | 12.8 | 5.06 to 5.09 |
 
-The weakest case is sf at 125 °C, where the pfet supplies 2.2 times the branch current, and at ss, −40 °C it is 2.45 times. The losing node settles where the pfet current equals the branch current, about 60 mV below VDD at ss, −40 °C. The pair pfets keep their first size.
+The weakest cases are ss and sf at 125 °C, where the pfet supplies 2.2 times the branch current, and at ss, −40 °C it is 2.47 times. The losing node settles where the pfet current equals the branch current, about 60 mV below VDD at ss, −40 °C. The pair pfets keep their first size.
 
 The power testbench checks this on the whole circuit with its figure `held`. On the schematic it gives held = 1 at tt, 27 °C, 1.8 V and at ss, −40 °C, 1.62 V, without mismatch and with mismatch seed 1 (`spice.run_deck` on `benches/sense_latch_power.sp`). After extraction the `latch_hold` row is met at all 20 conditions (Sense latch results).
 
