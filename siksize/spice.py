@@ -19,6 +19,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 EXPECTED = {
     "sense_latch_decision.sp": ("correct_8pct", "resolve_ns", "correct_2pct", "resolve_2pct_ns"),
     "sense_latch_power.sp": ("supply_ua", "held"),
+    "level_shifter_delay.sp": ("rise_ns", "fall_ns", "skew_ns"),
+    "level_shifter_static.sp": ("low_ua", "high_ua"),
 }
 
 # A failed measure counts as an error too. ngspice then goes on with the name

@@ -119,14 +119,19 @@ def test_draw_passes_the_chosen_cells(tmp_path, monkeypatch, capsys):
     assert chosen == [None, None, ["sense_latch"], ["sense_latch"]]
 
 
-def test_draw_of_an_undrawn_cell_fails_before_writing(tmp_path):
+def test_draw_of_a_cell_outside_the_variant_fails_before_writing(tmp_path):
     for folder in ("cfg", "designs/encoder-5v"):
         (tmp_path / folder).mkdir(parents=True)
     for name in ("cfg/encoder-5v.toml", "designs/encoder-5v/sizing.toml"):
         (tmp_path / name).write_text((ROOT / name).read_text())
+
+    # Leave the level shifter out of the variant
+    config = tmp_path / "cfg/encoder-5v.toml"
+    config.write_text(config.read_text().replace('cells = ["sense_latch", "level_shifter"]', 'cells = ["sense_latch"]'))
+    assert 'cells = ["sense_latch"]' in config.read_text()
     result = siksize("draw", "encoder-5v", "--cell", "level_shifter", cwd=tmp_path)
     assert result.returncode != 0
-    assert "level_shifter is not drawn yet" in result.stderr
+    assert "level_shifter is not a cell of this variant" in result.stderr
     assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["encoder-5v.toml", "sizing.toml"]
 
 

@@ -111,7 +111,7 @@ def drawn(tmp_path_factory):
     assert shutil.which("magic"), "magic is not on PATH; the layout tests need it"
     root = project_copy(tmp_path_factory.mktemp("project"))
     print(f"drawing {VARIANT} in {root}")
-    paths = layout.draw_layouts(VARIANT, root)
+    paths = layout.draw_layouts(VARIANT, root, cells=["sense_latch"])
     assert paths == [root / "build" / VARIANT / "gds" / "sense_latch.gds"]
     assert paths[0].is_file()
     return paths[0]

@@ -128,7 +128,8 @@ def test_xschem_writes_no_netlist(tmp_path, monkeypatch):
 def test_written_files(drawn):
     root, written = drawn
     folder = root / "designs" / VARIANT
-    expected = [folder / "xschem" / f"{CELL}.sch", folder / "xschem" / f"{CELL}.sym", folder / "netlists" / f"{CELL}.spice"]
+    expected = [path for cell in (CELL, "level_shifter") for path in
+                (folder / "xschem" / f"{cell}.sch", folder / "xschem" / f"{cell}.sym", folder / "netlists" / f"{cell}.spice")]
     print("checking the list of written files")
     assert written == expected
     for path in written:

@@ -64,6 +64,32 @@ CELLS = {
         # the cross-coupled nfets carry the half-width fault, so they stay above this width
         "min_w": {"pair_nfet": 0.84},
     },
+    "level_shifter": {
+        "ports": ["A", "Y", "VDD", "VDDIO", "VSS"],
+        "groups": {
+            "complement_nfet": "nfet_01v8",
+            "complement_pfet": "pfet_01v8",
+            "true_nfet": "nfet_01v8",
+            "true_pfet": "pfet_01v8",
+            "pulldown": "nfet_g5v0d10v5",
+            "load": "pfet_g5v0d10v5",
+            "output_nfet": "nfet_g5v0d10v5",
+            "output_pfet": "pfet_g5v0d10v5",
+        },
+        # name, group, drain, gate, source, body
+        "devices": [
+            ("MNC", "complement_nfet", "AB", "A", "VSS", "VSS"),
+            ("MPC", "complement_pfet", "AB", "A", "VDD", "VDD"),
+            ("MNT", "true_nfet", "AT", "AB", "VSS", "VSS"),
+            ("MPT", "true_pfet", "AT", "AB", "VDD", "VDD"),
+            ("MDX", "pulldown", "X", "AT", "VSS", "VSS"),
+            ("MDXB", "pulldown", "XB", "AB", "VSS", "VSS"),
+            ("MLX", "load", "X", "XB", "VDDIO", "VDDIO"),
+            ("MLXB", "load", "XB", "X", "VDDIO", "VDDIO"),
+            ("MON", "output_nfet", "Y", "X", "VSS", "VSS"),
+            ("MOP", "output_pfet", "Y", "X", "VDDIO", "VDDIO"),
+        ],
+    },
 }
 
 

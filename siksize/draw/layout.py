@@ -1,4 +1,4 @@
-"""Layout of the sense latch"""
+"""Layouts of the sense latch and the level shifter"""
 
 import os
 import shutil
@@ -12,9 +12,10 @@ import klayout.db as db
 from .. import kit
 from ..config import ConfigError, chosen_cells, read_variant
 from .devices import SizingError, devices, load_sizing, ports
-from .place import Floorplan, PlacementError, Row, Unit, cell_shape
+from .place import Floorplan, PlacementError, Rail, Row, Unit, cell_shape
 
 CELL = "sense_latch"
+SHIFTER = "level_shifter"
 MAGIC_MINUTES = 5
 
 # Nets drawn by each wire group
@@ -23,14 +24,19 @@ CLOCK_NETS = ("CLK", "CLKN", "CLKB")
 OUTPUT_NETS = ("Q", "QB")
 SUPPLY_NETS = ("VDD", "VSS")
 MIRROR_PAIRS = {"LEFT": "RIGHT", "Q": "QB"}
+SHIFTER_NETS = ("A", "AB", "AT", "X", "XB", "Y", "VDD", "VSS", "VDDIO")
+
+# Rail of each device's body
+LATCH_BODIES = {"nfet_01v8": "VSS", "pfet_01v8": "VDD"}
+SHIFTER_BODIES = {"nfet_01v8": "VSS", "pfet_01v8": "VDD", "nfet_g5v0d10v5": "VSS", "pfet_g5v0d10v5": "VDDIO"}
 
 
 class LayoutError(Exception):
     pass
 
 
-def cell_name(device):
-    return f"{CELL}_{device.model}_w{device.w:.3f}_l{device.l:.3f}".replace(".", "p")
+def cell_name(device, cell=CELL):
+    return f"{cell}_{device.model}_w{device.w:.3f}_l{device.l:.3f}".replace(".", "p")
 
 
 # Transistors from Magic
@@ -90,8 +96,8 @@ def draw_transistors(cells, folder):
 
 # Rows
 
-def units_of(device):
-    return [Unit(f"{device.name}.{index}", cell_name(device), device.pins) for index in range(device.m)]
+def units_of(device, cell=CELL):
+    return [Unit(f"{device.name}.{index}", cell_name(device, cell), device.pins) for index in range(device.m)]
 
 
 def matched(left, right, rail):
@@ -115,8 +121,8 @@ def matched(left, right, rail):
     return rows
 
 
-def single(*found):
-    return [unit for device in found for unit in units_of(device)]
+def single(*found, cell=CELL):
+    return [unit for device in found for unit in units_of(device, cell)]
 
 
 def pair_rows(name, left, right, rail):
@@ -140,9 +146,27 @@ def latch_rows(named):
     ]
 
 
-def check_bodies(found):
+def shifter_rows(named):
+    """The 1.8 V devices over their own well tap at the bottom, the substrate tap, and the 5 V devices under theirs."""
+    def group(*names):
+        return single(*(named[name] for name in names), cell=SHIFTER)
+
+    return [
+        Rail("VDD", "nsdm"),
+        Row("input_pfet", "up", [group("MPC", "MPT")]),
+        Row("input_nfet", "down", [group("MNC", "MNT")]),
+        Rail("VSS", "psdm"),
+        Row("pulldown", "up", [group("MDX", "MDXB"), group("MON")]),
+        Row("load", "down", [group("MLX", "MLXB"), group("MOP")]),
+        Rail("VDDIO", "nsdm", thick=True),
+    ]
+
+
+def check_bodies(found, bodies=LATCH_BODIES):
     for device in found:
-        rail = "VDD" if device.model.startswith("pfet") else "VSS"
+        rail = bodies.get(device.model)
+        if rail is None:
+            raise PlacementError(f"{device.name} is a {device.model}, which this layout does not place")
         if device.body != rail:
             raise PlacementError(f"{device.name} has its body on {device.body}; this layout ties every {device.model} body to {rail}")
 
@@ -156,9 +180,9 @@ def wire(plan, nets):
         plan.draw_trunk(net)
 
 
-def check_nets(found):
+def check_nets(found, wired=(*LATCH_NETS, *CLOCK_NETS, *OUTPUT_NETS, *SUPPLY_NETS)):
     nets = {net for device in found for net in (device.drain, device.gate, device.source)}
-    unwired = nets - {*LATCH_NETS, *CLOCK_NETS, *OUTPUT_NETS, *SUPPLY_NETS}
+    unwired = nets - set(wired)
     if unwired:
         raise PlacementError(f"no wire group draws the nets {', '.join(sorted(unwired))}")
 
@@ -170,7 +194,19 @@ def plan_sense_latch(found, magic_folder):
     check_bodies(found)
     check_nets(found)
     named = {device.name: device for device in found}
-    cells = {cell_name(device): (device.model, device.w, device.l) for device in found}
+    return plan_cell(CELL, found, magic_folder, lambda layout, top, shapes: Floorplan(layout, top, shapes, latch_rows(named), MIRROR_PAIRS))
+
+
+def plan_level_shifter(found, magic_folder):
+    check_bodies(found, SHIFTER_BODIES)
+    check_nets(found, SHIFTER_NETS)
+    named = {device.name: device for device in found}
+    return plan_cell(SHIFTER, found, magic_folder,
+                     lambda layout, top, shapes: Floorplan(layout, top, shapes, shifter_rows(named), {}, symmetric=False))
+
+
+def plan_cell(cell, found, magic_folder, floorplan):
+    cells = {cell_name(device, cell): (device.model, device.w, device.l) for device in found}
 
     # Draw the transistors
     print(f"drawing {len(cells)} transistor cells with Magic in {magic_folder}", flush=True)
@@ -183,23 +219,34 @@ def plan_sense_latch(found, magic_folder):
 
     # Place the rows
     print("placing", flush=True)
-    top = layout.create_cell(CELL)
-    return layout, top, Floorplan(layout, top, shapes, latch_rows(named), MIRROR_PAIRS)
+    top = layout.create_cell(cell)
+    return layout, top, floorplan(layout, top, shapes)
 
 
 def draw_sense_latch(found, magic_folder, gds):
     """Draw the sense latch from its sized devices into gds; returns the cell's width and height in um."""
     layout, top, plan = plan_sense_latch(found, magic_folder)
+    return finish(CELL, layout, top, plan, (LATCH_NETS, CLOCK_NETS, OUTPUT_NETS, SUPPLY_NETS), gds)
+
+
+def draw_level_shifter(found, magic_folder, gds):
+    """Draw the level shifter from its sized devices into gds; returns the cell's width and height in um."""
+    layout, top, plan = plan_level_shifter(found, magic_folder)
+    return finish(SHIFTER, layout, top, plan, (SHIFTER_NETS,), gds)
+
+
+def finish(cell, layout, top, plan, net_groups, gds):
     plan.draw_devices()
     plan.draw_wells()
+    plan.draw_thick_oxide()
     plan.draw_taps()
 
     # Wire and label
     print("wiring", flush=True)
-    for nets in (LATCH_NETS, CLOCK_NETS, OUTPUT_NETS, SUPPLY_NETS):
+    for nets in net_groups:
         wire(plan, nets)
     plan.draw_twists()
-    for port in ports(CELL):
+    for port in ports(cell):
         plan.label(port)
 
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -208,23 +255,28 @@ def draw_sense_latch(found, magic_folder, gds):
     return box.width(), box.height()
 
 
+DRAWERS = {CELL: draw_sense_latch, SHIFTER: draw_level_shifter}
+
+
 def draw_layouts(variant: str, root: Path, cells=None) -> list[Path]:
     root = Path(root)
     try:
         config = read_variant(variant, root)
-        cells = chosen_cells(config, [CELL], cells, "layout")
+        cells = chosen_cells(config, list(DRAWERS), cells, "layout")
     except ConfigError as error:
         raise LayoutError(str(error)) from None
-    if CELL not in cells:
-        return []
-    found = devices(CELL, load_sizing(root / config["sizing"]))
+    sizing = load_sizing(root / config["sizing"])
+    sized = {cell: devices(cell, sizing) for cell in cells}
 
+    written = []
     folder = root / "build" / variant
-    gds = folder / "gds" / f"{CELL}.gds"
-    started = time.monotonic()
-    width, height = draw_sense_latch(found, folder / "magic", gds)
-    print(f"{CELL}: {width:.2f} x {height:.2f} um ({width * height:.1f} um2), drawn in {time.monotonic() - started:.1f} s", flush=True)
-    return [gds]
+    for cell in cells:
+        gds = folder / "gds" / f"{cell}.gds"
+        started = time.monotonic()
+        width, height = DRAWERS[cell](sized[cell], folder / "magic" / cell, gds)
+        print(f"{cell}: {width:.2f} x {height:.2f} um ({width * height:.1f} um2), drawn in {time.monotonic() - started:.1f} s", flush=True)
+        written.append(gds)
+    return written
 
 
 def main(argv=None):

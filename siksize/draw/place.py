@@ -22,11 +22,14 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5)}
 
 # Sizes in nm
 DIFF_GAP = 270
+THICK_DIFF_GAP = 300
 GROUP_GAP = 400
 WELL_GAP = 700
 STUB = 260
@@ -47,6 +50,13 @@ TRUNK_PITCH = 700
 MARGIN = 130
 TAP_INSET = 200
 WELL_OVER_TAP = 180
+THICK_WELL_OVER_TAP = 330
+THICK_OXIDE_OVER_TAP = 190
+# Wells at different potentials, and any well with thick-oxide devices, keep these distances.
+WELL_SPACE = 1270
+THICK_WELL_SPACE = 2000
+NDIFF_TO_WELL = 340
+THICK_DIFF_TO_THIN_WELL = 825
 IMPLANT_OVER_TAP = 130
 TAP = 290
 CONTACT = 170
@@ -84,6 +94,15 @@ class Row:
 
 
 @dataclass
+class Rail:
+    """A tap strip under a first-metal rail, below, between or above the rows."""
+
+    net: str
+    implant: str  # "psdm" for a substrate tap, "nsdm" for a well tap
+    thick: bool = False  # a 5 V well tap, under the thick-oxide marker
+
+
+@dataclass
 class Shape:
     """A device cell's boxes, in the coordinates where it is used."""
 
@@ -96,10 +115,14 @@ class Shape:
     source: db.Box
     well: db.Box
     implant: tuple  # (layer name, box)
+    thick: db.Box = field(default_factory=db.Box)  # the thick-oxide marker of a 5 V device
+    tip: db.Box = field(default_factory=db.Box)  # its n tip implant
 
     def moved(self, trans):
         boxes = (self.diff, self.channel, self.poly, self.npc, self.gate, self.drain, self.source, self.well)
-        return Shape(*(trans * box if not box.empty() else db.Box() for box in boxes), (self.implant[0], trans * self.implant[1]))
+        markers = (self.thick, self.tip)
+        return Shape(*(trans * box if not box.empty() else db.Box() for box in boxes), (self.implant[0], trans * self.implant[1]),
+                     *(trans * box if not box.empty() else db.Box() for box in markers))
 
 
 @dataclass
@@ -128,6 +151,8 @@ class Channel:
     tracks: dict = field(default_factory=dict)  # key: index
     extents: dict = field(default_factory=dict)  # key: (left, right) of its second metal
     count: int = 0  # tracks, or beside a rail those between the row and the rail
+    row_below: object = None
+    row_above: object = None
     split: set = field(default_factory=set)  # nets with a track for each side
     twist: tuple = ()  # two partner nets that trade tracks at the axis
 
@@ -173,7 +198,7 @@ def cell_shape(cell):
         raise PlacementError(f"cell {cell.name} does not look like one transistor with a gate contact on one side")
     implant = "psdm" if boxes("psdm") else "nsdm"
     return Shape(diff, channel, union(boxes("poly")), union(boxes("npc")), pads[0], drains[0], sources[0],
-                 union(boxes("nwell")), (implant, union(boxes(implant))))
+                 union(boxes("nwell")), (implant, union(boxes(implant))), union(boxes("hvi")), union(boxes("hvntm")))
 
 
 def shareable(left, right):
@@ -266,15 +291,13 @@ class Floorplan:
     axis or is drawn twice, once on each side.
     """
 
-    def __init__(self, layout, top, shapes, rows, pairs, rails=("VSS", "VDD")):
+    def __init__(self, layout, top, shapes, rows, pairs, rails=("VSS", "VDD"), symmetric=True):
         self.drawing = Drawing(layout, top)
         self.layout, self.top = layout, top
-        self.shapes, self.rows = shapes, rows
+        self.shapes = shapes
+        self.symmetric = symmetric
         self.pairs = {**pairs, **{partner: net for net, partner in pairs.items()}}
-        self.low_rail, self.high_rail = rails
-        self.channels = [Channel() for _ in range(len(rows) + 1)]
-        self.channels[0].rail_below = self.low_rail
-        self.channels[-1].rail_above = self.high_rail
+        self._stack_items(rows, rails)
         self._place_units()
         self._collect_pins()
         self._split_crossings()
@@ -287,6 +310,40 @@ class Floorplan:
             else:
                 self._assign_tracks(channel)
         self._stack()
+
+    def _stack_items(self, rows, rails):
+        """Set the rails and rows from the bottom up, and the channel between each neighbouring two.
+
+        Without rails among the rows, a substrate tap under the first rail lies below them and a well tap above.
+        """
+        if not any(isinstance(item, Rail) for item in rows):
+            rows = [Rail(rails[0], "psdm"), *rows, Rail(rails[1], "nsdm")]
+        self.items = list(rows)
+        self.rows = [item for item in self.items if isinstance(item, Row)]
+        self.rails = [item for item in self.items if isinstance(item, Rail)]
+        if not self.rows or not isinstance(self.items[0], Rail) or not isinstance(self.items[-1], Rail):
+            raise PlacementError("the rows must lie between a rail below and a rail above")
+        if len({rail.net for rail in self.rails}) != len(self.rails):
+            raise PlacementError("each rail needs a net of its own")
+        self.channels, self.rail_places = [], {}
+        for index, (below, above) in enumerate(zip(self.items, self.items[1:])):
+            if isinstance(below, Rail) and isinstance(above, Rail):
+                raise PlacementError(f"the rails {below.net} and {above.net} have no row between them")
+            channel = Channel()
+            if isinstance(below, Rail):
+                channel.rail_below = below.net
+                self.rail_places[below.net] = index - 0.5
+            else:
+                channel.row_below = below
+                below.above_channel = index
+            if isinstance(above, Rail):
+                channel.rail_above = above.net
+                self.rail_places[above.net] = index + 0.5
+            else:
+                channel.row_above = above
+                above.below_channel = index
+            self.channels.append(channel)
+        self.rail_at = {place: net for net, place in self.rail_places.items()}
 
     # Mirror
 
@@ -318,7 +375,10 @@ class Floorplan:
     def _place_units(self):
         widths = [self._place_row(row) for row in self.rows]
         widest = max(widths)
-        self.width = widest + 2 * MARGIN
+        # The well of 5 V pfets ends at the cell's sides, so it needs a wider margin to enclose them.
+        thick_p = any(not shape.thick.empty() and not shape.well.empty() for row in self.rows for _, _, shape, _ in row.placed)
+        margin = THICK_WELL_OVER_TAP if thick_p else MARGIN
+        self.width = max(width + 2 * max(margin, self._overhang(row, width)) for row, width in zip(self.rows, widths))
         self.axis = self.width // 2
         for row, width in zip(self.rows, widths):
             row.dx = self.axis - width // 2
@@ -330,7 +390,18 @@ class Floorplan:
                     if shift:
                         move = db.Trans(db.Vector(shift, 0))
                         row.placed[index] = (unit, move * trans, shape.moved(move), number)
-            self._check_symmetry(row)
+            if self.symmetric:
+                self._check_symmetry(row)
+
+    @staticmethod
+    def _overhang(row, width):
+        """How far the thick-oxide marker of a transistor cell reaches past the row's diffusion, which the kit's
+        generator draws up to 0.6 um wide for a short 5 V device."""
+        reach = 0
+        for _, _, shape, _ in row.placed:
+            if not shape.thick.empty():
+                reach = max(reach, -shape.thick.left, shape.thick.right - width)
+        return reach
 
     def _place_row(self, row):
         """Place the row's units from x = 0; returns the row's width.
@@ -340,6 +411,10 @@ class Floorplan:
         Dummies share no diffusion with units, so that the drains at the ends of a matched row stay alike.
         """
         units = [(unit, number, index, len(group)) for number, group in enumerate(row.groups) for index, unit in enumerate(group)]
+        thick = [not self.shapes[unit.cell].thick.empty() for unit, *_ in units]
+        if any(thick) and not all(thick):
+            raise PlacementError(f"row {row.name} mixes thin and thick-oxide devices")
+        gap = THICK_DIFF_GAP if any(thick) else DIFF_GAP
         x, row.placed, mirrors, previous_well, last = 0, [], [], None, None
         for position, (unit, number, index, size) in enumerate(units):
             shape = self.shapes[unit.cell]
@@ -347,7 +422,7 @@ class Floorplan:
             if index == 0:
                 last = None
                 if number > 0:
-                    x += (WELL_GAP if well != previous_well else GROUP_GAP) - DIFF_GAP
+                    x += (WELL_GAP if well != previous_well else GROUP_GAP) - gap
             previous_well = well
 
             # Pick the turn
@@ -367,15 +442,15 @@ class Floorplan:
             mirrors.append(mirror)
             turned = shape.moved(db.Trans(self._orientation(mirror, row)))
             if overlap is not None:
-                x -= DIFF_GAP + overlap
+                x -= gap + overlap
 
             # Line up the drains and sources of the row
             anchor = turned.diff.bottom if row.gates == "up" else turned.diff.top
             trans = db.Trans(self._orientation(mirror, row), db.Vector(x - turned.diff.left, -anchor))
             row.placed.append((unit, trans, shape.moved(trans), number))
             last = (shape.moved(trans).moved(db.Trans(db.Vector(0, anchor))), unit.dummy, unit.pins["D" if mirror else "S"])
-            x += turned.diff.width() + DIFF_GAP
-        return x - DIFF_GAP
+            x += turned.diff.width() + gap
+        return x - gap
 
     def _check_symmetry(self, row):
         left = min(shape.diff.left for _, _, shape, _ in row.placed) + row.dx
@@ -399,8 +474,8 @@ class Floorplan:
                     yield unit, terminal, box.moved(row.dx, 0)
 
     def _collect_pins(self):
-        for number, row in enumerate(self.rows):
-            below, above = self.channels[number], self.channels[number + 1]
+        for row in self.rows:
+            below, above = self.channels[row.below_channel], self.channels[row.above_channel]
             for unit, terminal, box in self._terminals(row):
                 toward_below = (row.gates == "down") == (terminal == "G")
                 channel, side = (below, "above") if toward_below else (above, "below")
@@ -450,16 +525,15 @@ class Floorplan:
     # Trunks
 
     def _systems(self):
-        """The places that each trunk joins, by (net, half): (channel index, key), or (-1 or len(channels), None) for a rail."""
+        """The places that each trunk joins, by (net, half): (channel index, key), or (the rail's place, None) for a rail
+        half way between two channels."""
         systems = {}
         for index, channel in enumerate(self.channels):
             for key in channel.keys:
                 systems.setdefault((key.net, key.half), []).append((index, key))
         for (net, _), places in systems.items():
-            if net == self.low_rail:
-                places.append((-1, None))
-            if net == self.high_rail:
-                places.append((len(self.channels), None))
+            if net in self.rail_places:
+                places.append((self.rail_places[net], None))
         return {system: sorted(places, key=lambda place: (place[0], place[1] or ())) for system, places in systems.items()
                 if len(places) > 1}
 
@@ -467,6 +541,10 @@ class Floorplan:
         """The mean distance of the system's terminals from the axis."""
         xs = [abs(pin.x - self.axis) for channel in self.channels for pin in channel.routed() if (pin.net, pin.half) == system]
         return sum(xs) / len(xs) if xs else TWIST
+
+    def _mean_x(self, system):
+        xs = [pin.x for channel in self.channels for pin in channel.routed() if (pin.net, pin.half) == system]
+        return sum(xs) / len(xs) if xs else self.axis
 
     def _place_trunks(self):
         """Place each trunk near the mean of its terminals, the mirror images together, the axis first to nets near it."""
@@ -496,6 +574,16 @@ class Floorplan:
             if not half and wanted < TRUNK_PITCH:
                 distances.remove(0)
                 distances.insert(0, 0)
+            if not self.symmetric and not half:
+                # Without a mirror, one trunk goes where it is free nearest its terminals
+                mean = self._mean_x(system)
+                spots = sorted(range(self.axis % (TRUNK_PITCH // 2), self.width, TRUNK_PITCH // 2), key=lambda x: (abs(x - mean), x))
+                xs = next(([x] for x in spots if free(x, net, low, high)), None)
+                if xs is None:
+                    raise PlacementError(f"no room for a trunk of {net}")
+                self.trunks[system] = xs
+                placed += [(x, low, high) for x in xs]
+                continue
             for distance in distances:
                 if half:
                     if distance < TRUNK_PITCH // 2:
@@ -533,7 +621,7 @@ class Floorplan:
                     low = self.axis + TWIST - TRUNK // 2
                 if low >= high:
                     raise PlacementError(f"{key.net} has terminals too near the axis to cross over there")
-            if not key.half:
+            if not key.half and self.symmetric:
                 low, high = min(low, self.mirror_x(high)), max(high, self.mirror_x(low))
             extents[key] = (low, high)
         return extents
@@ -613,43 +701,64 @@ class Floorplan:
 
     def _beside_rail(self, index):
         """Whether the channel lies between a rail and a row that turns its drains and sources to it."""
-        if index == 0:
-            return self.rows[0].gates == "up"
-        return index == len(self.channels) - 1 and self.rows[-1].gates == "down"
+        channel = self.channels[index]
+        if channel.rail_below and channel.row_above is not None:
+            return channel.row_above.gates == "up"
+        return bool(channel.rail_above) and channel.row_below is not None and channel.row_below.gates == "down"
 
     def _stack(self):
-        """Set the rows' heights. Beside a rail the tracks start over the row's own terminals, which reach them by a via."""
-        rows, channels = self.rows, self.channels
+        """Set the heights of the rails and rows from the bottom up. Beside a rail the tracks start over the row's own
+        terminals, which reach them by a via."""
+        self.rail_ys = {}
+        rail_top = 0
+        for index, item in enumerate(self.items):
+            below = self.items[index - 1] if index else None
+            channel = self.channels[index - 1] if index else None
 
-        # Set the bottom rail and the first row, keeping the tap's implant inside the cell
-        low, _ = self._row_edges(rows[0])
-        self.rail_ys = {self.low_rail: max(RAIL, TAP + 2 * IMPLANT_OVER_TAP) // 2}
-        rail_top = self.rail_ys[self.low_rail] + RAIL // 2
-        rows[0].dy = rail_top + self._rail_gap(0) - low
-        if self._beside_rail(0):
-            channels[0].first, channels[0].step = low + rows[0].dy + INNER_TRACK, TRACK_PITCH
-        else:
-            channels[0].first = rail_top + EDGE_TO_TRACK
+            # Set a rail, the first one with its tap's implant or well inside the cell
+            if isinstance(item, Rail):
+                if below is None:
+                    y = self._rail_reach(item)
+                else:
+                    top = self._row_edges(below)[1] + below.dy
+                    if self._beside_rail(index - 1):
+                        channel.first, channel.step = top - INNER_TRACK, -TRACK_PITCH
+                    else:
+                        channel.first = top + EDGE_TO_TRACK
+                    y = top + self._rail_gap(index - 1) + RAIL // 2
+                self.rail_ys[item.net] = y
+                rail_top = y + RAIL // 2
+                continue
 
-        # Stack each further row over its channel
-        for below, channel, row in zip(rows, channels[1:], rows[1:]):
-            bottom = self._row_edges(below)[1] + below.dy
-            channel.first = bottom + EDGE_TO_TRACK
-            row.dy = bottom + channel_height(channel) - self._row_edges(row)[0]
-
-        # Set the top rail
-        last, top = channels[-1], self._row_edges(rows[-1])[1] + rows[-1].dy
-        if self._beside_rail(len(channels) - 1):
-            last.first, last.step = top - INNER_TRACK, -TRACK_PITCH
-        else:
-            last.first = top + EDGE_TO_TRACK
-        self.rail_ys[self.high_rail] = top + self._rail_gap(len(channels) - 1) + RAIL // 2
-        self.height = self.rail_ys[self.high_rail] + max(RAIL, TAP + 2 * WELL_OVER_TAP) // 2
+            # Stack a row over its rail or over the row below
+            low = self._row_edges(item)[0]
+            if isinstance(below, Rail):
+                item.dy = rail_top + self._rail_gap(index - 1) - low
+                if self._beside_rail(index - 1):
+                    channel.first, channel.step = low + item.dy + INNER_TRACK, TRACK_PITCH
+                else:
+                    channel.first = rail_top + EDGE_TO_TRACK
+            else:
+                bottom = self._row_edges(below)[1] + below.dy
+                channel.first = bottom + EDGE_TO_TRACK
+                item.dy = bottom + channel_height(channel) - low
+        last = self.items[-1]
+        self.height = self.rail_ys[last.net] + self._rail_reach(last)
 
         # Move the pins with their rows
-        for channel in channels:
+        for channel in self.channels:
             for pin in channel.pins:
                 pin.edge += pin.row.dy
+
+    @staticmethod
+    def _tap_over(rail):
+        """How far the implant or the well reaches past the rail's tap."""
+        if rail.implant == "psdm":
+            return IMPLANT_OVER_TAP
+        return THICK_WELL_OVER_TAP if rail.thick else WELL_OVER_TAP
+
+    def _rail_reach(self, rail):
+        return max(RAIL, TAP + 2 * self._tap_over(rail)) // 2
 
     def _rail_gap(self, index):
         channel = self.channels[index]
@@ -696,23 +805,39 @@ class Floorplan:
             box = shift * box
             self.drawing.box(layer, box.left, box.bottom, box.right, box.top)
 
-    def draw_wells(self):
-        """Draw the nwell over every run of p groups and up to the top tap, and check its distance to n diffusion."""
-        # Cover the top tap
-        tap_top = self.rail_y(self.high_rail) + TAP // 2
-        well = db.Region(db.Box(0, tap_top - TAP - 2 * WELL_OVER_TAP, self.width, tap_top + WELL_OVER_TAP))
+        # Join the tip implants of neighbouring 5 V nfets, which would otherwise lie too close
+        tips = [shape.tip for _, _, shape, _ in row.placed if not shape.tip.empty()]
+        if tips:
+            box = db.Box()
+            for tip in tips:
+                box += tip
+            box = shift * box
+            self.drawing.box("hvntm", box.left, box.bottom, box.right, box.top)
 
-        # Extend each run of p groups up to the tap, and to the cell's side at a row's end
+    def draw_wells(self):
+        """Draw an nwell over each well tap and every run of p groups whose bodies it ties, and check the spacings."""
+        wells = {}
+        for index, rail in enumerate(self.items):
+            if not isinstance(rail, Rail) or rail.implant != "nsdm":
+                continue
+            # Cover the tap, reaching further toward the rows
+            y, over = self.rail_y(rail.net), self._tap_over(rail)
+            below = 2 * over if index > 0 else over
+            above = 2 * over if index < len(self.items) - 1 else over
+            wells[rail.net] = db.Region(db.Box(0, y - TAP // 2 - below, self.width, y + TAP // 2 + above))
+
+        # Extend each run of p groups to its tap, and to the cell's side at a row's end
         for row in self.rows:
             shift = db.Trans(db.Vector(row.dx, row.dy))
-            boxes = {}
+            boxes, bodies = {}, {}
             for unit, _, shape, number in row.placed:
                 if not shape.well.empty():
                     boxes.setdefault(number, db.Box())
                     boxes[number] += shift * shape.well
+                    bodies.setdefault(number, set()).add(unit.pins["B"])
             runs = []
             for number in range(len(row.groups)):
-                if number in boxes and runs and runs[-1][-1] == number - 1:
+                if number in boxes and runs and runs[-1][-1] == number - 1 and bodies[number] == bodies[runs[-1][-1]]:
                     runs[-1].append(number)
                 elif number in boxes:
                     runs.append([number])
@@ -720,29 +845,80 @@ class Floorplan:
                 box = db.Box()
                 for number in run:
                     box += boxes[number]
+                body = bodies[run[0]]
+                if len(body) != 1 or next(iter(body)) not in wells:
+                    raise PlacementError(f"the p devices of row {row.name} need one well tap for their bodies {', '.join(sorted(body))}")
+                net = next(iter(body))
                 left = 0 if run[0] == 0 else box.left
                 right = self.width if run[-1] == len(row.groups) - 1 else box.right
-                well.insert(db.Box(left, box.bottom, right, tap_top + WELL_OVER_TAP))
-        self.well = well.merged()
-        self.top.shapes(self.layout.layer(*LAYERS["nwell"])).insert(self.well)
+                tap = self.rail_y(net)
+                if self.rail_places[net] > row.below_channel:
+                    bottom, top = box.bottom, tap + TAP // 2 + self._tap_over(self._rail(net))
+                else:
+                    bottom, top = tap - TAP // 2 - self._tap_over(self._rail(net)), box.top
+                wells[net].insert(db.Box(left, bottom, right, top))
+        self.wells = {net: region.merged() for net, region in wells.items()}
+        for region in self.wells.values():
+            self.top.shapes(self.layout.layer(*LAYERS["nwell"])).insert(region)
+        self._check_wells()
 
-        # Check the n diffusion
-        ndiff = db.Region()
+    def _check_wells(self):
+        """Check the n diffusion against every well, and the wells against each other."""
+        ndiff, thick_diff = db.Region(), db.Region()
         for row in self.rows:
             shift = db.Trans(db.Vector(row.dx, row.dy))
             for unit, _, shape, _ in row.placed:
                 if shape.well.empty():
                     ndiff.insert(shift * shape.diff)
-        if not ndiff.separation_check(self.well, 340).is_empty() or not ndiff.and_(self.well).is_empty():
-            raise PlacementError("n diffusion lies within 0.34 um of the nwell; widen the gap between the rows")
+                if not shape.thick.empty():
+                    thick_diff.insert(shift * shape.diff)
+        everything = db.Region()
+        for region in self.wells.values():
+            everything += region
+        if not ndiff.separation_check(everything, NDIFF_TO_WELL).is_empty() or not ndiff.and_(everything).is_empty():
+            raise PlacementError("n diffusion lies within 0.34 um of an nwell; widen the gap between the rows")
+        for net, region in self.wells.items():
+            thick = self._rail(net).thick
+            if not thick and not thick_diff.separation_check(region, THICK_DIFF_TO_THIN_WELL).is_empty():
+                raise PlacementError(f"thick-oxide diffusion lies within 0.825 um of the {net} well")
+            for other, other_region in self.wells.items():
+                space = THICK_WELL_SPACE if thick or self._rail(other).thick else WELL_SPACE
+                if other > net and not region.separation_check(other_region, space).is_empty():
+                    raise PlacementError(f"the {net} and {other} wells lie closer than {space / 1000:g} um")
+
+    def _rail(self, net):
+        return next(rail for rail in self.rails if rail.net == net)
+
+    def draw_thick_oxide(self):
+        """Cover the 5 V rows and taps with one thick-oxide marker across the cell, so that its edges cross no device."""
+        spans = []
+        for index, item in enumerate(self.items):
+            if isinstance(item, Rail) and item.thick:
+                reach = TAP // 2 + THICK_OXIDE_OVER_TAP
+                y = self.rail_y(item.net)
+                spans.append((index, y - reach, y + reach))
+            elif isinstance(item, Row):
+                markers = [shape.thick for _, _, shape, _ in item.placed if not shape.thick.empty()]
+                if markers:
+                    spans.append((index, min(box.bottom for box in markers) + item.dy, max(box.top for box in markers) + item.dy))
+        if not spans:
+            return
+        indexes = [index for index, _, _ in spans]
+        if indexes != list(range(indexes[0], indexes[-1] + 1)):
+            raise PlacementError("the thick-oxide rows and taps must lie next to each other")
+        bottom = min(low for _, low, _ in spans)
+        top = max(high for _, _, high in spans)
+        if indexes[-1] == len(self.items) - 1:
+            top = max(top, self.height)
+        self.drawing.box("hvi", 0, bottom, self.width, top)
 
     def draw_taps(self):
-        self._tap(self.rail_y(self.low_rail), "psdm")
-        self._tap(self.rail_y(self.high_rail), "nsdm")
+        for rail in self.rails:
+            self._tap(self.rail_y(rail.net), rail.implant, THICK_WELL_OVER_TAP if rail.thick else TAP_INSET)
 
-    def _tap(self, y, implant):
+    def _tap(self, y, implant, inset=TAP_INSET):
         # Draw the tap and its implant
-        left, right = TAP_INSET, self.width - TAP_INSET
+        left, right = inset, self.width - inset
         self.drawing.box("tap", left, y - TAP // 2, right, y + TAP // 2)
         self.drawing.box(implant, left - IMPLANT_OVER_TAP, y - TAP // 2 - IMPLANT_OVER_TAP, right + IMPLANT_OVER_TAP, y + TAP // 2 + IMPLANT_OVER_TAP)
 
@@ -803,7 +979,7 @@ class Floorplan:
 
     def _place_y(self, place):
         index, key = place
-        return self.channels[index].track_y(key) if key else self.rail_y(self.low_rail if index < 0 else self.high_rail)
+        return self.channels[index].track_y(key) if key else self.rail_y(self.rail_at[index])
 
     def draw_twists(self):
         """Draw where each pair trades tracks: the net on the lower track at the left rises in third metal, the other
@@ -848,7 +1024,7 @@ class Floorplan:
 
     def label(self, net):
         """Put the net's text on its first track, or on its rail."""
-        if net in (self.low_rail, self.high_rail):
+        if net in self.rail_ys:
             self.drawing.label("met1", net, self.axis, self.rail_y(net))
             return
         for channel in self.channels:

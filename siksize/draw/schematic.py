@@ -31,6 +31,13 @@ PORTS = {
         "VDD": ("iopin", "top"),
         "VSS": ("iopin", "bottom"),
     },
+    "level_shifter": {
+        "A": ("ipin", "left"),
+        "Y": ("opin", "right"),
+        "VDD": ("iopin", "top"),
+        "VDDIO": ("iopin", "top"),
+        "VSS": ("iopin", "bottom"),
+    },
 }
 
 PIN_DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}

@@ -1,6 +1,6 @@
 # siksize
 
-siksize sizes, draws and signs off sensor read-out latches and their 1.8 V to 5 V level shifters on the SKY130 open PDK. Each variant is described by its own configuration in `cfg/`, and the first one is `encoder-5v`.
+siksize sizes, draws and signs off sensor read-out latches and their 1.8 V to 5 V level shifters on the SKY130 open PDK. Each variant is described by its own configuration in `cfg/`, and the first one is `encoder-5v`, with a sense latch and a level shifter.
 
 ## Getting started
 
@@ -25,7 +25,7 @@ The faults check of sign-off applies each patch in `tests/faults/` to a copy of 
 | --- | --- | --- |
 | `siksize lut` | gm/ID tables for the devices at every corner | not yet |
 | `siksize size VARIANT` | sizes the cells of a variant from its configuration | not yet |
-| `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | sense latch |
+| `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | yes |
 | `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
 | `siksize views VARIANT` | writes the LEF, Verilog and datasheet | not yet |
 
@@ -51,7 +51,9 @@ A command that is not written yet prints one line and exits with status 2.
 | --- | --- |
 | `doc/sense-latch-hand-calculation.md` | the sense latch sizing and the estimates behind it |
 | `doc/sense-latch-results.md` | the sense latch figures after extraction, from the last whole sign-off run |
-| `doc/benches.md` | the sensor model and the decision and power testbenches |
+| `doc/level-shifter-hand-calculation.md` | the level shifter sizing, its contention, delay and leakage estimates, and the prediction for its fault |
+| `doc/level-shifter-results.md` | the level shifter figures after extraction, from the last whole sign-off run |
+| `doc/benches.md` | the sensor model and the testbenches of both cells |
 | `doc/design_review.rst` | the findings of the design reviews, their fixes and the tests or runs that cover them |
 | `doc/ci-timing.md` | the time of each CI step on two cores, and the cost of one decision run |
 

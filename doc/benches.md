@@ -1,6 +1,6 @@
-# Sense latch testbenches
+# Testbenches
 
-The sense latch is measured by two ngspice decks in `benches/`. siksize and `signoff` run the same decks. Each deck instantiates the cell by name (`Xdut CLK LEFT RIGHT Q QB VDD VSS sense_latch`), feeds it from `{vdd}`, and prints every figure as `name = number` in every run. `signoff` supplies the models, the temperature, the mismatch seed and the cell netlist, either the schematic or the extracted layout.
+The sense latch is measured by two ngspice decks in `benches/`, and the level shifter by two more (see Level shifter delay bench). siksize and `signoff` run the same decks. Each deck instantiates the cell by name (`Xdut CLK LEFT RIGHT Q QB VDD VSS sense_latch`), feeds it from `{vdd}`, and prints every figure as `name = number` in every run. `signoff` supplies the models, the temperature, the mismatch seed and the cell netlist, either the schematic or the extracted layout.
 
 ## Sensor model
 
@@ -43,11 +43,28 @@ The transient uses a 0.3 ns step ceiling. Without it, ngspice takes the 0.05 ns 
 
 `held` is 1 if one of Q and QB is above 90 % of VDD and the other below 10 % at 1 ns before each of the five falling clock edges starts (999 ns, 1999 ns and so on up to 4999 ns), and 0 otherwise. Because the latch decides on noise in every cycle, the high output may change sides from one cycle to the next. The `latch_hold` row of the specification needs `held` = 1 at every corner and condition, and the deck prints the levels of every cycle to help you find a failing one.
 
+## Level shifter delay bench
+
+`benches/level_shifter_delay.sp` instantiates `Xdut A Y VDD VDDIO VSS level_shifter`, feeds it from `{vdd}` and `{vddio}`, loads Y with 100 fF, and drives A with 1 ns edges and a 200 ns period. A crosses VDD/2 rising at 50.5 ns and falling at 150.5 ns, and each delay is measured in the 100 ns half period that follows its input edge.
+
+| Figure | Meaning |
+|---|---|
+| `rise_ns` | A crossing VDD/2 rising to the last rising crossing of VDDIO/2 by Y in the half period |
+| `fall_ns` | the same for the falling edges |
+| `skew_ns` | the absolute difference of the two printed delays |
+
+The crossings are found in the saved vectors and interpolated between time points, so no `meas` can fail and void the run. A delay counts only if Y is still past VDDIO/2 at the end of its half period, so a glitch through VDDIO/2 and back is not taken for the edge, and the figure runs to the last crossing. An edge that does not arrive, or that arrives and falls back, prints 100 ns, and `skew_ns` is then taken from the printed values. A shifter that never switches therefore prints 100 ns for both delays and 0 ns of skew, and it fails the delay rows instead of voiding the run. The transient has a 0.1 ns step ceiling, so an edge within about 0.1 ns of the end of its half period may print 100 ns.
+
+## Level shifter static bench
+
+`benches/level_shifter_static.sp` holds A low for 1 us and then high for 1 us. `low_ua` and `high_ua` are the currents of VDD and VDDIO averaged over the last 100 ns of each state, each supply counted by the size of its current, so that a current fed from VDDIO into VDD adds instead of cancelling. The leakage is tens of picoamperes when cold, and the default tolerances left errors of that size after the input edge, which turned the sum of signed currents negative at ss and −40 °C. The deck therefore sets `reltol=1e-5` and `abstol=1e-15`.
+
 ## Running a bench
 
 While you design, `signoff sim` prints all that a bench prints, on the schematic or on the layout:
 
     signoff sim signoff/encoder-5v.toml decision --schematic --corner tt --samples 0
     signoff sim signoff/encoder-5v.toml power --schematic --corner tt --at temp=27 --at vdd=1.8
+    signoff sim signoff/encoder-5v.toml delay --corner fs --at temp=-40 --at vdd=1.62 --at vddio=5.0
 
 Each run leaves its deck and log under `build/signoff/encoder-5v.sim.BENCH/spec/`.

@@ -1,0 +1,236 @@
+# Level shifter hand calculation
+
+The level shifter passes the input A from the 1.8 V domain (VDD, 1.62 to 1.98 V) to the output Y in the 5 V domain (VDDIO, 4.0 to 5.0 V). Y has the polarity of A and drives 100 fF. Two 1.8 V inverters make AB, the complement of A (MNC, MPC), and AT, the complement of AB (MNT, MPT). Two 5 V nfets pull X down when AT is high (MDX) and XB down when AB is high (MDXB). Two cross-coupled 5 V pfets at VDDIO hold the nodes up (MLX on X with its gate on XB, MLXB on XB with its gate on X), and a 5 V inverter (MON, MOP) drives Y from X.
+
+When A rises, AB falls and AT rises, and MDX pulls X down against MLX, which stays fully on until XB rises. Y then rises through MOP. When A falls, AB rises and MDXB pulls XB down against MLXB, MLX then pulls X up, and Y falls through MON. Each edge therefore depends on a pull-down that must win against a load that is fully on when the edge starts.
+
+This page gives the first sizing of the level shifter groups in `designs/encoder-5v/sizing.toml` and the estimates behind it. Unless a section names another command, every figure comes from `.venv/bin/python doc/hand/shifter_figures.py`, run from the top of the checkout. The script reads the device sizes from `designs/encoder-5v/netlists/level_shifter.spice`, runs small op and ac decks on the kit's continuous models through the project's deck runner, and runs the delay and static testbenches on the schematic. It runs four simulations at once, takes about half a minute, writes its run folders under `build/shifter_figures/`, and exits non-zero when the hand estimate and the schematic disagree (see Comparison).
+
+## Sizing
+
+| Group | Devices | W/L (um) | Reason |
+|---|---|---|---|
+| complement_nfet, complement_pfet | MNC, MPC | 0.42/0.15, 0.84/0.15 | minimum, AB (4.9 fF) moves in 0.04 ns, far faster than the 1 ns input edge |
+| true_nfet, true_pfet | MNT, MPT | 0.42/0.15, 0.84/0.15 | minimum, AT (3.5 fF) moves in 0.03 ns |
+| pulldown | MDX, MDXB | 2.0/0.5 | current ratio of at least 1.61 over the load at VDDIO/2 (see Contention), 0.5 um is the shortest 5 V nfet |
+| load | MLX, MLXB | 0.42/1.0 | minimum width and twice the shortest length, weak for the contention but still lifts X in 0.35 ns |
+| output_nfet, output_pfet | MON, MOP | 1.0/0.5, 2.0/0.5 | 100 fF in 0.6 to 0.7 ns, the pfet twice as wide so that both edges get the same current (353 and 355 uA at ss, 125 °C, 4.0 V) |
+
+Every device has one unit (m = 1). The calculation below finds no reason to change this sizing.
+
+## Kit corners
+
+The corner that weakens the contention is a slow nfet with a fast pfet. In the kit's continuous parameter files, the section named fs (`parameters_fet_fs.spice`, with corner_factor = 1) raises the threshold of nfet_01v8 by 27 mV and of nfet_g5v0d10v5 by 45 mV, and lowers the magnitude of the threshold of pfet_01v8 by 37 mV and of pfet_g5v0d10v5 by 80 mV, before the geometry factor that each device's subcircuit applies. The section sf does the opposite. The kit's fs is therefore slow nfet and fast pfet, the weakest combination for the contention, although the plan and the issue call that corner sf. This page uses the kit's names.
+
+The same sections also set lower nfet and higher pfet mobility factors (sw_u0_*). In the kit's `models_fet.spice`, however, the subcircuits of all four device types used here leave their mulu0 and mulvsat lines commented out, so these factors have no effect. The corners act on these devices through delvto alone, and ss and ff also through the drawn-dimension offsets sw_polycd and sw_activecd.
+
+The op runs confirm it. The table gives the thresholds and the currents at the contention bias (VGS = VDD, VDS = VDDIO/2 for MDX, VSG = VDDIO, VSD = VDDIO/2 for MLX) at 27 °C, 1.80 V and 5.0 V.
+
+| Corner | MDX Vth (V) | MLX \|Vth\| (V) | MNC Vth (V) | MPC \|Vth\| (V) | MDX (uA) | MLX (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.838 | 0.904 | 0.783 | 0.595 | 216.9 | 71.2 |
+| ss | 0.893 | 0.952 | 0.840 | 0.683 | 190.7 | 64.2 |
+| ff | 0.784 | 0.856 | 0.745 | 0.486 | 245.1 | 78.6 |
+| sf | 0.718 | 1.001 | 0.672 | 0.712 | 253.7 | 68.2 |
+| fs | 0.958 | 0.807 | 0.894 | 0.478 | 181.1 | 74.1 |
+
+At fs, the pull-down's threshold is 120 mV above tt and the load's is 97 mV below. These are the kit's 45 mV and 80 mV times the geometry factors of the 2/0.5 um nfet (2.67) and the 0.42/1 um pfet (1.22).
+
+## Contention
+
+While X falls, MDX must sink more current than MLX delivers. The measure used here is the pull-down current at VGS = VDD and VDS = VDDIO/2 over the load current at VSG = VDDIO and VSD = VDDIO/2. Above 1, the node falls through VDDIO/2, where both the output inverter and the opposite load switch. The table gives this ratio at VDD = 1.62 V, the lower supply, where the pull-down has the least gate drive.
+
+| Corner | −40 °C, 4.0 V | −40 °C, 5.0 V | 125 °C, 4.0 V | 125 °C, 5.0 V |
+|---|---|---|---|---|
+| tt | 3.19 | 2.13 | 3.72 | 2.50 |
+| ss | 3.02 | 2.01 | 3.61 | 2.41 |
+| ff | 3.33 | 2.24 | 3.83 | 2.58 |
+| sf | 4.14 | 2.72 | 4.71 | 3.12 |
+| fs | 2.36 | 1.61 | 2.86 | 1.95 |
+
+The weakest condition is fs, −40 °C, 1.62 V, 5.0 V, where MDX carries 142.9 uA against 88.9 uA in MLX, a ratio of 1.61. An op run of the pair alone (MDX at VGS = VDD, MLX with its gate at 0 V) settles there at 0.386 V, so X falls far below the switching point of the output inverter and of MLXB without help from the feedback. The higher VDDIO is worse because the load's gate drive grows with it, while the saturated pull-down gains little from its larger VDS. The cold end is worse because the load, with 4 to 5 V of gate drive, gains about 45 % in current from the higher mobility at fs and 5.0 V, while the pull-down, with only 1.62 V on its gate, gains 20 %, because its higher threshold takes back most of its mobility gain.
+
+## Node capacitance
+
+The node capacitances come from the admittance of each node at 100 MHz, on a flat copy of the netlist with the 100 fF load, once with A held low and once with A held high. The hand delay uses the mean of the two states. The schematic's devices carry no drain or source areas, and the kit's default for them is zero, so the figures hold gate and overlap capacitance only. As a check, the gate areas are multiplied by Cox, which is 2.98 fF/um² for the 11.6 nm oxide of the 5 V devices and 8.32 fF/um² for the 4.15 nm oxide of the 1.8 V devices. The model figures are at ss, 125 °C, 1.62 V, 4.0 V.
+
+| Node | Gates on the node | Cox·W·L (fF) | Model, mean of both states (fF) |
+|---|---|---|---|
+| AB | MNT, MPT, MDXB | 0.52 + 1.05 + 2.98 = 4.55 | 4.85 |
+| AT | MDX | 2.98 | 3.50 |
+| X | MON, MOP, MLXB | 1.49 + 2.98 + 1.25 = 5.72 | 6.32 |
+| XB | MLX | 1.25 | 2.54 |
+| Y | 100 fF load | 100 | 101.87 |
+
+The rest is overlap capacitance and the drain side of the devices on each node. The layout will add drain junctions, which this page does not estimate. X and XB are the nodes where they matter, because their own capacitance is small.
+
+## Delays
+
+Each stage is estimated as a node that moves by half its swing V at the current I of its driver, so it takes C·V/2/I. The driver is taken at full gate drive with its drain in the middle of that half swing (VDS = 3/4 of its supply). A contended stage uses the pull-down current at VDS = 3/4 VDDIO less the load current at VSD = VDDIO/4. A ramp at a stage's input adds a sixth of the input's transition time, which is 1 ns for A and twice the step time of the stage before for every later stage.
+
+The slowest edge of the schematic is at ss, 125 °C, 1.62 V, 4.0 V. The simulated stage times in the table are the intervals between the midswing crossings of the nodes, from a transient with the delay testbench's stimulus that the script runs alongside the hand figures.
+
+| Edge | Stage | C (fF) | I (uA) | Step (ns) | Ramp (ns) | Hand (ns) | Simulated (ns) |
+|---|---|---|---|---|---|---|---|
+| rise | AB falls through MNC | 4.85 | 94.4 | 0.042 | 0.167 | 0.208 | 0.225 |
+| rise | AT rises through MPT | 3.50 | 103.3 | 0.027 | 0.014 | 0.041 | 0.068 |
+| rise | X falls through MDX against MLX | 6.32 | 109.7 | 0.115 | 0.009 | 0.124 | 0.167 |
+| rise | Y rises through MOP | 101.87 | 353.0 | 0.577 | 0.038 | 0.616 | 0.677 |
+| rise | total | | | | | 0.990 | 1.136 |
+| fall | AB rises through MPC | 4.85 | 103.3 | 0.038 | 0.167 | 0.205 | 0.150 |
+| fall | XB falls through MDXB against MLXB | 2.54 | 109.7 | 0.046 | 0.013 | 0.059 | 0.145 |
+| fall | X rises through MLX | 6.32 | 38.2 | 0.331 | 0.015 | 0.347 | 0.482 |
+| fall | Y falls through MON | 101.87 | 355.4 | 0.573 | 0.110 | 0.684 | 0.774 |
+| fall | total | | | | | 1.294 | 1.550 |
+
+The fall is the slower edge at all 40 conditions, in the hand estimate and in the schematic. Two stages make the difference. X rises through MLX, the weak load of the contention, which gives 38 uA, while X falls in the rise at the pull-down's net 110 uA. X is also the largest internal node, because it carries the output inverter's gates. The output inverter then sees the slow X, so its ramp term is three times that of the rise, while MON and MOP themselves give nearly the same current.
+
+Over all 40 conditions the hand estimate is 0.80 to 1.11 times the delay testbench for the rise and 0.75 to 0.92 times for the fall, lowest at 1.62 V. Most of the shortfall comes from two simplifications. The input inverter's output follows the 1 ns ramp of A, so AB moves more slowly than twice its step time, and the stage after it starts with less drive than the hand assumes. MLX also charges X while its own gate XB is still falling, so it delivers less than its full-drive current.
+
+The worst simulated figures over the 40 conditions are a rise of 1.147 ns and a fall of 1.547 ns at ss, 125 °C, 1.62 V, 4.0 V and a skew of 0.498 ns at sf, 125 °C, 1.98 V, 4.0 V.
+
+## Comparison
+
+At the schematic's slowest edge the hand estimate and the delay testbench give:
+
+| Edge | Hand (ns) | Delay testbench (ns) | Ratio |
+|---|---|---|---|
+| rise | 0.990 | 1.147 | 0.86 |
+| fall | 1.294 | 1.547 | 0.84 |
+
+The comparison passes when both ratios lie within 0.67 to 1.5 and the hand estimate finds the same edge slower than the simulation does. When the two simulated edges lie within 10 % of each other, either order is accepted and only the ratios count, because an order that close is within the error of the hand estimate. Here the simulated edges are 26 % apart, so the order is checked. A hand estimate twice as large gives ratios of 1.73 and 1.67, and one with the edges swapped finds the rise slower, so the comparison refuses both.
+
+`doc/hand/shifter_figures.py` provides `hand_delays(process, temp, vdd, vddio)`, which returns the hand estimate of rise_ns and fall_ns at one condition from two ngspice runs (an op deck and an ac deck), and `compare(hand, simulated)`, which raises `HandError` on disagreement. The script also fails when the sweep no longer puts the slowest edge at ss, 125 °C, 1.62 V, 4.0 V, which is the condition that the tests use. `.venv/bin/python -m pytest tests/test_shifter_hand.py` runs the comparison at that condition and checks that a doubled hand estimate, a hand estimate with swapped edges and a missing netlist are refused.
+
+## Static current
+
+The leakage is largest at ff and 125 °C. Op runs with A held low and held high give these supply currents (nA), summed over VDD and VDDIO:
+
+| VDD | VDDIO | A low | A high |
+|---|---|---|---|
+| 1.62 V | 4.0 V | 81.2 | 82.5 |
+| 1.62 V | 5.0 V | 81.8 | 83.5 |
+| 1.98 V | 4.0 V | 146.5 | 147.8 |
+| 1.98 V | 5.0 V | 147.2 | 148.8 |
+
+At 1.98 V and 5.0 V the current is carried by these off devices:
+
+| State | Off device | Current (nA) | Path |
+|---|---|---|---|
+| A low | MPT (pfet_01v8) | 144.8 | VDD to AT, through MNT |
+| A low | MDX (nfet_g5v0d10v5) | 1.9 | VDDIO to X, through MLX |
+| A high | MPC (pfet_01v8) | 144.8 | VDD to AB, through MNC |
+| A high | MDXB (nfet_g5v0d10v5) | 1.9 | VDDIO to XB, through MLXB |
+| A high | MON (nfet_g5v0d10v5) | 1.6 | VDDIO to Y, through MOP |
+
+The other off devices (MNC or MNT, MLX or MLXB, MOP) leak 0.1 nA or less. The 0.84/0.15 um pfet of the 1.8 V inverter that is off carries 98 % of the current. At ff, pfet_01v8 has the lowest threshold of the four device types (0.486 V at 27 °C, see Kit corners), and it falls further at 125 °C. The models carry no gate tunnelling (igcmod = igbmod = 0), and the schematic has no junction areas, so junction leakage is not included. The static testbench at all 40 conditions gives its largest figures at ff, 125 °C, 1.98 V, 5.0 V, 0.147 uA (low_ua) and 0.149 uA (high_ua), the same as the op runs. The limit of 1 uA is 6.7 times higher.
+
+## Mismatch
+
+The kit gives each device a threshold deviation of σVth = A/√(W·L), every device here being a single unit, with A = 8.2 mV·um for nfet_g5v0d10v5, 12.0 mV·um for pfet_g5v0d10v5 (marked in the kit as estimated), 3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8. The nfet_01v8 subcircuit adds its mismatch inside swx_vth, which delvto then scales by the same geometry factor as the corner shift, 4.15 at 0.42/0.15 um. The other three device types add their mismatch after the factor. The Sense latch hand calculation (section Mismatch) leaves this factor out, which is 1.27 for its 1/2 um nfets. Its Monte Carlo results are not affected.
+
+| Devices | W/L (um) | σVth from the kit (mV) | Measured σVth (mV) |
+|---|---|---|---|
+| MDX, MDXB | 2/0.5 | 8.2 | 9.3 |
+| MLX, MLXB | 0.42/1 | 18.5 | 17.5 |
+| MNC, MNT | 0.42/0.15 | 55.4 | 61.0 |
+| MPC, MPT | 0.84/0.15 | 16.5 | 15.7 |
+| MON | 1/0.5 | 11.6 | |
+| MOP | 2/0.5 | 12.0 | |
+
+The measured figures are the spread of the thresholds of 80 copies of each device, 40 in each of two mismatch op runs (seeds 1 and 2) at ss, 125 °C, 1.62 V, 4.0 V. With 80 samples, the estimate of σ is good to about 8 %.
+
+Every stage after the input inverter goes as 1/I, so a threshold shift dV of one of its devices moves it by step·(gm/I)·dV, with I the net current of a contended stage. A 3σ threshold shift of a pull-down therefore barely moves the delays. At the slowest condition, a 3σ weak MDXB delays the fall by 2.2 ps and a 3σ weak MDX delays the rise by 5.5 ps. At the weakest contention (fs, −40 °C, 1.62 V, 5.0 V), a 3σ weak MDX against a 3σ strong MLX lowers the contention ratio from 1.61 to 1.50.
+
+The input inverter dominates the spread instead. Its output follows the 1 ns ramp of A, which is 25 times slower than the stage itself, so it moves when the driving device's overdrive appears, and a threshold shift dV delays it by dV × 1 ns/VDD, 0.62 ps/mV at 1.62 V. MNC drives the rise and has the large σVth of the short nfet.
+
+| Edge at ss, 125 °C, 1.62 V, 4.0 V | Largest term | Hand σ (ps) | Hand 3σ (ps) | Delay testbench, 40 mismatch samples |
+|---|---|---|---|---|
+| rise | MNC, 34.2 ps | 34.4 | 103 | mean 1.145 ns, σ 40.1 ps, largest 1.275 ns |
+| fall | MPC, 10.2 ps | 10.9 | 33 | mean 1.557 ns, σ 15.4 ps, largest 1.597 ns |
+
+A 3σ shift therefore moves the slowest edge, the fall, by about 33 ps by hand and by 46 ps (3σ) in the delay testbench, 3 % of the edge. The 15 ns limit of the mismatch rows is far away. The hand σ is 14 % low for the rise and 29 % low for the fall. The estimate of σ from 40 samples is good to about 11 %, so the rise agrees and the fall has spread that the hand terms miss. The script does not split the simulated spread by stage, so this page does not show where it arises.
+
+## Fault shifter_pulldown_min_width
+
+The fault sets both pull-downs to the kit's minimum width of 0.42 um and keeps their length of 0.5 um. The script writes the copy to `build/shifter_figures/level_shifter_pulldown_min_width.spice` and leaves the committed netlist untouched. The narrower pull-down carries 21 % to 25 % of the current of the committed one, and its corner shift at fs is larger (156 mV against 120 mV) because the geometry factor grows at small widths. The contention ratio at VDDIO/2 and 1.62 V becomes:
+
+| Corner | −40 °C, 4.0 V | −40 °C, 5.0 V | 125 °C, 4.0 V | 125 °C, 5.0 V |
+|---|---|---|---|---|
+| tt | 0.74 | 0.50 | 0.84 | 0.56 |
+| ss | 0.66 | 0.44 | 0.74 | 0.50 |
+| ff | 0.83 | 0.56 | 0.93 | 0.63 |
+| sf | 1.00 | 0.66 | 1.11 | 0.73 |
+| fs | 0.52 | 0.36 | 0.61 | 0.42 |
+
+A ratio below 1 only means that the pulled node stops at a balance level above VDDIO/2. Whether the edge still arrives then depends on the opposite load, whose gate sits at that level. The opposite load slowly lifts the opposite node (XB in the rise, X in the fall), which turns the stalled node's load down, until the pull-down wins at VDDIO/2. This is the trip point that decides the fault, and the prediction uses it in place of the ratio at VDDIO/2. The edge is lost where the balance level lies above VDDIO − \|Vtp\|, so that the opposite load is below its threshold. In terms of currents, that is a contention ratio below 1 taken at the trip point (VSD = \|Vtp\| for the load).
+
+The hand estimate adds a stall of C·V/I to the contended stage. C is the capacitance of the opposite node. V is the gate level at which the load just balances the pull-down at VDDIO/2, found by an op run that closes the loop with a voltage-controlled source. I is the current of the opposite load with its gate at the balance level and its drain at 0 V. I is smallest at the start and grows as the node rises, so the stall is overestimated. The fall's stall charges X (5.5 fF in the fault) and the rise's charges XB (1.6 fF), so the fall stalls 3.5 times longer than the rise at every condition.
+
+### Prediction
+
+The script makes the prediction from these hand figures alone, before it runs the delay testbench on the fault copy. An exploratory sweep of the fault copy was run while the stall model was being written, so the prediction is not blind. The model has no constant fitted to that sweep.
+
+| Condition (1.62 V) | Balance level (V) | Load \|Vth\| (V) | Opposite load (uA) | Predicted rise (ns) | Predicted fall (ns) | Simulated rise (ns) | Simulated fall (ns) |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C, 4.0 V | 2.76 | 1.043 | 0.698 | 2.29 | 5.54 | 5.39 | 7.01 |
+| tt, −40 °C, 5.0 V | 4.02 | 1.049 | 0.0155 | 165 | 568 | 86.0 | never |
+| tt, 125 °C, 4.0 V | 2.45 | 0.690 | 4.59 | 1.30 | 1.67 | 2.37 | 2.58 |
+| tt, 125 °C, 5.0 V | 3.79 | 0.694 | 1.93 | 2.33 | 5.13 | 3.36 | 4.74 |
+| ss, −40 °C, 4.0 V | 2.95 | 1.090 | 0.0257 | 48.3 | 163 | 82.1 | never |
+| ss, −40 °C, 5.0 V | 4.15 | 1.096 | 0.000241 | 1.2e4 | 4.0e4 | never | never |
+| ss, 125 °C, 4.0 V | 2.67 | 0.740 | 2.14 | 1.77 | 2.87 | 3.56 | 3.94 |
+| ss, 125 °C, 5.0 V | 3.94 | 0.743 | 0.699 | 4.96 | 13.7 | 6.19 | 9.55 |
+| ff, −40 °C, 4.0 V | 2.56 | 0.995 | 3.13 | 1.07 | 1.59 | 2.15 | 2.48 |
+| ff, −40 °C, 5.0 V | 3.88 | 1.002 | 0.420 | 6.29 | 19.6 | 6.10 | 11.09 |
+| ff, 125 °C, 4.0 V | 2.19 | 0.640 | 8.51 | 1.07 | 1.19 | 1.77 | 1.91 |
+| ff, 125 °C, 5.0 V | 3.62 | 0.645 | 4.07 | 1.51 | 2.67 | 2.26 | 2.93 |
+| sf, −40 °C, 4.0 V | 1.98 | 1.140 | 8.75 | 1.42 | 1.09 | 1.77 | 1.91 |
+| sf, −40 °C, 5.0 V | 3.67 | 1.146 | 0.719 | 3.27 | 9.01 | 4.54 | 7.47 |
+| sf, 125 °C, 4.0 V | 1.63 | 0.787 | 12.9 | 1.50 | 1.27 | 1.72 | 1.84 |
+| sf, 125 °C, 5.0 V | 3.36 | 0.791 | 4.51 | 1.38 | 2.09 | 2.20 | 2.71 |
+| fs, −40 °C, 4.0 V | 3.19 | 0.946 | 0.00285 | 636 | 2.2e3 | never | never |
+| fs, −40 °C, 5.0 V | 4.30 | 0.952 | 0.000188 | 1.8e4 | 6.2e4 | never | never |
+| fs, 125 °C, 4.0 V | 2.94 | 0.593 | 1.53 | 2.31 | 4.84 | 3.97 | 4.82 |
+| fs, 125 °C, 5.0 V | 4.12 | 0.597 | 0.641 | 6.20 | 18.1 | 6.54 | 10.84 |
+
+"Never" is an edge that did not arrive within the 100 ns window, for which the testbench prints 100. The load threshold is read in the op run at VSD = VDDIO/2. At 1.98 V the larger gate drive keeps every fault delay short, the largest being 4.1 ns predicted and 3.8 ns simulated (fall at fs, −40 °C, 5.0 V).
+
+The prediction, as the hand figures give it:
+
+- The contention is lost, so that the fall never arrives, at five conditions, all at −40 °C and 1.62 V: tt at 5.0 V, ss at 4.0 and 5.0 V, and fs at 4.0 and 5.0 V. These are exactly the conditions where the balance level leaves the opposite load less gate drive than its threshold (0.70 V against 0.95 V at fs, −40 °C, 5.0 V), so that it supplies only 0.2 nA to 26 nA.
+- The rise also never arrives at four of them, and at ss, −40 °C, 4.0 V it arrives at about 48 ns and fails.
+- The fall also fails, but arrives, at ff, −40 °C, 5.0 V (19.6 ns) and fs, 125 °C, 5.0 V (18.1 ns), both at 1.62 V. Every other condition passes 15 ns, the closest being the fall at ss, 125 °C, 1.62 V, 5.0 V with 1.3 ns to spare.
+- The fall row fails first, because at every condition its stall is 3.5 times that of the rise. Its mildest failure is at ff, −40 °C, 1.62 V, 5.0 V, 4.6 ns over the limit. At the weakest condition, fs, −40 °C, 1.62 V, 5.0 V (ratio 0.36), neither edge arrives, which misses the limit by more than 85 ns.
+
+### Check
+
+The delay testbench on the fault copy at all 40 conditions fails the rise and the fall rows at the same five conditions that the prediction names for the lost contention. The fall never arrives at any of the five. The rise never arrives at three and arrives late at the other two (86.0 ns at tt, −40 °C, 5.0 V and 82.1 ns at ss, −40 °C, 4.0 V). The skew row fails at those two only (14.0 and 17.9 ns), because where neither edge arrives the skew is 0. Every other condition passes all three rows.
+
+The prediction missed in three places:
+
+| Condition | Predicted | Simulated | Miss |
+|---|---|---|---|
+| ff, −40 °C, 1.62 V, 5.0 V | fall 19.6 ns, fails | fall 11.09 ns, passes by 3.9 ns | row verdict |
+| fs, 125 °C, 1.62 V, 5.0 V | fall 18.1 ns, fails | fall 10.84 ns, passes by 4.2 ns | row verdict |
+| tt, −40 °C, 1.62 V, 5.0 V | rise 165 ns, never arrives | rise 86.0 ns, arrives and fails | arrival |
+
+All three come from taking the opposite load's current at the start of the stall, which makes the stall about 1.5 to 2 times too long where it lasts several nanoseconds. Where the stall is short, the hand figure is low instead (2.3 ns against 5.4 ns for the rise at tt, −40 °C, 1.62 V, 4.0 V), because the hand takes the node down at the full pull-down current, while the net current vanishes as the node nears its balance level. The rows that the fault fails, and the conditions where it fails them, are those predicted, and the fall is the row that fails hardest. Among the conditions that pass, the fault's smallest margin is the fall at ff, −40 °C, 1.62 V, 5.0 V, 3.9 ns inside the limit.
+
+The mismatch rows run at ss and fs at −40 °C and 1.62 V, where the fault's edges do not arrive even without mismatch. The mismatch runs of the fault were not made. The sign-off of the fault will run on the extracted layout, which adds junction and wiring capacitance to X and XB. Every stall grows in proportion to that capacitance, so conditions that pass here by a few nanoseconds, such as ff, −40 °C, 1.62 V, 5.0 V, may fail after extraction. No extracted netlist was run for this page. The committed pull-downs keep a ratio of 1.61 at the weakest condition, so they can lose 38 % of their current before X stops above VDDIO/2 there.
+
+## Schematic results
+
+The delay and static testbenches on the schematic at all 40 conditions, and the 40 mismatch samples at the slowest condition, gave these worst figures.
+
+| Row | Limit | Schematic worst | Where |
+|---|---|---|---|
+| shifter_rise | at most 15 ns | 1.147 ns | ss, 125 °C, 1.62 V, 4.0 V |
+| shifter_fall | at most 15 ns | 1.547 ns | ss, 125 °C, 1.62 V, 4.0 V |
+| shifter_skew | at most 6 ns | 0.498 ns | sf, 125 °C, 1.98 V, 4.0 V |
+| shifter_static_low | at most 1 uA | 0.147 uA | ff, 125 °C, 1.98 V, 5.0 V |
+| shifter_static_high | at most 1 uA | 0.149 uA | ff, 125 °C, 1.98 V, 5.0 V |
+| shifter_fall_mismatch | at most 15 ns | 1.597 ns | ss, 125 °C, 1.62 V, 4.0 V, 40 samples |
+| shifter_rise_mismatch | at most 15 ns | 1.275 ns | ss, 125 °C, 1.62 V, 4.0 V, 40 samples |
+
+The mismatch rows were run at the slowest condition only, not at all twelve of their conditions. This page gives no figure after extraction.
