@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, and R8 to R10 after the first sense latch was signed off.
+Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, and R11 while the level shifter was built.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - A level shifter that never switches leaves its delay measure empty, so the run is voided instead of failed, and a worst value taken over a missing figure depends on argument order.
      - high
      - An edge that does not arrive within its 100 ns half period prints 100 ns, and the skew uses the printed delays. A missing figure fails before any worst value is taken.
-     - Not covered yet. The level shifter, its delay bench and the worst-value function of ``siksize size`` are not built (``encoder-5v:spec:shifter_*``, ``siksize:command:size``). For the sense latch, the runner fails a bench that leaves out a figure (``test_bench_without_a_figure_fails``), and an unresolved evaluation prints the 60 ns window (``test_undecided_latch_gets_the_window``).
+     - The ``shifter_pulldown_min_width`` fault entry, caught by ``spec:shifter_fall`` in the sign-off run on commit 76f22a6: after extraction the fall never arrives at five conditions at −40 °C and 1.62 V, each prints 100 ns, and the run is judged instead of voided (level shifter results, section Pull-down fault). The stand-in tests ``test_shifter_that_never_switches_prints_the_window``, ``test_edge_past_the_half_period_prints_the_window``, ``test_edge_that_falls_back_has_not_arrived`` and ``test_output_of_the_wrong_sense_prints_the_window``, and ``test_bench_without_a_figure_fails`` for both shifter benches. The worst-value function of ``siksize size`` is not built yet (``siksize:command:size``), so its tests with a missing value in both orders are not written.
    * - R2
      - The fault runs, with a full sizing in the best-corner fault, take 70 to 90 minutes of CI on two cores.
      - high
@@ -61,7 +61,12 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The level shifter was never simulated with mismatch, so a cell close to a delay limit could miss it in a share of parts.
      - medium
      - Three locked rows hold the shifter's delay and skew limits with 40 mismatch samples at ss, sf and fs. The sizing guard band covers mismatch as well as parasitics.
-     - Not covered yet, because the level shifter is not built (``encoder-5v:spec:shifter_*`` cover the mismatch rows too).
+     - The three mismatch rows after extraction in the sign-off run on commit 76f22a6, worst 1.65 ns rise, 2.44 ns fall and 0.98 ns skew, and the hand estimate of the spread at ss, 125 °C, 1.62 V, 4.0 V, where a 3σ threshold shift of a pull-down moves an edge by 6 ps at most (level shifter hand calculation, section Mismatch). The sizing guard band is not set yet, because ``siksize size`` is not written.
+   * - R11
+     - The plan and the first review call the weakest corner of the shifter's contention, slow nfets with fast pfets, sf. In the kit's continuous models the section named fs raises the nfet thresholds and lowers the magnitude of the pfet thresholds, and sf does the opposite, so a study run at sf alone would miss the weakest case. This was found while the level shifter was built.
+     - low
+     - The level shifter hand calculation uses the kit's names and gives the contention at all five corners. Its weakest condition is fs, −40 °C, 1.62 V, 5.0 V, with a current ratio of 1.61. Every shifter row runs at all five corners, and the mismatch rows at ss, sf and fs, so the specification covers both.
+     - The contention table of the level shifter hand calculation (section Contention), made by ``doc/hand/shifter_figures.py``, and the fault run on commit 76f22a6, whose fall never arrives at fs, −40 °C and 1.62 V.
 
 Cases of the second round
 -------------------------

@@ -217,7 +217,11 @@ The prediction missed in three places:
 
 All three come from taking the opposite load's current at the start of the stall, which makes the stall about 1.5 to 2 times too long where it lasts several nanoseconds. Where the stall is short, the hand figure is low instead (2.3 ns against 5.4 ns for the rise at tt, −40 °C, 1.62 V, 4.0 V), because the hand takes the node down at the full pull-down current, while the net current vanishes as the node nears its balance level. The rows that the fault fails, and the conditions where it fails them, are those predicted, and the fall is the row that fails hardest. Among the conditions that pass, the fault's smallest margin is the fall at ff, −40 °C, 1.62 V, 5.0 V, 3.9 ns inside the limit.
 
-The mismatch rows run at ss and fs at −40 °C and 1.62 V, where the fault's edges do not arrive even without mismatch. The mismatch runs of the fault were not made. The sign-off of the fault will run on the extracted layout, which adds junction and wiring capacitance to X and XB. Every stall grows in proportion to that capacitance, so conditions that pass here by a few nanoseconds, such as ff, −40 °C, 1.62 V, 5.0 V, may fail after extraction. No extracted netlist was run for this page. The committed pull-downs keep a ratio of 1.61 at the weakest condition, so they can lose 38 % of their current before X stops above VDDIO/2 there.
+The mismatch rows run at ss and fs at −40 °C and 1.62 V, where the fault's edges do not arrive even without mismatch. The mismatch runs of the fault were not made. The sign-off of the fault runs on the extracted layout, which adds junction and wiring capacitance to X and XB, and every stall grows in proportion to that capacitance. No extracted netlist was run for this page.
+
+### After extraction
+
+The sign-off run on commit 76f22a6 applied the fault to the layout and caught it with the `shifter_fall` row. The fall misses 15 ns at 10 of the 40 conditions: it never arrives at the five conditions named above, and it takes 15.3 to 22.7 ns at five more, all at 1.62 V. Two of those five are the conditions that this page predicted to fail and the schematic passed (ff, −40 °C, 5.0 V with 22.7 ns and fs, 125 °C, 5.0 V with 20.3 ns). The other three (ss, 125 °C, 5.0 V, tt, −40 °C, 4.0 V and sf, −40 °C, 5.0 V) were predicted to pass. The level shifter results (section Pull-down fault) list each condition. The committed pull-downs keep a ratio of 1.61 at the weakest condition, so they can lose 38 % of their current before X stops above VDDIO/2 there.
 
 ## Schematic results
 
