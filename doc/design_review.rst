@@ -21,7 +21,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The fault runs, with a full sizing in the best-corner fault, take 70 to 90 minutes of CI on two cores.
      - high
      - The best-corner fault re-sizes only the level shifter with eight trials. One decision run may take at most 1.2 s of CPU. Each fault copy rebuilds only its own cell.
-     - The timed ``.ci/run`` of commit acb970b under ``taskset -c 0,1``, 19 min 52 s with the three latch faults, signoff running two simulations at once in the spec check and one in the faults check, and a decision run of 0.64 s to 1.24 s of CPU inside signoff (CI timing). The level shifter's benches and faults and the best-corner fault are not in that run yet.
+     - The timed ``.ci/run`` of commit 76f22a6 under ``taskset -c 0,1``, 22 min 16 s with both cells and four faults, and the earlier run of commit acb970b, in which signoff ran two simulations at once in the spec check and one in the faults check, and a decision run took 0.64 s to 1.24 s of CPU inside signoff (CI timing). The best-corner fault is not in these runs, because ``siksize size`` is not written.
    * - R3
      - The LEF and Verilog views were to be written after the sign-off that compares them, and the datasheet before the report it reads.
      - high

@@ -1,40 +1,38 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The figures below come from one run of `bash .ci/run` on a clean clone of commit acb970b, limited to two cores of this 8-core AMD EPYC machine with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT and TERM kept from the environment. The run exited 0 with SIGNOFF OPEN in 19 min 52 s of wall-clock time, and it used 1452 s of user and 106 s of system CPU time (`/usr/bin/time -v`).
+CI must finish within 60 minutes on a two-core machine. The figures below come from one run of `bash .ci/run` on a clean clone of commit 76f22a6, which has both cells, limited to two cores of this 8-core AMD EPYC machine with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The run exited 0 with SIGNOFF PASS in 22 min 16 s of wall-clock time. The section Earlier run gives the first timed run, on commit acb970b, before the level shifter existed.
 
 ## Steps
 
-| Step | Time | Budget on 2 cores |
-|---|---|---|
-| Tool and PDK checks, system packages | under 1 s | |
-| `make venv` (pip install into a new venv) | 43 s | 4 min with the build |
-| `siksize draw encoder-5v` | 2 s | |
-| pytest, 112 tests | 18 s | 5 min |
-| signoff lock, rebuilt, lef | N/A in this run | |
-| signoff pex | 1 s | 4 min with drc, lvs and lef |
-| signoff lvs | 1 s | |
-| signoff drc | 5 s | |
-| signoff spec (800 decision runs and 20 power runs) | 398 s | 8 min for the decision runs, 3 min for power, delay and static |
-| signoff faults | 730 s | 10 min for the half-width fault, 6 min for the layout and shifter faults |
-| Total | 19 min 52 s | under 50 min |
+| Step | 76f22a6, both cells | acb970b, latch only | Budget on 2 cores |
+|---|---|---|---|
+| Tool and PDK checks, system packages, `make venv` | not timed apart | 43 s for the venv | 4 min with the build |
+| `siksize draw encoder-5v` | 1 s of drawing, both cells | 2 s | |
+| pytest | 21 s, 166 tests | 18 s, 112 tests | 5 min |
+| signoff lock | 0.1 s | N/A (no lock beside the clone) | |
+| signoff pex, lvs, drc | 1.4 s, 1.4 s, 5.5 s | 1 s, 1 s, 5 s | 4 min with lef |
+| signoff spec | 489 s (800 decision, 20 power, 520 delay and 40 static runs) | 398 s (800 decision and 20 power runs) | 8 min for the decision runs, 3 min for power, delay and static, 3 min for the shifter mismatch rows |
+| signoff faults | 790 s, four faults | 730 s, three faults | 10 min for the half-width fault, 6 min for the layout and shifter faults |
+| Total | 22 min 16 s | 19 min 52 s | under 50 min |
 
-The lock check reported N/A because the clone was made in /tmp, where there is no `../shared/lock` beside it. In CI the clone sits beside the lock, and the check compares a few small files. The lef and rebuilt checks have nothing to judge until `siksize views` exists, and the level shifter has no layout or benches yet, so its spec rows and its fault are not in these figures.
+The level shifter adds 91 s to the spec check. Its 40 delay runs without mismatch and 480 with it, and its 40 static runs, cost well under a second each. The lef and rebuilt checks have nothing to judge until `siksize views` exists, and the best-corner fault comes with `siksize size`, so neither is in these figures.
 
 ## Faults
 
-The faults check plants each fault in its own copy of the project, runs the fault's build, and runs the one check or row that it names. The three copies were patched within 4 s of each other and ran at the same time.
+The faults check plants each fault in its own copy of the project, runs the fault's build, and runs the one check or row that it names. The times below are read from the modification times of each copy's patch and run logs in the run on commit 76f22a6.
 
 | Fault | Build | Check run on the copy | Time | Outcome |
 |---|---|---|---|---|
 | latch_output_open | `siksize draw encoder-5v --cell sense_latch` | lvs | 3 s | caught, port Q lacks its inverter drains |
 | poly_spacing_cut | the same | drc | 9 s | caught, one poly.2 violation in both rule decks |
-| latch_nfet_half_width | the same | spec row latch_decision_8pct, 800 runs | 727 s | caught, 383 of 800 runs fail |
+| shifter_pulldown_min_width | `siksize draw encoder-5v --cell level_shifter` | spec row shifter_fall, 40 runs | 24 s | caught, the fall misses 15 ns at 10 of 40 conditions |
+| latch_nfet_half_width | `siksize draw encoder-5v --cell sense_latch` | spec row latch_decision_8pct, 800 runs | 787 s | caught, 383 of 800 runs fail |
 
-The half-width fault takes almost all of the check's time, and it is 2 min over the 10 min that the plan allows it, because signoff ran its 800 runs one at a time (see below).
+The half-width fault takes almost all of the check's time, and it is 3 min over the 10 min that the plan allows it, because signoff ran its 800 runs one at a time on two cores (see below). It took 727 s in the run on commit acb970b. During the run on commit 76f22a6 other simulations ran on the other six cores, which may account for part of the 8 % difference.
 
 ## Simulations at once
 
-The number of ngspice processes was sampled every 2 s during the run with `pgrep -c -x ngspice`.
+The number of ngspice processes was sampled every 2 s during the run on commit acb970b with `pgrep -c -x ngspice`. It was not sampled in the run on commit 76f22a6.
 
 | Check | Two cores (`taskset -c 0,1`) | All eight cores |
 |---|---|---|
@@ -51,6 +49,10 @@ To time each run on its own, a second `signoff run signoff/encoder-5v.toml --onl
 
 The same deck run from a shell, pinned to one core with `OMP_NUM_THREADS=1` and with the init file that signoff writes for its runs (`SPICE_USERINIT_DIR`), took 0.75 s to 1.18 s in seven runs, with a median of 0.90 s. Without that init file, which sets one thread, `ng_nomodcheck` and `ngbehavior=hsa` among other options, it took 1.2 s to 2.0 s, so time a deck from a shell only with signoff's init file. The median is inside the 1.2 s that the design review allows a decision run, and the slowest runs, with eight at once, are at the limit. The speed of this machine also moved during the session, as a fixed Python loop of 10⁷ additions took between 0.99 s and 1.35 s of CPU time.
 
+## Earlier run
+
+The first timed run, on a clean clone of commit acb970b in /tmp, took 19 min 52 s of wall-clock time and 1452 s of user and 106 s of system CPU time (`/usr/bin/time -v`). Its lock check reported N/A, because there was no `../shared/lock` beside a clone in /tmp.
+
 ## Margin
 
-At 19 min 52 s the run leaves 40 minutes of the hour. The plan still adds the level shifter's delay, static and mismatch benches (560 runs), its minimum-width fault, and the best-corner sizing fault with its tables and eight trials, which the plan budgets at about 20 min on two cores together. If a later run on a slower machine comes near the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
+At 22 min 16 s the run leaves 37 minutes of the hour. The plan still adds the best-corner sizing fault with its tables and eight trials, which the plan budgets at 8 min on two cores, and the LEF and Verilog views. If a later run on a slower machine comes near the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
