@@ -63,6 +63,15 @@ def draw(args):
     return 0
 
 
+def lut(args):
+    # Import here so a broken table module cannot stop the other commands
+    from siksize import lut as tables
+
+    if args.workers is not None and args.workers < 1:
+        return fail("lut", f"--workers must be at least 1, not {args.workers}")
+    return tables.main(args.device, args.corner, args.workers)
+
+
 def signoff(args):
     program = shutil.which("signoff")
     if program is None:
@@ -92,6 +101,13 @@ def parser():
             command.add_argument("--cell", action="append", metavar="CELL",
                                  help="draw only this cell of the variant; may be given more than once")
             command.set_defaults(run=draw)
+        elif name == "lut":
+            command.add_argument("device", nargs="+", help="nfet_01v8, pfet_01v8, nfet_g5v0d10v5 or pfet_g5v0d10v5")
+            command.add_argument("--corner", action="append", metavar="CORNER",
+                                 help="tt, ss, ff, sf or fs; may be given more than once (default: all five)")
+            command.add_argument("--workers", type=int, metavar="N",
+                                 help="ngspice runs at once (default: one for each core this process may use)")
+            command.set_defaults(run=lut)
         elif name == "signoff":
             command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")
             command.set_defaults(run=signoff)

@@ -14,6 +14,12 @@ DEVICES = {
 }
 
 
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CONTINUOUS = "libs.tech/combined/continuous"
+# The switches of the kit's corner sections, with mismatch off or on
+SWITCHES = ("MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+
+
 class KitError(Exception):
     pass
 
@@ -46,3 +52,21 @@ def xschemrc(kit="sky130"):
 
 def magicrc(kit="sky130"):
     return kit_folder(kit) / "libs.tech/magic/sky130A.magicrc"
+
+
+def model_header(corner, mismatch=False, kit="sky130"):
+    """The ngspice lines that load the transistor models of a corner from the kit's continuous model files.
+
+    The kit's own corner sections in sky130.lib.spice also load the legacy discrete models, which cost about
+    11 s a run against under 1 s for these files, with the same transistors.
+    """
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    folder = kit_folder(kit) / CONTINUOUS
+    files = [f"parameters_fet_{corner}.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
+             "models_global.spice", "models_fet.spice"]
+    missing = [name for name in files if not (folder / name).is_file()]
+    if missing:
+        raise KitError(f"the kit {kit} has no {', '.join(missing)} in {folder}")
+    lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", *(f".param {switch}" for switch in SWITCHES)]
+    return lines + [f'.include "{folder / name}"' for name in files]

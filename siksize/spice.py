@@ -7,10 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from siksize.kit import KitError, kit_folder
+from siksize.kit import CORNERS, KitError, model_header  # noqa: F401
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -33,37 +31,28 @@ INCLUDE = re.compile(r"""^(\.inc\w*)\s+(['"]?)([^'"\s]+)\2\s*$""", re.IGNORECASE
 LIBRARY_CALL = re.compile(r"""^(\.lib)\s+(['"]?)([^'"\s]+)\2\s+(\S+)\s*$""", re.IGNORECASE)
 
 
+# A run that takes this long has hung; it fails instead of holding up the rest
+RUN_TIMEOUT_S = 600
+
+
 class SpiceError(Exception):
     pass
 
 
+def ngspice_program():
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError("ngspice is not on PATH")
+    return program
+
+
+def one_line(error):
+    text = " ".join(str(error).split())
+    return f"{type(error).__name__}: {text}" if text else type(error).__name__
+
+
 def model_lines(process, mismatch=False, kit="sky130"):
-    if process not in CORNERS:
-        raise KitError(f"unknown corner {process!r}; the corners are {', '.join(CORNERS)}")
-    library = kit_folder(kit) / LIBRARY
-    if not library.is_file():
-        raise KitError(f"{library} does not exist; the kit is not installed in full")
-
-    # Find the corner's section
-    section = process + ("_mm" if mismatch else "")
-    found = re.search(rf"^\.lib {section}[ \t]*\n(.*?)^\.endl", library.read_text(), re.MULTILINE | re.DOTALL)
-    if not found:
-        raise KitError(f"{library} has no section .lib {section}")
-
-    # Keep its parameters and the continuous models only
-    lines = []
-    for line in found[1].splitlines():
-        words = line.split()
-        if line.startswith(".param"):
-            lines.append(line.strip())
-        elif len(words) == 2 and words[0] == ".include" and words[1].strip("\"'").startswith("continuous/"):
-            path = library.parent / words[1].strip("\"'")
-            if not path.is_file():
-                raise KitError(f"{path}, named in section {section} of {library}, does not exist")
-            lines.append(f'.include "{path}"')
-    if not any(line.startswith(".include") for line in lines):
-        raise KitError(f"section {section} of {library} includes no continuous model file")
-    return lines
+    return model_header(process, mismatch, kit)
 
 
 def absolute_includes(line, folder):

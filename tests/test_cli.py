@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 COMMANDS = ("lut", "size", "draw", "signoff", "views")
 
 
-def siksize(*args, cwd=ROOT, path=None):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+def siksize(*args, cwd=ROOT, path=None, env=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), **(env or {}))
     if path is not None:
         environment["PATH"] = path
     print(f"run: siksize {' '.join(args)} (in {cwd})")
@@ -50,7 +50,17 @@ def test_help_lists_commands():
         assert command in listed
 
 
-@pytest.mark.parametrize("command", ["lut", "size", "views"])
+def test_lut_of_an_unknown_device_fails_in_one_line_and_writes_nothing(tmp_path):
+    cache = tmp_path / "cache"
+    result = siksize("lut", "nfet_01v8", "encoder-5v", cwd=tmp_path, env={"SIKSIZE_CACHE": str(cache)})
+    print(result.stderr)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [
+        "siksize lut: unknown device encoder-5v; the tables cover nfet_01v8, pfet_01v8, nfet_g5v0d10v5, pfet_g5v0d10v5"]
+    assert not cache.exists()
+
+
+@pytest.mark.parametrize("command", ["size", "views"])
 def test_unwritten_command_fails_in_one_line(command):
     result = siksize(command, "encoder-5v")
     assert result.returncode != 0
@@ -172,3 +182,20 @@ def test_signoff_missing_fails_clearly(tmp_path):
     lines = result.stderr.splitlines()
     assert len(lines) == 1
     assert "signoff" in lines[0] and "PATH" in lines[0]
+
+
+def test_lut_builds_a_table_and_a_rerun_keeps_it(tmp_path):
+    cache = tmp_path / "cache"
+    environment = {"SIKSIZE_CACHE": str(cache)}
+    first = siksize("lut", "pfet_01v8", "--corner", "tt", "--workers", "2", cwd=tmp_path, env=environment)
+    print(first.stdout[-600:], first.stderr[-600:])
+    assert first.returncode == 0
+    assert "24 runs, 0 already done, 24 to run on 2 workers" in first.stdout
+    assert "24 of 24 runs done, 0 left, 0 failed" in first.stdout
+    table = cache / "tables" / "sky130" / "pfet_01v8" / "tt.npz"
+    assert table.is_file()
+
+    # Run it again, which finds every result kept
+    again = siksize("lut", "pfet_01v8", "--corner", "tt", "--workers", "2", cwd=tmp_path, env=environment)
+    assert again.returncode == 0
+    assert "24 runs, 24 already done, 0 to run" in again.stdout

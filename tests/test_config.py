@@ -67,11 +67,11 @@ def test_chosen_undrawn_cell_fails():
         chosen_cells(config, ["sense_latch"], ["sense_latch", "level_shifter"], "layout")
 
 
-def test_section_without_continuous_models_fails(tmp_path, monkeypatch):
-    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    library.parent.mkdir(parents=True)
-    library.write_text(".lib tt\n.param MC_MM_SWITCH=0\n.include corners/tt.spice\n.endl tt\n")
+def test_kit_without_continuous_models_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_fet_tt.spice").write_text("* corner parameters only\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    print("loading tt from a library whose section names only legacy files")
-    with pytest.raises(KitError, match="no continuous model file"):
+    print("loading tt from a kit that has only the corner's parameter file")
+    with pytest.raises(KitError, match="has no parameters_res_nom.spice, parameters_cap_nom.spice, models_global.spice, models_fet.spice"):
         spice.model_lines("tt")

@@ -23,7 +23,7 @@ The faults check of sign-off applies each patch in `tests/faults/` to a copy of 
 
 | command | does | written |
 | --- | --- | --- |
-| `siksize lut` | gm/ID tables for the devices at every corner | not yet |
+| `siksize lut DEVICE... [--corner C] [--workers N]` | gm/ID tables for the devices at every corner, in the cache folder | yes |
 | `siksize size VARIANT` | sizes the cells of a variant from its configuration | not yet |
 | `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | yes |
 | `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
@@ -56,6 +56,7 @@ A command that is not written yet prints one line and exits with status 2.
 | `doc/benches.md` | the sensor model and the testbenches of both cells |
 | `doc/design_review.rst` | the findings of the design reviews, their fixes and the tests or runs that cover them |
 | `doc/ci-timing.md` | the time of each CI step on two cores, and the cost of one decision run |
+| `doc/lut.md` | the gm/ID tables of `siksize lut`, their grids and look-up, and the time of a full sweep |
 
 ## Repository layout
 
@@ -69,4 +70,4 @@ A command that is not written yet prints one line and exits with status 2.
 | `tests/` | pytest tests of siksize |
 | `doc/` | design notes |
 
-Sign-off writes its reports to `build/signoff/`, and layouts are written to `build/VARIANT/gds/`.
+Sign-off writes its reports to `build/signoff/`, and layouts are written to `build/VARIANT/gds/`. `siksize lut` keeps its tables and run folders in `${SIKSIZE_CACHE:-${XDG_CACHE_HOME:-$HOME/.cache}/siksize}`, which is never committed.
