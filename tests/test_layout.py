@@ -11,6 +11,7 @@ import pytest
 
 from siksize.draw import layout
 from siksize.draw.devices import SizingError, devices, load_sizing, ports
+from drawing import conductors
 
 ROOT = Path(__file__).resolve().parents[1]
 VARIANT = "encoder-5v"
@@ -18,8 +19,6 @@ METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
 DIFF, POLY = (65, 20), (66, 20)
 MATCHED = (("MNL", "MNR"), ("MPL", "MPR"), ("MPCL", "MPCR"))
 MIRRORED = {"diff": DIFF, "poly": POLY, "li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
-CONDUCTORS = {"diff": DIFF, "tap": (65, 44), "poly": POLY, "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-              "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
 TWIST_HALF_WIDTH = 600  # nm each side of the axis
 
 
@@ -64,23 +63,6 @@ def expected_gate_areas(found):
         wider = max(named[left], named[right], key=lambda device: device.w)
         units += [wider] * 2 * named[left].m
     return sorted(round(device.w * device.l, 4) for device in units)
-
-
-def conductors(found, top):
-    """The cell's nets, traced through diffusion, poly and the metals up to met3, with the labels' names."""
-    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(found, top, []))
-    layers = {name: tracer.make_layer(found.layer(*number), name) for name, number in CONDUCTORS.items()}
-    layers["sd"] = layers["diff"] - layers["poly"]
-    for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"):
-        tracer.connect(layers[name])
-    for lower, via, upper in (("sd", "licon", "li"), ("tap", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1"),
-                              ("met1", "via1", "met2"), ("met2", "via2", "met3")):
-        tracer.connect(layers[lower], layers[via])
-        tracer.connect(layers[via], layers[upper])
-    for metal, text in (("met1", (68, 5)), ("met2", (69, 5))):
-        tracer.connect(layers[metal], tracer.make_text_layer(found.layer(*text), f"{metal}_text"))
-    tracer.extract_netlist()
-    return tracer, layers
 
 
 def net_shapes(tracer, layers, name, layer):

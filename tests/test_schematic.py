@@ -10,6 +10,7 @@ import pytest
 
 from siksize.draw.devices import CELLS, SizingError
 from siksize.draw.schematic import SchematicError, draw_schematics
+from drawing import copy_project
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
@@ -17,15 +18,6 @@ VARIANT = "encoder-5v"
 CELL = "sense_latch"
 GENERATOR = f"siksize draw {VARIANT}"
 PORTS = ["CLK", "LEFT", "RIGHT", "Q", "QB", "VDD", "VSS"]
-
-
-def copy_project(root):
-    """A scratch project with the variant's configuration and sizing."""
-    (root / "cfg").mkdir(parents=True)
-    shutil.copy(REPOSITORY / "cfg" / f"{VARIANT}.toml", root / "cfg")
-    (root / "designs" / VARIANT).mkdir(parents=True)
-    shutil.copy(REPOSITORY / "designs" / VARIANT / "sizing.toml", root / "designs" / VARIANT)
-    return root
 
 
 def fake_xschem(folder, script):

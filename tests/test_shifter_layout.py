@@ -10,6 +10,7 @@ import pytest
 from siksize.draw import layout
 from siksize.draw.devices import devices, load_sizing, ports
 from siksize.draw.place import PlacementError
+from drawing import conductors
 
 ROOT = Path(__file__).resolve().parents[1]
 VARIANT = "encoder-5v"
@@ -18,8 +19,6 @@ METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
 TRACED = {67: "li", 68: "met1", 69: "met2", 70: "met3"}
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 THICK_OXIDE, NSDM, PSDM = (75, 20), (93, 44), (94, 20)
-CONDUCTORS = {"diff": DIFF, "tap": TAP, "poly": POLY, "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-              "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20)}
 THIN_PFET, THICK_PFET = "pfet_01v8", "pfet_g5v0d10v5"
 THIN_MODELS = ("nfet_01v8", "pfet_01v8")
 THICK_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
@@ -89,23 +88,6 @@ def nwells(found, top):
     nwell = region(found, top, NWELL)
     return (nwell.interacting(diffusion_of(found, top, (THIN_PFET,))),
             nwell.interacting(diffusion_of(found, top, (THICK_PFET,))))
-
-
-def conductors(found, top):
-    """The cell's nets, traced through diffusion, poly and the metals up to met3, with the labels' names."""
-    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(found, top, []))
-    layers = {name: tracer.make_layer(found.layer(*number), name) for name, number in CONDUCTORS.items()}
-    layers["sd"] = layers["diff"] - layers["poly"]
-    for name in ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"):
-        tracer.connect(layers[name])
-    for lower, via, upper in (("sd", "licon", "li"), ("tap", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1"),
-                              ("met1", "via1", "met2"), ("met2", "via2", "met3")):
-        tracer.connect(layers[lower], layers[via])
-        tracer.connect(layers[via], layers[upper])
-    for metal, text in (("li", (67, 5)), ("met1", (68, 5)), ("met2", (69, 5))):
-        tracer.connect(layers[metal], tracer.make_text_layer(found.layer(*text), f"{metal}_text"))
-    tracer.extract_netlist()
-    return tracer, layers
 
 
 def labels(found):

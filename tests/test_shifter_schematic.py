@@ -9,8 +9,8 @@ import pytest
 
 from siksize.draw.devices import SizingError
 from siksize.draw.schematic import draw_schematics
+from drawing import copy_project
 
-REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
 VARIANT = "encoder-5v"
 CELL = "level_shifter"
@@ -38,15 +38,6 @@ SYMBOL_PINS = {
     "VDDIO": ("inout", "top"),
     "VSS": ("inout", "bottom"),
 }
-
-
-def copy_project(root):
-    """A scratch project with the variant's configuration and sizing."""
-    (root / "cfg").mkdir(parents=True)
-    shutil.copy(REPOSITORY / "cfg" / f"{VARIANT}.toml", root / "cfg")
-    (root / "designs" / VARIANT).mkdir(parents=True)
-    shutil.copy(REPOSITORY / "designs" / VARIANT / "sizing.toml", root / "designs" / VARIANT)
-    return root
 
 
 @pytest.fixture(scope="module")

@@ -149,7 +149,7 @@ The input inverter dominates the spread instead. Its output follows the 1 ns ram
 | rise | MNC, 34.2 ps | 34.4 | 103 | mean 1.145 ns, σ 40.1 ps, largest 1.275 ns |
 | fall | MPC, 10.2 ps | 10.9 | 33 | mean 1.557 ns, σ 15.4 ps, largest 1.597 ns |
 
-A 3σ shift therefore moves the slowest edge, the fall, by about 33 ps by hand and by 46 ps (3σ) in the delay testbench, 3 % of the edge. The 15 ns limit of the mismatch rows is far away. The hand σ is 14 % low for the rise and 29 % low for the fall. The estimate of σ from 40 samples is good to about 11 %, so the rise agrees and the fall has spread that the hand terms miss. The script does not split the simulated spread by stage, so this page does not show where it arises.
+A 3σ shift therefore moves the slowest edge, the fall, by about 33 ps in the hand estimate and by 46 ps (3σ) in the delay testbench, 3 % of the edge. The 15 ns limit of the mismatch rows is far away. The hand σ is 14 % low for the rise and 29 % low for the fall. The estimate of σ from 40 samples is good to about 11 %, so the rise agrees and the fall has spread that the hand terms miss. The script does not split the simulated spread by stage, so this page does not show where it arises.
 
 ## Fault shifter_pulldown_min_width
 
