@@ -29,15 +29,8 @@ def fake_xschem(folder, script):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH; these tests netlist the schematic with xschem 3.4")
-    root = copy_project(tmp_path_factory.mktemp("drawn"))
-    print(f"drawing {VARIANT} in {root}")
-    written = draw_schematics(VARIANT, root)
-    for path in written:
-        print(f"  wrote {path.relative_to(root)}")
-    return root, written
+def drawn(schematics):
+    return schematics
 
 
 def netlist_lines(root):

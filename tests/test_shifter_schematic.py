@@ -41,15 +41,8 @@ SYMBOL_PINS = {
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem is not on PATH; these tests netlist the schematic with xschem 3.4")
-    root = copy_project(tmp_path_factory.mktemp("drawn"))
-    print(f"drawing {VARIANT} in {root}")
-    written = draw_schematics(VARIANT, root)
-    for path in written:
-        print(f"  wrote {path.relative_to(root)}")
-    return root
+def drawn(schematics):
+    return schematics[0]
 
 
 def netlist_lines(root):
