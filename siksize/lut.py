@@ -270,6 +270,10 @@ def parse(run, log_text, raw_path):
     for kind, found in seen.items():
         if not found.all():
             raise LutError(f"{int((~found).sum())} grid points have no {kind} line")
+    # The kit leaves the thermal noise undefined only in deep triode, so a run with none at all is broken
+    for name in ("thermal", "flicker"):
+        if np.isnan(small[name]).all():
+            raise LutError(f"no grid point has a {name} noise density")
     for name in ("gm", "gds"):
         if not np.isfinite(small[name]).all():
             raise LutError(f"{name} is not finite at {int((~np.isfinite(small[name])).sum())} grid points")
@@ -409,6 +413,14 @@ def sweep(devices, corners=kit.CORNERS, workers=None, cache=None, grids=None, ki
     if failures:
         raise LutError(f"{len(failures)} of {len(runs)} runs failed, the first: {failures[0][0]}: {failures[0][1]}")
     paths = [assemble(device, corner, runs, cache, kit_name) for device in devices for corner in corners]
+    for path in paths:
+        with np.load(path) as stored:
+            undefined = {name: int(np.isnan(stored[name]).sum()) for name in NOISE}
+            size = stored["sth_w"].size
+        if any(undefined.values()):
+            (report if progress is None else progress)(
+                f"siksize lut: {path.parent.name} {path.stem}: the kit's model gives no thermal noise at "
+                f"{undefined['sth_w']} and no flicker noise at {undefined['sfl_w']} of {size} grid points")
     (report if progress is None else progress)(f"siksize lut: {len(paths)} tables from {len(runs)} runs in {time.monotonic() - started:.1f} s")
     return paths
 

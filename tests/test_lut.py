@@ -1,5 +1,6 @@
 """gm/ID tables"""
 
+import dataclasses
 import math
 import re
 import shutil
@@ -513,10 +514,24 @@ def test_failed_run_is_reported_and_the_others_kept(built, tmp_path):
     assert lut.table_path("nfet_01v8", "tt", cache).stat().st_mtime_ns == table_before
 
 
+def test_run_without_any_thermal_noise_fails(tmp_path):
+    # Print nan for the thermal density at every point, as a broken noise run would
+    run = lut.plan_runs(["nfet_01v8"], ["tt"], tmp_path / "cache", GRIDS)[0]
+    old = 'echo "gate $vd $vg $&gm $&thermal $&flicker"'
+    assert old in run.text
+    broken = dataclasses.replace(run, text=run.text.replace(old, 'echo "gate $vd $vg $&gm nan $&flicker"'))
+    name, message = lut.execute(broken)
+    print(f"{name}: {message}")
+    assert message and "no grid point has a thermal noise density" in message
+    assert not broken.result.exists()
+
+
 def test_noise_the_kit_leaves_undefined_is_refused_at_look_up(tmp_path):
     # The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise, which ngspice prints as nan
     grids = {"nfet_g5v0d10v5": Grid((0.5, 2.0), (3.0, 4.0, 5.0), (0.5, 1.0))}
-    paths = lut.sweep(["nfet_g5v0d10v5"], ["tt"], WORKERS, tmp_path / "cache", grids, progress=Recorder())
+    progress = Recorder()
+    paths = lut.sweep(["nfet_g5v0d10v5"], ["tt"], WORKERS, tmp_path / "cache", grids, progress=progress)
+    assert any("the kit's model gives no thermal noise at" in line for line in progress)
     lookup = Table(paths[0])
     undefined = np.argwhere(np.isnan(lookup.data["sth_w"]))
     print(f"{len(undefined)} of {lookup.data['sth_w'].size} points of {paths[0].name} have no thermal density")

@@ -32,7 +32,7 @@ gm and gds are read at the terminals, with the kit's source and drain resistance
 
 The noise densities are the channel's own terms, the thermal term (`id`) and the 1/f term (`1overf`), which ngspice lists apart from the body and terminal resistors. A separate `.noise` run gives the same densities to four digits. The kit's thermal noise model (tnoimod = 1) does not follow the long-channel γ of 2/3. At L = 2 um in strong inversion (gm/ID near 5 /V at tt and 27 °C) the small tables of the tests give γ = S/(4kT·gm) of 2.17 for nfet_01v8, 0.97 for pfet_01v8, 1.36 for nfet_g5v0d10v5 and 0.54 for pfet_g5v0d10v5. In weak inversion, 0.2 V below the threshold, the density is 0.43 to 1.94 times the shot noise 2qID, so the test that compares it with 2qID within 30 % fails for all four devices. These figures are printed by `.venv/bin/python -m pytest -s tests/test_lut.py -k "gamma or shot_noise"`. Those four cases stay in the tests as the listed miss `siksize:miss:lut_shot_noise`.
 
-The kit also gives a fully-on nfet_g5v0d10v5 a negative thermal noise, which ngspice prints as nan. About 2 % of that device's grid points, deep in triode, have no thermal density, and a look-up that lands on one of them fails.
+The kit also gives a fully-on nfet_g5v0d10v5 a negative thermal noise, which ngspice prints as nan. About 2 % of that device's grid points, deep in triode, have no thermal density, and a look-up that lands on one of them fails. The command prints how many points of each table have no density, and a run in which no point has one fails.
 
 ## Look-up
 
