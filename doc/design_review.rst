@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, and R11 while the level shifter was built.
+Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, and R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +68,32 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The level shifter hand calculation uses the kit's names and gives the contention at all five corners. Its weakest condition is fs, −40 °C, 1.62 V, 5.0 V, with a current ratio of 1.61. Every shifter row runs at all five corners, and the mismatch rows at ss, sf and fs, so the specification covers both.
      - The contention table of the level shifter hand calculation (section Contention), made by ``doc/hand/shifter_figures.py``, and the fault run on commit 76f22a6, whose fall never arrives at fs, −40 °C and 1.62 V.
 
+   * - R12
+     - The tables of nfet_01v8 and pfet_01v8 stopped at 1.8 V, while half of every latch and shifter condition is at VDD = 1.98 V, so every prediction there would have raised an error, and a cached table of the old grid would have been used without notice.
+     - high
+     - The 1.8 V devices are swept to 2.0 V and the 5 V devices to 5.2 V (VGS) and 5.25 V (VDS). A table stores its version and axes, and ``Table.of`` refuses a table whose version or axes differ from the current grid, which ``siksize.lut.ensure`` then rebuilds. ``siksize size --check`` checks that the grids cover every condition of the limits before it predicts.
+     - The grid and stale-table tests in ``tests/test_lut.py``, and ``siksize size encoder-5v --check``, which predicts every row at all its conditions, the 1.98 V ones included (Predictions study).
+   * - R13
+     - The shifter's guard band was a ratio measured far from the contention edge that an area search drives to, where the extracted fall is about twice the schematic one.
+     - high
+     - The hand equations give the contention ratio of the pull-down over the load, with a threshold shift of a chosen number of sigma, for the search's constraint. Verify through sign-off comes with the search.
+     - The contention ratio's test against an op run in ``tests/test_equations_shifter.py``. The constraint and Verify are not built yet, because the search is not written (``siksize:command:size``).
+   * - R14
+     - The schematic Monte Carlo draws other offsets than the extracted netlist for the same seed, so a search that stops at the first margin at which its schematic samples pass leaves the sign-off samples to chance.
+     - high
+     - Verify runs signoff's own drc, lvs, pex and spec checks on the drawn candidate and reads its report.
+     - Not covered yet. Verify comes with the search (``siksize:command:size``).
+   * - R15
+     - The plan's target of 0.1 s of CPU per decision sample could not be reached, and several samples in one netlist would draw other offsets than signoff's samples.
+     - medium
+     - One sample is one ngspice process with signoff's seed, laid out as signoff lays out its runs. A benchmark prints siksize's CPU cost per run of each bench beside signoff's, and the model files that siksize loads are the subset for which that benchmark prints identical figures.
+     - ``tests/test_runs.py``, which runs each bench at one mismatch sample through siksize and through ``signoff sim`` and requires the same figures, and the benchmark recorded in the run cost document. The 30-minute budget of the whole search comes with the search.
+   * - R16
+     - Odd unit counts of the matched pairs cannot be drawn, and a refused candidate taught the sampler nothing.
+     - medium
+     - A matched group is searched by its number of common-centroid rows, and a refused drawing is a completed trial that violates a constraint.
+     - Not covered yet. It comes with the search (``siksize:command:size``).
+
 Cases of the second round
 -------------------------
 
@@ -88,4 +114,4 @@ Three cases were filed against the plan in the second round. Each held for the p
      - The power bench now prints ``held``. The committed latch holds at ss, −40 °C and 1.62 V, where each pair pfet supplies 2.47 times the branch current. Copies with pair pfets cut until they can't carry the branch current fail the 60 ns decision bench before they fail ``held``, so the case as written does not arise in this latch, but the check stays (sense latch hand calculation, section Holding the decision).
    * - 3
      - R10
-     - The level shifter is not built yet, so nothing was run. The mismatch rows are in the specification and stay pending with the shifter.
+     - The level shifter was built and signed off on commit 76f22a6, and the three mismatch rows passed after extraction with 40 samples at each of their twelve conditions. The worst figures were a rise of 1.65 ns, a fall of 2.44 ns and a skew of 0.98 ns (level shifter results), far inside the 15 ns and 6 ns limits.

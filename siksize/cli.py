@@ -72,6 +72,15 @@ def lut(args):
     return tables.main(args.device, args.corner, args.workers)
 
 
+def size(args):
+    # Import here so a broken sizing module cannot stop the other commands
+    from siksize import size as sizing
+
+    args.argv = [args.config, *(["--check"] if args.check else []),
+                 *([f"--workers {args.workers}"] if args.workers is not None else [])]
+    return sizing.main(args)
+
+
 def signoff(args):
     program = shutil.which("signoff")
     if program is None:
@@ -108,6 +117,13 @@ def parser():
             command.add_argument("--workers", type=int, metavar="N",
                                  help="ngspice runs at once (default: one for each core this process may use)")
             command.set_defaults(run=lut)
+        elif name == "size":
+            command.add_argument("config", help="the variant's configuration, cfg/VARIANT.toml, or its name")
+            command.add_argument("--check", action="store_true",
+                                 help="predict and simulate every row at the committed sizing, without a search")
+            command.add_argument("--workers", type=int, metavar="N",
+                                 help="ngspice runs at once (default: one for each core this process may use)")
+            command.set_defaults(run=size)
         elif name == "signoff":
             command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")
             command.set_defaults(run=signoff)

@@ -54,19 +54,38 @@ def magicrc(kit="sky130"):
     return kit_folder(kit) / "libs.tech/magic/sky130A.magicrc"
 
 
-def model_header(corner, mismatch=False, kit="sky130"):
-    """The ngspice lines that load the transistor models of a corner from the kit's continuous model files.
+# Model files under libs.tech/combined, in load order
+TRANSISTOR_FILES = (
+    "continuous/parameters_fet_{corner}.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+)
+# The set that signoff loads for a transistor-level run
+SIGNOFF_FILES = TRANSISTOR_FILES + (
+    "continuous/models_bjt.spice", "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice", "corners/{corner}.spice", "corners/{corner}/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice",
+)
+MODEL_SETS = {"transistors": TRANSISTOR_FILES, "signoff": SIGNOFF_FILES}
+
+
+def switch_lines(mismatch=False):
+    return [f".param MC_MM_SWITCH={1 if mismatch else 0}", *(f".param {switch}" for switch in SWITCHES)]
+
+
+def model_header(corner, mismatch=False, kit="sky130", models="transistors"):
+    """The ngspice lines that load the models of a corner from the kit's continuous model files.
 
     The kit's own corner sections in sky130.lib.spice also load the legacy discrete models, which cost about
-    11 s a run against under 1 s for these files, with the same transistors.
+    11 s a run against under 1 s for these files, with the same transistors. The set "transistors" loads the
+    files that the four transistor types need, and "signoff" every file that signoff loads.
     """
     if corner not in CORNERS:
         raise KitError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
-    folder = kit_folder(kit) / CONTINUOUS
-    files = [f"parameters_fet_{corner}.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
-             "models_global.spice", "models_fet.spice"]
-    missing = [name for name in files if not (folder / name).is_file()]
+    if models not in MODEL_SETS:
+        raise KitError(f"unknown model set {models!r}; the sets are {', '.join(MODEL_SETS)}")
+    folder = kit_folder(kit) / "libs.tech/combined"
+    files = [folder / name.format(corner=corner) for name in MODEL_SETS[models]]
+    missing = [str(path.relative_to(folder)) for path in files if not path.is_file()]
     if missing:
         raise KitError(f"the kit {kit} has no {', '.join(missing)} in {folder}")
-    lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", *(f".param {switch}" for switch in SWITCHES)]
-    return lines + [f'.include "{folder / name}"' for name in files]
+    return switch_lines(mismatch) + [f'.include "{path}"' for path in files]

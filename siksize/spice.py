@@ -5,11 +5,14 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from siksize.kit import CORNERS, KitError, model_header  # noqa: F401
+from siksize.kit import CORNERS, KitError, model_header, switch_lines  # noqa: F401
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+# Bench runs print their figures as signoff's runs do
+BENCH_SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
@@ -51,10 +54,6 @@ def one_line(error):
     return f"{type(error).__name__}: {text}" if text else type(error).__name__
 
 
-def model_lines(process, mismatch=False, kit="sky130"):
-    return model_header(process, mismatch, kit)
-
-
 def absolute_includes(line, folder):
     for pattern in (INCLUDE, LIBRARY_CALL):
         match = pattern.match(line.strip())
@@ -69,20 +68,18 @@ def parameter_lines(vdd, params):
     return [f".param vdd={vdd}", *(f".param {name}={value}" for name, value in (params or {}).items())]
 
 
-def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, params=None, timeout_s=120,
-             expect=None):
-    deck, netlist, folder = Path(deck).resolve(), Path(netlist).resolve(), Path(folder).resolve()
-    if expect is None:
-        expect = EXPECTED.get(deck.name, ())
+def bench_deck(deck, netlist, process="tt", temp=27, vdd=1.8, seed=None, params=None, models="transistors"):
+    """The text of one run of a bench deck, laid out as signoff lays out its runs.
+
+    The models and switches come first, then the seed, temperature and conditions, the cells, the deck's own
+    lines and the conditions once more, because ngspice keeps the last .param of a name and a deck may carry
+    its own defaults (.param vdd=1.8). seed None is a run without mismatch, which signoff runs with seed 1.
+    """
+    deck, netlist = Path(deck).resolve(), Path(netlist).resolve()
     if not deck.is_file():
         raise SpiceError(f"deck {deck} does not exist")
     if not netlist.is_file():
         raise SpiceError(f"netlist {netlist} does not exist")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SpiceError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    log = folder / "run.log"
 
     # Drop the title and the final .end, and anchor relative includes at the deck
     body = deck.read_text(errors="replace").splitlines()[1:]
@@ -90,17 +87,29 @@ def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, p
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
 
-    # Write the run deck
-    # The conditions are given again after the deck, because ngspice keeps the last
-    # .param of a name and a deck may carry its own defaults (.param vdd=1.8).
+    mismatch = seed is not None
     conditions = parameter_lines(vdd, params)
     sample = "" if seed is None else f", sample {seed}"
-    lines = [f"{deck.name} with {netlist.name} at {process}, {temp} C, {vdd} V{sample}"]
-    lines += model_lines(process, mismatch=seed is not None)
-    lines += [f".option seed={1 if seed is None else seed}", f".temp {temp}", *conditions]
-    lines += [f'.include "{netlist}"', *body, *conditions, ".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    lines = [f"* {deck.name} with {netlist.name} at {process}, {vdd} V, {temp} C{sample}"]
+    lines += model_header(process, mismatch=mismatch, models=models)
+    lines += [f".option seed={1 if seed is None else seed}", f".temp {float(temp)}", *conditions]
+    lines += [f'.include "{netlist}"', *body, *conditions, *switch_lines(mismatch), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, params=None, timeout_s=RUN_TIMEOUT_S,
+             expect=None, models="transistors"):
+    """Run a bench deck on a netlist in its own folder; returns the figures that it printed."""
+    deck, folder = Path(deck).resolve(), Path(folder).resolve()
+    if expect is None:
+        expect = EXPECTED.get(deck.name, ())
+    text = bench_deck(deck, netlist, process, temp, vdd, seed, params, models)
+    ngspice = ngspice_program()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "run.log"
+    log.unlink(missing_ok=True)
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text(BENCH_SPICEINIT)
 
     # Run ngspice in the folder, where it reads the .spiceinit
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -121,6 +130,62 @@ def run_deck(deck, netlist, folder, process="tt", temp=27, vdd=1.8, seed=None, p
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with status {done.returncode} on {deck.name}; see {log}")
     return figures(done.stdout, deck.name, log, expect)
+
+
+@dataclass(frozen=True)
+class BenchRun:
+    """One bench run at one condition: a deck, the netlist of its cells and a run folder of its own."""
+    deck: Path
+    netlist: Path
+    folder: Path
+    condition: object  # siksize.corners.Condition
+    params: tuple = ()  # further (name, value) parameters, after the condition's own
+    models: str = "transistors"
+    expect: tuple | None = None
+
+    def run(self):
+        condition = self.condition
+        params = dict(condition.params) | dict(self.params)
+        return run_deck(self.deck, self.netlist, self.folder, condition.process, condition.temp, condition.vdd,
+                        condition.sample, params, expect=self.expect, models=self.models)
+
+
+def execute(run):
+    """Run one bench run; returns (figures, None), or (None, message) when it fails."""
+    try:
+        return run.run(), None
+    except (SpiceError, KitError, OSError) as error:
+        return None, str(error)
+
+
+def run_all(runs, workers, progress=None, label="runs"):
+    """Run bench runs in a process pool; returns (figures or None, message or None) for each run, in order."""
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+
+    say = progress or (lambda line: print(line, flush=True))
+    runs = list(runs)
+    results = [None] * len(runs)
+    if not runs:
+        return results
+    folders = [Path(run.folder).resolve() for run in runs]
+    shared = sorted({str(folder) for folder in folders if folders.count(folder) > 1})
+    if shared:
+        raise SpiceError(f"two runs share the run folder {shared[0]}")
+    every = max(1, len(runs) // 20)
+    done = failed = 0
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {pool.submit(execute, run): index for index, run in enumerate(runs)}
+        for future in as_completed(futures):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except Exception as error:
+                results[index] = (None, f"{one_line(error)}; run folder {runs[index].folder}")
+            done += 1
+            failed += results[index][1] is not None
+            if done % every == 0 or done == len(runs):
+                say(f"{label}: {done} of {len(runs)} done, {len(runs) - done} left, {failed} failed")
+    return results
 
 
 def figures(text, name, log, expect=()):

@@ -1,0 +1,375 @@
+"""Sizing: predictions against ngspice"""
+
+import csv
+import io
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import corners, equations, kit, lut, netlist, offset, spice
+from .config import ConfigError, read_variant
+from .draw.devices import SizingError, devices, load_sizing
+
+# A prediction that misses ngspice by more than this is listed in signoff/pending
+MISS_PCT = 20.0
+
+# Benches of each cell, and the deck that finds a latch sample's input offset
+BENCHES = {
+    "decision": "benches/sense_latch_decision.sp",
+    "power": "benches/sense_latch_power.sp",
+    "delay": "benches/level_shifter_delay.sp",
+    "static": "benches/level_shifter_static.sp",
+}
+OFFSET_DECK = "benches/sense_latch_offset.sp"
+DECISION_ROWS = {"correct_8pct": 8.0, "correct_2pct": 2.0}
+PASS_FAIL = ("correct_8pct", "correct_2pct", "held")
+
+# Predicted spread of a mismatch row's figure, added to its nominal value for the worst of 40 samples
+SPREAD = {"rise_ns": "rise_sigma_ns", "fall_ns": "fall_sigma_ns", "skew_ns": "skew_sigma_ns"}
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass
+class Line:
+    """One printed row: its limit, the predicted and simulated worst values and where they occurred."""
+    row: corners.Row
+    predicted: float
+    predicted_where: str
+    simulated: float | None
+    simulated_where: str
+    compared: str  # what the difference compares
+    difference_pct: float | None
+    miss: bool
+
+
+def say(line):
+    print(line, flush=True)
+
+
+def resolve_config(name_or_path, root):
+    """The variant's configuration from its path (cfg/NAME.toml) or its name."""
+    root = Path(root)
+    text = str(name_or_path)
+    path = Path(text)
+    if path.suffix == ".toml":
+        if not (root / path).is_file() and not path.is_file():
+            raise SizeError(f"the configuration {text} does not exist")
+        variant = path.stem
+    else:
+        variant = text
+    try:
+        config = read_variant(variant, root)
+    except ConfigError as error:
+        raise SizeError(str(error)) from None
+    if not isinstance(config.get("limits"), str):
+        raise SizeError(f"cfg/{variant}.toml has no limits = \"...\" path")
+    return variant, config
+
+
+def slug(condition):
+    return re.sub(r"[^A-Za-z0-9_.=-]+", "_", condition.where).replace("=", "")
+
+
+# Predictions
+
+def row_prediction(row, figures):
+    """The row's predicted figure at one condition from the cell's predicted figures."""
+    quantity = row.quantity
+    if quantity not in figures:
+        raise SizeError(f"the hand equations give no {quantity} for {row.name}")
+    value = figures[quantity]
+    if row.samples and quantity in SPREAD:
+        value += equations.LARGEST_OF_40 * figures[SPREAD[quantity]]
+    return value
+
+
+def predict_all(rows, sized, tables):
+    """Predicted figures of every cell at every nominal condition that its rows hold at."""
+    predicted = {}
+    for row in rows:
+        if row.bench is None:
+            continue
+        for condition in row.conditions:
+            key = (row.cell, condition.nominal)
+            if key not in predicted:
+                predicted[key] = equations.predict(row.cell, sized[row.cell], condition.nominal, tables)
+    return predicted
+
+
+# Simulations
+
+def plan_runs(rows, root, folder, netlists):
+    """One bench run for each bench and condition that some row needs, shared between the rows."""
+    runs = {}
+    for row in rows:
+        if row.bench is None:
+            continue
+        if row.bench not in BENCHES:
+            raise SizeError(f"{row.name} needs the bench {row.bench}, which siksize does not know")
+        for condition in row.conditions:
+            key = (row.bench, condition)
+            if key not in runs:
+                runs[key] = spice.BenchRun(root / BENCHES[row.bench], netlists[row.cell],
+                                           folder / "runs" / row.bench / slug(condition), condition)
+    return runs
+
+
+def offset_runs(rows, root, folder, netlists):
+    """One bisection of the input offset for each sample of the decision rows."""
+    runs = {}
+    for row in rows:
+        if row.bench != "decision" or row.quantity not in DECISION_ROWS:
+            continue
+        wanted = [condition for condition in row.conditions if condition not in runs]
+        made = offset.offset_runs(netlists[row.cell], wanted, folder / "runs" / "offset", root / OFFSET_DECK)
+        runs.update(zip(wanted, made))
+    return runs
+
+
+def drawn_area(cell, found, folder):
+    """The bounding box that the layout writer draws for the cell, in um2."""
+    from .draw import layout
+
+    if cell not in layout.DRAWERS:
+        raise SizeError(f"the layout writer cannot draw {cell}")
+    width, height = layout.DRAWERS[cell](found, folder / "magic" / cell, folder / "gds" / f"{cell}.gds")
+    return width * height
+
+
+# Comparison
+
+def difference(predicted, simulated):
+    if simulated is None or not math.isfinite(simulated):
+        return None
+    if simulated == 0:
+        return 0.0 if predicted == 0 else math.inf
+    return 100.0 * (predicted - simulated) / abs(simulated)
+
+
+def compare(rows, predicted, simulated, offsets, sized, areas):
+    """One Line for each row: the worst predicted and simulated values, and how far they differ."""
+    lines = []
+    for row in rows:
+        if row.bench is None:
+            value = equations.area(row.cell, sized[row.cell])
+            found = areas.get(row.cell)
+            change = difference(value, found)
+            lines.append(Line(row, value, "layout", found, "layout", "area", change,
+                              change is None or abs(change) > MISS_PCT))
+            continue
+
+        # Worst predicted and simulated values over the row's conditions
+        wanted = [(condition, row_prediction(row, predicted[(row.cell, condition.nominal)])) for condition in row.conditions]
+        by_nominal = {}
+        for condition, value in wanted:
+            by_nominal.setdefault(condition.nominal, value)
+        best_guess, guess_where = corners.worst(row, list(by_nominal.items()))
+        results = [(condition, simulated.get((row.bench, condition), {}).get(row.quantity)) for condition in row.conditions]
+        value, where = corners.worst(row, results)
+
+        if row.quantity in DECISION_ROWS:
+            line = decision_line(row, best_guess, guess_where, value, where, predicted, offsets)
+        elif row.quantity in PASS_FAIL:
+            line = Line(row, best_guess, guess_where.where, value, where.where, "pass or fail", None, best_guess != value)
+        else:
+            change = difference(best_guess, value)
+            line = Line(row, best_guess, guess_where.where, value, where.where, "worst value", change,
+                        abs(change) > MISS_PCT)
+        lines.append(line)
+    return lines
+
+
+def decision_line(row, best_guess, guess_where, value, where, predicted, offsets):
+    """A decision row compares the predicted offset sigma with that of the bisected offsets, at each condition."""
+    worst_change, worst_where = 0.0, None
+    for nominal, samples in offsets.items():
+        if len(samples) < 2:
+            raise SizeError(f"{row.name}: {len(samples)} bisected offsets at {nominal.where}, too few for a sigma")
+        sigma = offset.spread(samples)
+        guess = predicted[(row.cell, nominal)]["offset_sigma_pct"]
+        change = difference(guess, sigma)
+        if worst_where is None or abs(change) > abs(worst_change):
+            worst_change, worst_where = change, nominal
+    return Line(row, best_guess, guess_where.where, value, where.where,
+                f"offset sigma, largest difference at {worst_where.where}", worst_change,
+                abs(worst_change) > MISS_PCT or best_guess != value)
+
+
+# Output
+
+def number(value):
+    if value is None:
+        return "none"
+    if isinstance(value, float) and value.is_integer() and abs(value) < 1e6:
+        return f"{value:.0f}" if abs(value) < 10 else f"{value:.1f}"
+    return f"{value:.4g}"
+
+
+def table(lines, shifter_area):
+    head = ("row", "limit", "predicted", "where", "simulated", "where", "difference", "compared")
+    body = []
+    for line in lines:
+        row = line.row
+        limit = f"{'<=' if row.sense == 'max' else '>='} {number(row.limit)} {row.unit}".strip()
+        change = "n/a" if line.difference_pct is None else f"{line.difference_pct:+.1f} %"
+        mark = " MISS" if line.miss else ""
+        body.append((row.name + (" (stretch)" if row.stretch else ""), limit, number(line.predicted), line.predicted_where,
+                     number(line.simulated), line.simulated_where, change + mark, line.compared))
+    if shifter_area is not None:
+        predicted, drawn = shifter_area
+        change = difference(predicted, drawn)
+        body.append(("level_shifter area (no row)", "none", number(predicted), "layout", number(drawn), "layout",
+                     f"{change:+.1f} %", "area"))
+    widths = [max(len(str(item)) for item in column) for column in zip(head, *body)]
+    text = [" | ".join(str(item).ljust(width) for item, width in zip(head, widths))]
+    text.append("-+-".join("-" * width for width in widths))
+    text += [" | ".join(str(item).ljust(width) for item, width in zip(line, widths)) for line in body]
+    return "\n".join(text)
+
+
+def predictions_csv(command_line, lines, predicted, simulated, offsets, rows, shifter_area):
+    """The predictions file: each row's worst values, and its prediction and simulation at every condition."""
+    out = io.StringIO()
+    out.write(f"# Written by {command_line}; edits are overwritten\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(("row", "where", "predicted", "simulated", "difference_pct", "compared"))
+    for line in lines:
+        change = "" if line.difference_pct is None else f"{line.difference_pct:.1f}"
+        writer.writerow((line.row.name, "worst", f"{line.predicted:.6g}", number(line.simulated), change,
+                         f"{line.compared}; predicted at {line.predicted_where}; simulated at {line.simulated_where}"))
+    if shifter_area is not None:
+        writer.writerow(("level_shifter.area_um2", "worst", f"{shifter_area[0]:.6g}", f"{shifter_area[1]:.6g}",
+                         f"{difference(*shifter_area):.1f}", "area; no row"))
+    for row in rows:
+        if row.bench is None:
+            continue
+        nominal = {}
+        for condition in row.conditions:
+            value = simulated.get((row.bench, condition), {}).get(row.quantity)
+            nominal.setdefault(condition.nominal, []).append(value)
+        for condition, values in nominal.items():
+            guess = row_prediction(row, predicted[(row.cell, condition)])
+            if any(value is None for value in values):
+                found = None
+            else:
+                found = max(values) if row.sense == "max" else min(values)
+            change = difference(guess, found) if row.quantity not in PASS_FAIL + tuple(DECISION_ROWS) else None
+            writer.writerow((row.name, condition.where, f"{guess:.6g}", number(found),
+                             "" if change is None else f"{change:.1f}",
+                             "worst of 40 samples" if row.samples else "nominal"))
+    for condition, samples in offsets.items():
+        guess = predicted[("sense_latch", condition)]["offset_sigma_pct"]
+        sigma = offset.spread(samples)
+        writer.writerow(("offset_sigma_pct", condition.where, f"{guess:.6g}", f"{sigma:.6g}",
+                         f"{difference(guess, sigma):.1f}", f"sigma of {len(samples)} bisected offsets"))
+    return out.getvalue()
+
+
+# Command
+
+def check(name_or_path, root=None, workers=None, progress=say, command_line=None):
+    """siksize size --check: predict every row, simulate it on the schematic, print both and write predictions.csv.
+
+    Returns the exit status: 0 when every row was predicted and simulated, 1 when a run or a prediction failed.
+    """
+    root = Path(root or Path.cwd()).resolve()
+    started = time.monotonic()
+    variant, config = resolve_config(name_or_path, root)
+    command_line = command_line or f"siksize size {name_or_path} --check"
+    workers = workers or len(os.sched_getaffinity(0))
+
+    # Read the limits and the sizing
+    try:
+        rows = corners.read_limits(root / config["limits"])
+        sizing = load_sizing(root / config["sizing"])
+        cells = [cell for cell in config["cells"] if corners.rows_of(rows, cell)]
+        sized = {cell: devices(cell, sizing) for cell in config["cells"]}
+    except (corners.LimitsError, SizingError) as error:
+        raise SizeError(str(error)) from None
+    progress(f"siksize size: {len(rows)} rows of {config['limits']} for {', '.join(cells)}")
+
+    # Build the tables
+    types = sorted({device.model for cell in config["cells"] for device in sized[cell]})
+    processes = sorted({condition.process for row in rows for condition in row.conditions}, key=kit.CORNERS.index)
+    outside = lut.uncovered(rows, lut.GRIDS) if hasattr(lut, "uncovered") else []
+    if outside:
+        raise SizeError(f"the tables' grids do not cover {len(outside)} conditions, the first: {outside[0]}")
+    try:
+        tables = lut.ensure(types, processes, workers, progress=progress)
+    except (lut.LutError, kit.KitError, spice.SpiceError) as error:
+        raise SizeError(f"the tables can't be built: {error}") from None
+
+    # Predict every row at every condition
+    try:
+        predicted = predict_all(rows, sized, tables)
+    except equations.EquationError as error:
+        raise SizeError(f"a hand equation failed: {error}") from None
+    progress(f"siksize size: predicted {len(predicted)} cell conditions")
+
+    # Write the candidate netlists and simulate every row
+    folder = root / "build" / "size" / variant
+    netlists = {cell: netlist.write(cell, sizing, folder / "netlists" / f"{cell}.spice") for cell in config["cells"]}
+    runs = plan_runs(rows, root, folder, netlists)
+    bisections = offset_runs(rows, root, folder, netlists)
+    everything = list(runs.values()) + list(bisections.values())
+    progress(f"siksize size: {len(runs)} bench runs and {len(bisections)} offset bisections on {workers} workers")
+    results = spice.run_all(everything, workers, progress, label="siksize size")
+    failures = [(run, message) for run, (found, message) in zip(everything, results) if message]
+    if failures:
+        for run, message in failures[:10]:
+            progress(f"siksize size: run failed at {run.condition.where}: {message}")
+        raise SizeError(f"{len(failures)} of {len(everything)} runs failed, so no worst value is taken")
+    simulated = {key: result[0] for key, result in zip(runs, results)}
+    try:
+        found = offset.offsets(results[len(runs):], list(bisections))
+    except offset.OffsetError as error:
+        raise SizeError(f"an offset bisection failed: {error}") from None
+    offsets = {}
+    for condition, value in zip(bisections, found):
+        offsets.setdefault(condition.nominal, []).append(value)
+
+    # Draw the layouts for the area
+    areas = {}
+    for cell in config["cells"]:
+        try:
+            areas[cell] = drawn_area(cell, sized[cell], folder / "layout")
+        except Exception as error:
+            raise SizeError(f"the layout of {cell} can't be drawn: {spice.one_line(error)}") from None
+    shifter_area = None
+    if "level_shifter" in sized:
+        shifter_area = (equations.area("level_shifter", sized["level_shifter"]), areas["level_shifter"])
+
+    # Compare and report
+    try:
+        lines = compare(rows, predicted, simulated, offsets, sized, areas)
+    except corners.FigureError as error:
+        raise SizeError(str(error)) from None
+    progress(table(lines, shifter_area))
+    path = root / "designs" / variant / "predictions.csv"
+    path.write_text(predictions_csv(command_line, lines, predicted, simulated, offsets, rows, shifter_area))
+    misses = [line.row.name for line in lines if line.miss]
+    progress(f"siksize size: wrote {path.relative_to(root)}; predictions that miss by more than {MISS_PCT:g} %: "
+             f"{', '.join(misses) or 'none'}; {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def main(args):
+    if not args.check:
+        print("siksize size: the search is not written yet (listed in signoff/pending as siksize:command:size); "
+              "use --check for the predictions at the committed sizing", file=sys.stderr)
+        return 2
+    if args.workers is not None and args.workers < 1:
+        print(f"siksize size: --workers must be at least 1, not {args.workers}", file=sys.stderr)
+        return 2
+    try:
+        return check(args.config, workers=args.workers, command_line=" ".join(["siksize size", *args.argv]))
+    except SizeError as error:
+        print(f"siksize size: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,4 @@
+# a limits file cut off inside a table
+kind = "analog"
+[[corner]
+name = "tt"

@@ -1,0 +1,14 @@
+# a row with neither min nor max
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "shifter_fall"
+cell = "level_shifter"
+figure = "delay.fall_ns"

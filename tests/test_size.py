@@ -1,0 +1,99 @@
+"""siksize size --check on small cases"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from siksize import equations, lut, size
+from siksize.size import SizeError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "size"
+VARIANT = "encoder-5v"
+
+
+def project(tmp_path, limits, benches=None):
+    """A scratch project with the variant's configuration and sizing, the limits given and the benches."""
+    (tmp_path / "cfg").mkdir()
+    shutil.copy(ROOT / "cfg" / f"{VARIANT}.toml", tmp_path / "cfg")
+    (tmp_path / "designs" / VARIANT).mkdir(parents=True)
+    for name in ("sizing.toml", "noise.sp"):
+        shutil.copy(ROOT / "designs" / VARIANT / name, tmp_path / "designs" / VARIANT)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(limits, tmp_path / "signoff" / f"{VARIANT}.limits.toml")
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    for name, source in (benches or {}).items():
+        shutil.copy(source, tmp_path / "benches" / name)
+    print(f"scratch project in {tmp_path}")
+    return tmp_path
+
+
+def stand_in_figures(cell, devices, condition, tables):
+    return {"low_ua": 0.1, "high_ua": 0.1}
+
+
+def test_bench_that_crashes_fails_the_check(tmp_path, monkeypatch):
+    root = project(tmp_path, CASES / "static_one_condition.limits.toml",
+                   {"level_shifter_static.sp": CASES / "static_crashes.sp"})
+    monkeypatch.setattr(lut, "ensure", lambda *args, **kwargs: {})
+    monkeypatch.setattr(equations, "predict", stand_in_figures)
+    with pytest.raises(SizeError, match="runs failed, so no worst value is taken"):
+        size.check(VARIANT, root, workers=1)
+    assert not (root / "designs" / VARIANT / "predictions.csv").exists()
+
+
+def test_garbled_limits_fail_the_command(tmp_path):
+    root = project(tmp_path, ROOT / "tests" / "cases" / "limits" / "garbled.limits.toml")
+    result = subprocess.run([sys.executable, "-m", "siksize", "size", f"cfg/{VARIANT}.toml", "--check"],
+                            cwd=root, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert "can't be read" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_missing_limits_fail_the_command(tmp_path):
+    root = project(tmp_path, ROOT / "tests" / "cases" / "limits" / "garbled.limits.toml")
+    (root / "signoff" / f"{VARIANT}.limits.toml").unlink()
+    result = subprocess.run([sys.executable, "-m", "siksize", "size", VARIANT, "--check"],
+                            cwd=root, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert "does not exist" in result.stderr
+
+
+def test_table_that_cannot_be_built_fails_the_command(tmp_path):
+    """A missing table is built, and where it cannot be (here no kit under PDK_ROOT), the check stops with the reason."""
+    root = project(tmp_path, CASES / "static_one_condition.limits.toml")
+    empty = tmp_path / "nokit"
+    empty.mkdir()
+    environment = {"PATH": "/usr/bin:/bin:/usr/local/bin", "PDK_ROOT": str(empty), "SIKSIZE_CACHE": str(tmp_path / "cache")}
+    result = subprocess.run([sys.executable, "-m", "siksize", "size", VARIANT, "--check", "--workers", "1"],
+                            cwd=root, capture_output=True, text=True, env=environment)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert "tables can't be built" in result.stderr
+    assert "not installed" in result.stderr
+
+
+def test_unknown_variant_fails(tmp_path):
+    with pytest.raises(SizeError, match="does not exist"):
+        size.check("cfg/nokit-variant.toml", tmp_path)
+
+
+def test_search_is_not_written_yet(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "siksize", "size", VARIANT], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "siksize:command:size" in result.stderr
+
+
+@pytest.mark.parametrize("predicted, simulated, expected", [(1.2, 1.0, 20.0), (0.8, 1.0, -20.0), (2.0, 1.0, 100.0)])
+def test_difference_is_against_the_simulation(predicted, simulated, expected):
+    assert size.difference(predicted, simulated) == pytest.approx(expected)
+
+
+def test_difference_without_a_simulation_is_none():
+    assert size.difference(1.0, None) is None

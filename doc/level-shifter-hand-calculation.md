@@ -238,3 +238,56 @@ The delay and static testbenches on the schematic at all 40 conditions, and the 
 | shifter_rise_mismatch | at most 15 ns | 1.275 ns | ss, 125 °C, 1.62 V, 4.0 V, 40 samples |
 
 The mismatch rows were run at the slowest condition only, not at all twelve of their conditions. This page gives no figure after extraction.
+
+## Hand equations
+
+`siksize.equations.shifter(devices, condition, tables)` repeats the estimate of the Delays, Static current and Mismatch sections at one condition from the gm/ID tables alone, without ngspice, so that `siksize size` can predict every shifter row of a candidate. You reach it through `siksize.equations.predict("level_shifter", devices, condition, tables)`, which returns these figures:
+
+| Key | Unit | Prediction |
+|---|---|---|
+| `rise_ns`, `fall_ns` | ns | the four stages of each edge, as in the Delays section |
+| `skew_ns` | ns | the difference of the two predicted delays |
+| `low_ua`, `high_ua` | uA | the summed off currents of the devices that have a supply across them with A low or high |
+| `contention_ratio` | | MDX at VGS = VDD, VDS = VDDIO/2 over MLX at VSG = VDDIO, VSD = VDDIO/2 |
+| `rise_sigma_ns`, `fall_sigma_ns`, `skew_sigma_ns` | ns | the spread from the threshold mismatch of every device, as in the Mismatch section |
+
+The currents come from `id_w` times the device width, interpolated in log(ID) between the table's VGS points so that the off currents at VGS = 0 and the subthreshold currents of a stall keep their exponential shape. Each node capacitance is the mean over the two static states of `cgg_w` for every gate on the node and `cgd_w` for every drain on it. The tables hold the model's intrinsic capacitances only, and their `cgd_w` is zero in saturation, so the equations add the overlap of each gate edge from the kit's model cards (cgdo + cgdl + cf, 0.25, 0.07, 0.32 and 0.22 fF/um for nfet_01v8, pfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5). At ss, 125 °C, 1.62 V, 4.0 V this gives 4.59, 3.24, 6.22, 2.34 and 101.55 fF for AB, AT, X, XB and Y, against the 4.85, 3.50, 6.32, 2.54 and 101.87 fF of the Node capacitance section.
+
+A contended stage whose pull-down loses at VDDIO/2 gets the stall of the Fault shifter_pulldown_min_width section. An edge that would take longer than the delay testbench's 100 ns window is predicted at 100 ns, which is the figure that the testbench prints for an edge that does not arrive.
+
+`siksize.equations.contention(devices, condition, tables, x_cap_f=None, sigma_shift=0.0)` gives the contention for the search's constraint. It weakens MDX and strengthens MLX by `sigma_shift` standard deviations of their thresholds, using the kit's coefficients from the Mismatch section. It returns `ratio` at VDDIO/2, `trip_ratio` with the load at VSD = |Vtp|, and `stall_ns`, the stall of the fall with X at `x_cap_f` farads. The ratio itself does not depend on the capacitance of X. The capacitance enters only through the stall, which is zero while the pull-down wins at VDDIO/2.
+
+### Comparison with the testbenches
+
+`.venv/bin/python -m pytest -s tests/test_equations_shifter.py` compares each figure at one condition with a run on the schematic netlist. It takes about 15 s on four workers. The figures below come from that command on the working tree of 2026-12-21.
+
+| Figure | Condition | Equations | Schematic | Test tolerance |
+|---|---|---|---|---|
+| rise_ns | ss, 125 °C, 1.62 V, 4.0 V | 0.934 ns | 1.147 ns (delay testbench) | ±35 %, same slower edge |
+| fall_ns | ss, 125 °C, 1.62 V, 4.0 V | 1.275 ns | 1.547 ns (delay testbench) | ±35 %, same slower edge |
+| low_ua | ff, 125 °C, 1.98 V, 5.0 V | 0.1155 uA | 0.1472 uA (static testbench) | ±30 % |
+| high_ua | ff, 125 °C, 1.98 V, 5.0 V | 0.1160 uA | 0.1488 uA (static testbench) | ±30 % |
+| contention_ratio | fs, −40 °C, 1.62 V, 5.0 V | 1.843 (148.4 over 80.6 uA) | 1.608 (142.9 over 88.9 uA, op run) | ±25 % |
+| rise_sigma_ns | ss, 125 °C, 1.62 V, 4.0 V | 34.4 ps | 40.1 ps (40 mismatch samples) | factor 1.6 |
+| fall_sigma_ns | ss, 125 °C, 1.62 V, 4.0 V | 10.9 ps | 15.4 ps (40 mismatch samples) | factor 1.6 |
+| skew_sigma_ns | ss, 125 °C, 1.62 V, 4.0 V | 36.1 ps | 42.4 ps (40 mismatch samples) | factor 1.6 |
+
+A 3σ shift at the weakest contention lowers the ratio from 1.843 to 1.724, to 0.936 of its nominal value, against 0.932 in the Mismatch section. The tests also refuse a prediction with the edges swapped or doubled, and they check that a missing table, a condition without vddio, a vddio outside the tables and a cell without MLXB raise `EquationError`.
+
+The equations were also evaluated at the 40 nominal conditions next to the delay and static testbenches on the schematic, on the same working tree, by calling `predict` and running the benches through `siksize.spice.run_all` on four workers. The equations take about 80 ms for one condition.
+
+| Row | Equations, worst | Where | Schematic, worst | Where | Equations over schematic |
+|---|---|---|---|---|---|
+| shifter_rise | 0.934 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.147 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.76 to 1.07 |
+| shifter_fall | 1.275 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.547 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.74 to 0.99 |
+| shifter_skew | 0.405 ns | fs, 125 °C, 1.98 V, 4.0 V | 0.498 ns | sf, 125 °C, 1.98 V, 4.0 V | 0.52 to 1.43 |
+| shifter_static_low | 0.1155 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.1472 uA | ff, 125 °C, 1.98 V, 5.0 V | |
+| shifter_static_high | 0.1160 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.1488 uA | ff, 125 °C, 1.98 V, 5.0 V | |
+
+Both the equations and the schematic find the fall slower at all 40 conditions. The weakest predicted contention is 1.843 at fs, −40 °C, 1.62 V, 5.0 V, the condition of the Contention section. The largest predicted spreads are 34.4 ps (rise), 10.9 ps (fall) and 36.1 ps (skew).
+
+### Limits of the tables
+
+Every table is swept on a 5 um wide device, so the narrow devices of this cell carry the threshold of a wide one. The 0.42 um load is the one that matters. Its current at the contention bias is 9 % below the op run, so the predicted contention ratio at the weakest condition is 15 % above the simulated one. A floor on the ratio for the search must allow for this. For the same reason the static current is 22 % low at its worst condition and 0.3 to 0.7 times the testbench at the other 125 °C conditions, where both are below 0.1 uA.
+
+The stall of a lost contention depends on the subthreshold current of the opposite load, where the width error is largest. For the pull-downs at 0.42 um (the fault), the equations predict a fall of 16.3 ns at tt, −40 °C, 1.62 V, 4.0 V against 7.01 ns on the schematic, and no fall at all at ff, −40 °C, 1.62 V, 5.0 V, where the schematic gives 11.09 ns. Treat a predicted stall as a sign that the contention is lost, not as a delay.

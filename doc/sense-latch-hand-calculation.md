@@ -23,24 +23,37 @@ At tt and 27 °C one sensor half (10/20 um) biased by its diode sits at VGS = 0.
 
 ## Mismatch
 
-The kit gives each device a threshold deviation of σVth = A / √(W·L·m), with A = 3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8. The difference of a pair is √2 larger.
+The kit's only mismatch term for nfet_01v8 and pfet_01v8 is a threshold shift, drawn once per instance as A·N(0,1)/√(W·L·mult), with A = 3.356 mV·um for nfet_01v8 and 5.856 mV·um for pfet_01v8 (`models_global.spice`). The nfet_01v8 draw sits inside `swx_vth`, which the model then scales by the same geometry factor as its corner shift, (0.064/L + 0.992)·(0.245/W + 0.965)·(0.056/(W·L) + 0.999) with W and L in um. That factor is 1.27 for the 1/2 um pair nfets and 0.98 for the 10/20 um sensor halves. The pfet_01v8 draw is added outside its geometry factor.
 
-| Pair | W·L·m per device (um²) | σVth per device (mV) | σΔVth (mV) |
-|---|---|---|---|
-| Cross-coupled nfets | 4 | 1.68 | 2.37 |
-| Cross-coupled pfets | 2 | 4.14 | 5.86 |
-| Sensor halves | 200 | 0.24 | 0.34 |
+`mult` is a parameter of the kit's subcircuit, and `m=2` on a schematic instance does not set it. ngspice multiplies the one device inside by 2, so both units share one draw at the area of a single unit. An op run of 300 instances of each kind in one deck with mismatch on (seed 5, a scratch deck outside the repository) confirms this.
 
-Referred to the sensor current, the pairs add an offset current that competes with dI, which is 0.4 uA at 8 % and 0.1 uA at 2 %.
-
-| Source | Estimate | σ (uA) |
+| Instance | σVth expected (mV) | σVth of 300 instances (mV) |
 |---|---|---|
-| nfet pair at I_F/2 = 6.4 uA, gm/ID ≈ 9 /V | (I_F/2)·(gm/ID)·σΔVth | 0.14 |
-| pfet pair at turn-on, nodes falling at (I_S + I_F/2)/C | σΔVth·(I_S + I_F/2)/\|Vtp\| with \|Vtp\| ≈ 0.6 V | 0.11 |
-| sensor halves at 5 uA, gm/ID = 6.8 /V | I_S·(gm/ID)·σΔVth | 0.011 |
-| total | root sum of squares | 0.18 |
+| nfet_01v8 1/2 um, m = 1 | 3.02 | 3.02 |
+| nfet_01v8 1/2 um, m = 2 | 3.02 (2.13 if averaged) | 2.83 |
+| pfet_01v8 1/1 um, m = 2 | 5.86 (4.14 if averaged) | 6.19 |
 
-The 8 % row needs about 4σ over 800 runs, so the estimate asks for σ ≤ 0.1 uA, and this budget says the sizing is short by a factor of 1.8. The Monte Carlo does better. The schematic run below failed the 2 % pair of evaluations in 110 of 800 runs, which a Gaussian offset explains with σ = 0.066 uA, and it met the 8 % row in all 800 runs. The budget treats the nfet pair as if it held its full gate drive until the decision. In simulation both nodes fall to about 0.6 V before they split, where the nfets are nearly off and much of their offset has not yet acted. The budget is therefore kept only as a bound, and the Monte Carlo decides.
+On the schematic, each pair difference is therefore √2 times these figures. The extracted netlist has every unit as its own device, so sign-off averages the two units of each pair device and sees σΔVth smaller by √2 on the pairs.
+
+| Pair | σVth per device (mV) | σΔVth (mV) |
+|---|---|---|
+| Cross-coupled nfets | 3.02 | 4.27 |
+| Cross-coupled pfets | 5.86 | 8.28 |
+| Sensor halves | 0.23 | 0.33 |
+
+A threshold shift does not act on the decision at its full transconductance. The offset of each group was measured with a 10 mV source in series with the gate of one device (MNL, MPL or the left sensor half), on a scratch copy of the schematic netlist without mismatch, using the bisection bench `benches/sense_latch_offset.sp`. The figures are in % of the 5 uA branch current per 10 mV.
+
+| Condition | Pair nfet | Pair pfet | Sensor half |
+|---|---|---|---|
+| tt, 27 °C, 1.80 V | +1.68 | −0.66 | +6.56 |
+| ss, −40 °C, 1.62 V | +1.04 | −1.15 | +7.60 |
+| ff, 125 °C, 1.98 V | +1.84 | −0.63 | +5.43 |
+| tt, −40 °C, 1.98 V | +3.09 | −0.63 | +8.05 |
+| sf, 125 °C, 1.62 V | +0.76 | −1.04 | +5.22 |
+
+The sensor half acts at its full gm (33.4 uS at tt, 27 °C, within 2 % of the measured figure). The pair nfets conduct strongly only in the first part of the common fall, and the pair pfets only once the nodes are below VDD − |Vtp|, while dI acts over the whole window. At tt, 27 °C and 1.8 V the pair nfet acts at 0.13 of its gm at half the foot current and the pair pfet at 0.09 of its gm at the branch current. Both shares vary by a factor of about 2 over the other conditions, in opposite directions, so their root sum varies less. A 20 mV shift on one precharge pfet moves the offset by −0.12 % at tt, 27 °C, which with the precharge pair's σΔVth of 33 mV adds about 0.19 % in quadrature. The output inverters add less than 0.2 % per 20 mV.
+
+The bisection bench gives the offset of each Monte Carlo sample. At tt, 27 °C and 1.8 V the 40 samples of the schematic have σ = 1.10 % (0.055 uA), and the hand equations predict 0.86 % (`.venv/bin/pytest -s tests/test_equations_latch.py`, the working tree of 2026-12-21). The first budget of this section, 0.18 uA, overestimated the spread because it counted each pair at its full transconductance.
 
 ## Foot current
 
@@ -233,3 +246,36 @@ The 2 % row asks for an offset four times smaller than the 8 % row. Three schema
 | 3 | 0.42/20 | 2/2 | 1 of 40 at several conditions | up to 30 ns | every ss run stopped with "Timestep too small" about 7 ns after the clock edge |
 
 The misses follow the foot current, as the offset bound says, and the pfet pair's area. Attempt 3 shows that a very weak foot leaves the nodes drifting near the nfet threshold, where ngspice failed to converge at ss in all 160 runs. A void run fails sign-off, so such a design can't be signed off as it stands. Meeting the 2 % row needs about four times less offset than the committed sizing has, which means a pfet pair of roughly 10 um² per device and a foot near the point where the decision hangs. The committed sizing keeps the most margin on the binding rows, and the 2 % row stays open in `signoff/pending` with its best figure. After extraction the committed design misses it in only 14 of 800 runs, because the symmetric wiring capacitance slows the common fall (Sense latch results). The attempts were run on copies of the netlist outside the repository, so this table is their record.
+
+## Hand equations
+
+`siksize.equations.latch` predicts the figures of the sense latch at one condition from the gm/ID tables alone. Every figure is finite at the 20 conditions of the specification and at tt, 27 °C, 1.8 V. The tables are drawn at VSB = 0 and 5 um wide, so the pair nfets get a body effect fitted to op runs (γ = 0.43 V^½, 2φF = 0.7 V) and every nfet_01v8 an effective width loss of 0.065 um, which matches a 0.42/4 um device within 1 % at tt, 27 °C.
+
+| Key | Prediction |
+|---|---|
+| `offset_sigma_pct` | root sum of the sensor halves, the pair nfets and the pair pfets as above |
+| `noise_sigma_pct` | the 25 nA branch noise of both branches averaged over the common fall and the regeneration |
+| `sigma_pct` | root sum of the two |
+| `margin_8pct_sigma`, `margin_2pct_sigma` | the input over `sigma_pct` |
+| `correct_8pct`, `correct_2pct` | 1 when the margin exceeds 2.43, the expected largest magnitude of 40 standard normal draws |
+| `resolve_ns` | clock buffer, common fall to the lower of Vtn and VDD − \|Vtp\| with the foot current falling as the nodes drop, regeneration at C/(gm_n + gm_p) from the charged input to VDD/2, the losing node's return and the output inverter |
+| `supply_ua` | the charge terms of the section Supply current at 1 MHz, and the off currents of the devices that see the supply |
+| `hold_ua`, `hold_ratio`, `held` | the pair pfet with its gate at 0 V and 10 % of VDD across it, over the 5.06 uA sensor half |
+| `foot_ua` | the foot current with both nodes at VDD |
+
+`siksize.equations.area` multiplies the summed gate areas W·L·m by each cell's overhead factor. The factors are 16.70 for the sense latch and 15.80 for the level shifter, measured as the bounding box of `build/encoder-5v/gds/CELL.gds` from `siksize draw encoder-5v` (245.32 and 74.56 um²) over the gate areas of the committed sizing.
+
+The tests compare the predictions at one point each (`.venv/bin/pytest -s tests/test_equations_latch.py`, the working tree of 2026-12-21).
+
+| Figure | Condition | Predicted | Simulated or hand figure |
+|---|---|---|---|
+| Offset σ | tt, 27 °C, 1.8 V | 0.86 % | 1.10 % (40 bisected samples) |
+| Resolve time | tt, 27 °C, 1.8 V | 6.93 ns | 7.30 ns (decision bench, no mismatch) |
+| Supply current | tt, 27 °C, 1.8 V | 0.206 uA | 0.241 uA (power bench, no mismatch) |
+| Hold current | ss, −40 °C, 1.62 V | 11.4 uA | 12.6 uA (op run) |
+| Foot current | tt, 27 °C, 1.8 V | 14.0 uA | 12.8 uA (section Foot current) |
+| Area | committed sizing | 245.3 um² | 245.3 um² (GDS bounding box) |
+
+The largest predicted resolve time is 17.4 ns at ss, −40 °C, 1.62 V, against 17.2 ns for the worst schematic Monte Carlo sample (section Schematic results). The largest predicted supply current is 0.51 uA at ff, 125 °C, 1.98 V, against 1.20 uA simulated there. The off currents from the tables give only 0.29 uA of that, so the rest of the hot, fast figure is not explained by these equations.
+
+The equations leave out the precharge pfets' mismatch and its release race with the foot, the output inverters' mismatch, and the body effect on the pair nfets' mismatch. The two pair shares are fixed at their tt, 27 °C values. The noise figure assumes that the latch weighs the noise evenly over the window, and it was not compared with a separate simulation.

@@ -1,0 +1,68 @@
+# Bench run cost
+
+siksize runs the same bench decks as signoff, with the models, temperature, parameters and seed laid out as signoff lays them out, so a siksize run and a `signoff sim` run of the same deck, corner, condition and sample print the same figures. The benchmark checks this and measures what one run costs. For each of the four benches it runs N mismatch samples at one condition three ways:
+
+- through siksize's runner with the five transistor model files (`models="transistors"`), one run at a time,
+- through siksize's runner with every model file that signoff loads (`models="signoff"`), one run at a time,
+- through one `signoff sim ... --schematic --samples N` in a scratch copy of the project (signoff/, benches/, cfg/ and designs/encoder-5v/), with `-j 4`.
+
+It then runs signoff's own sample decks again with ngspice and signoff's start-up file, one at a time, which gives the cost of signoff's simulations without signoff's own work. siksize's runs use the candidate netlists written from the committed sizing, which the benchmark first compares with the xschem netlists device by device. signoff's runs use the xschem netlists.
+
+The condition of each bench is the first condition of the first row of that bench that has samples, or of its first row if none has. The power and static benches have no Monte Carlo rows, so their samples are run with a sample seed anyway.
+
+## Running the benchmark
+
+```
+.venv/bin/python -m siksize.benchmark [--samples N] [--cores J] [--benches decision,power,delay,static] [--folder DIR]
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--samples` | 8 | samples per bench, at least 2 because `signoff sim` refuses 1 |
+| `--cores` | 4 | signoff's `-j`, the most simulations that it starts at once |
+| `--benches` | all four | the benches to run |
+| `--folder` | a new folder under `build/benchmark/` | an empty folder for the netlists, the scratch project and every run |
+
+The command exits 0 when every run gave its figures and both model sets printed exactly the figures of signoff's run of the same sample. It exits 1 when a figure differs or a run fails, and 2 when it cannot run (signoff missing, a netlist that can't be read, a signoff run without its log or a figure).
+
+CPU time is read with `getrusage(RUSAGE_CHILDREN)` before and after each group of runs. siksize's figure is the CPU of its ngspice processes divided by N. signoff's figure is the CPU of the signoff process and every process that it started, divided by the number of run folders that it wrote. It therefore includes signoff's own netlisting and judging, and the run without mismatch that `signoff sim` adds for a bench that has rows without samples (9 runs for 8 samples). Several signoff simulations run at once, which does not change the CPU time that each takes, beyond the contention of a shared machine.
+
+## Results
+
+The table below was printed by `.venv/bin/python -m siksize.benchmark` (8 samples, `-j 4`) on the working tree of 2026-12-21, on the 8-core machine while other jobs shared it (load average about 5 at the end of the run). The whole benchmark took 1 min 47 s of wall-clock time.
+
+| Bench | Condition | siksize, transistor files (CPU s per run) | siksize, signoff's files (CPU s per run) | signoff sim (CPU s per run) | signoff's decks alone (CPU s per run) | signoff runs | Most ngspice at once | Same figures, transistor files | Same figures, signoff's files |
+|---|---|---|---|---|---|---|---|---|---|
+| decision | tt temp=-40.0 vdd=1.62 | 0.65 | 0.93 | 1.13 | 1.02 | 8 | 4 | yes | yes |
+| power | tt temp=-40.0 vdd=1.62 | 1.73 | 1.58 | 1.87 | 1.63 | 9 | 4 | yes | yes |
+| delay | ss temp=-40.0 vdd=1.62 vddio=4.0 | 0.44 | 0.67 | 0.96 | 0.70 | 9 | 4 | yes | yes |
+| static | tt temp=-40.0 vdd=1.62 vddio=4.0 | 0.45 | 0.59 | 0.90 | 0.67 | 9 | 4 | yes | yes |
+
+Both model sets printed exactly the same figures as signoff for every sample of every bench, and signoff's decks run again printed the same figures as in signoff's own runs. The column for siksize with signoff's files and the column for signoff's decks alone measure the same simulation in two ways, and they agree within 12 %.
+
+## What the results mean
+
+siksize's runs must cost no more than signoff's, and they do, for every bench and both model sets, against the `signoff sim` figure. The transistor files save 0.14 to 0.28 s per run on the decision, delay and static benches, which is the load time of the model files that they leave out. On the power bench the simulation dominates, and the two model sets differ by less than the spread between runs. In the benchmark runs made with 2 and with 8 samples, a power run cost 1.65 s and 1.73 s with the transistor files, and 2.03 s and 1.58 s with signoff's files.
+
+The transistor files may be used only where the benchmark prints identical figures. At the committed sizing they do for all four benches, so siksize's search may use them for every bench. Run the benchmark again after a change to a bench deck, to the kit or to the model sets, and use `models="signoff"` for any bench where a figure differs.
+
+## Cost per run for the search
+
+The search sets its trial count from these figures. With the transistor files, one run of each bench costs:
+
+| Bench | CPU s per run |
+|---|---|
+| decision | 0.65 |
+| power | 1.73 |
+| delay | 0.44 |
+| static | 0.45 |
+
+A latch trial (20 decision and 20 power runs) therefore costs about 48 s of CPU, and a shifter trial (40 delay and 40 static runs) about 36 s. Both are above the estimates of 37 s and 26 s in siksize architecture, section Runs, mostly because a power run costs 1.7 s. The budget for the whole `siksize size` of both cells, Verify included, is 30 minutes of wall-clock time on 8 cores.
+
+## Simulations at once
+
+With `-j 4`, signoff ran at most 4 ngspice processes at once for every bench, counted by polling the process tree of the `signoff sim` process every 50 ms. Without `-j`, signoff starts as many simulations at once as the process may use cores (`os.sched_getaffinity`), which is 8 on this machine and 2 under `taskset -c 0,1`. This agrees with the counts in CI timing, section Simulations at once.
+
+## What was not run
+
+The benchmark was run at one condition of each bench with 8 samples, on the schematic netlists only. It was not run on the extracted netlists, under `taskset -c 0,1`, or on an idle machine, so the CPU figures carry the contention of the shared machine.
