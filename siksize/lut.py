@@ -1,5 +1,6 @@
 """gm/ID tables"""
 
+import fcntl
 import hashlib
 import json
 import math
@@ -7,6 +8,7 @@ import os
 import sys
 import time
 import zipfile
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,7 +20,7 @@ from . import kit, spice
 TEMPERATURES = (-40, 27, 125)
 WIDTH_UM = 5.0
 FLICKER_HZ = 1.0
-TABLE_VERSION = 1
+TABLE_VERSION = 2
 
 # Stored quantities and their units; per-width figures are per um of gate width
 QUANTITIES = {
@@ -40,6 +42,10 @@ OPERATING = ("id", "cgg", "cgs", "cgd", "vth")
 
 
 class LutError(Exception):
+    pass
+
+
+class StaleTable(LutError):
     pass
 
 
@@ -66,14 +72,31 @@ def steps(start, stop, step):
     return tuple(round(start + index * step, 6) for index in range(count + 1))
 
 
-THIN_GRID = Grid((0.15, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0), steps(0, 1.8, 0.05), steps(0.1, 1.8, 0.1))
-THICK_GRID = Grid((0.5, 0.8, 1.0, 2.0, 5.0, 10.0, 20.0), steps(0, 5.0, 0.1), steps(0.25, 5.0, 0.25))
+# Each grid reaches past the highest supply that the limits give its device (1.98 V and 5.0 V)
+THIN_GRID = Grid((0.15, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0), steps(0, 2.0, 0.05), steps(0.1, 2.0, 0.1))
+THICK_GRID = Grid((0.5, 0.8, 1.0, 2.0, 5.0, 10.0, 20.0), steps(0, 5.2, 0.1), steps(0.25, 5.25, 0.25))
 GRIDS = {
     "nfet_01v8": THIN_GRID,
     "pfet_01v8": THIN_GRID,
     "nfet_g5v0d10v5": THICK_GRID,
     "pfet_g5v0d10v5": THICK_GRID,
 }
+
+
+# Supplies that can appear across the terminals of each device
+RAILS = {
+    "nfet_01v8": ("vdd",),
+    "pfet_01v8": ("vdd",),
+    "nfet_g5v0d10v5": ("vdd", "vddio"),
+    "pfet_g5v0d10v5": ("vdd", "vddio"),
+}
+
+
+def grid_of(device, grids=None):
+    grids = grids or GRIDS
+    if device not in grids:
+        raise LutError(f"no grid for {device}; the grids cover {', '.join(grids)}")
+    return grids[device]
 
 
 def check_devices(devices):
@@ -180,7 +203,8 @@ class Run:
 
     @property
     def digest(self):
-        return hashlib.sha256(self.text.encode()).hexdigest()[:16]
+        # Hash the table version with the deck so that a version change reruns every run, not only the assembly
+        return hashlib.sha256(f"version {TABLE_VERSION}\n{self.text}".encode()).hexdigest()[:16]
 
     @property
     def result(self):
@@ -188,10 +212,9 @@ class Run:
 
 
 def plan_runs(devices, corners, cache, grids=None, kit_name="sky130"):
-    grids = grids or GRIDS
     runs = []
     for device in devices:
-        grid = grids[device]
+        grid = grid_of(device, grids)
         grid.check()
         for corner in corners:
             for temp in TEMPERATURES:
@@ -407,6 +430,24 @@ def sweep(devices, corners=kit.CORNERS, workers=None, cache=None, grids=None, ki
     kit.model_header(corners[0], kit=kit_name)
     spice.ngspice_program()
     cache = Path(cache or cache_folder())
+    with locked(cache, report if progress is None else progress):
+        return build(devices, corners, workers, cache, grids, kit_name, progress)
+
+
+@contextmanager
+def locked(cache, progress):
+    """Hold the cache folder's lock, so that two processes never run the same deck in the same folder."""
+    cache.mkdir(parents=True, exist_ok=True)
+    with open(cache / "lock", "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            progress(f"siksize lut: waiting for another build in {cache}")
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
+def build(devices, corners, workers, cache, grids, kit_name, progress):
     runs = plan_runs(devices, corners, cache, grids, kit_name)
     started = time.monotonic()
     failures = run_all(runs, workers or default_workers(), progress)
@@ -445,6 +486,8 @@ class Table:
                 self.data = {name: np.asarray(stored[name], dtype=float) for name in QUANTITIES}
         except (OSError, KeyError, ValueError, EOFError, zipfile.BadZipFile, json.JSONDecodeError) as error:
             raise LutError(f"the table {path} can't be read: {spice.one_line(error)}") from None
+        if not isinstance(self.about, dict):
+            raise LutError(f"the table {path} has no record of its version and kit")
         shape = tuple(len(self.axes[name]) for name in ("temp", "length", "vds", "vgs"))
         for name, values in self.axes.items():
             if values.ndim != 1 or len(values) < 2 or not np.isfinite(values).all() or (np.diff(values) <= 0).any():
@@ -458,10 +501,28 @@ class Table:
         self._interpolators = {}
 
     @classmethod
-    def of(cls, device, corner, cache=None, kit_name="sky130"):
+    def of(cls, device, corner, cache=None, kit_name="sky130", grids=None):
+        """The table of a device and corner, refused when it was built with another version or grid."""
         check_devices([device])
         check_corners([corner])
-        return cls(table_path(device, corner, cache, kit_name))
+        grid = grid_of(device, grids)
+        table = cls(table_path(device, corner, cache, kit_name))
+        reason = table.stale(grid)
+        if reason:
+            raise StaleTable(f"the table {table.path} is stale ({reason}); siksize lut {device} --corner {corner} rebuilds it")
+        return table
+
+    def stale(self, grid):
+        """Why this table does not match the current version and the grid given, or an empty string."""
+        version = self.about.get("version")
+        if version != TABLE_VERSION:
+            return f"version {version}, not {TABLE_VERSION}"
+        wanted = {"temp": TEMPERATURES, "length": grid.lengths, "vds": grid.vds, "vgs": grid.vgs}
+        for name, values in wanted.items():
+            stored = self.axes[name]
+            if len(stored) != len(values) or np.abs(stored - np.asarray(values, dtype=float)).max() > 1e-9:
+                return f"its {name} axis runs {stored[0]:g} to {stored[-1]:g} in {len(stored)} points, not {values[0]:g} to {values[-1]:g} in {len(values)}"
+        return ""
 
     def _interpolator(self, name):
         if name not in self._interpolators:
@@ -508,6 +569,166 @@ class Table:
         high, low = curve[index], curve[index + 1]
         share = 0.0 if high == low else (high - gm_id) / (high - low)
         return float(voltages[index] + share * (voltages[index + 1] - voltages[index]))
+
+
+def ensure(devices, corners=kit.CORNERS, workers=None, cache=None, grids=None, kit_name="sky130", progress=None):
+    """The tables of the devices at the corners, keyed by (device, corner); builds those missing or stale first."""
+    devices, corners = list(devices), list(corners)
+    check_devices(devices)
+    check_corners(corners)
+    say = report if progress is None else progress
+    cache = Path(cache or cache_folder())
+    if unusable(devices, corners, cache, grids, kit_name):
+        kit.model_header(corners[0], kit=kit_name)
+        spice.ngspice_program()
+        with locked(cache, say):
+            # Look again under the lock, because another process may have built them meanwhile
+            wanted = {}
+            for device, corner, reason in unusable(devices, corners, cache, grids, kit_name):
+                say(f"siksize lut: building {device} at {corner}: {reason}")
+                wanted.setdefault(device, []).append(corner)
+
+            # Sweep the devices that lack the same corners together, to keep the pool full
+            groups = {}
+            for device, missing in wanted.items():
+                groups.setdefault(tuple(missing), []).append(device)
+            for missing, group in groups.items():
+                build(group, list(missing), workers, cache, grids, kit_name, progress)
+    return {(device, corner): Table.of(device, corner, cache, kit_name, grids) for device in devices for corner in corners}
+
+
+def unusable(devices, corners, cache, grids, kit_name):
+    """(device, corner, reason) of every table that is missing, unreadable or stale."""
+    found = []
+    for device in devices:
+        for corner in corners:
+            try:
+                Table.of(device, corner, cache, kit_name, grids)
+            except LutError as error:
+                found.append((device, corner, str(error)))
+    return found
+
+
+# Coverage
+
+@dataclass(frozen=True)
+class Outside:
+    device: str
+    where: str
+    reason: str
+
+    def __str__(self):
+        return f"{self.where}: {self.device} {self.reason}"
+
+
+def _finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LutError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def uncovered(rows, grids=None):
+    """Every condition of the rows whose supplies or temperature lie outside a device's grid.
+
+    A supply must lie within the VGS and VDS axes of every device that can see it (RAILS). Samples of one
+    condition are reported once.
+    """
+    rows = list(rows)
+    if not rows:
+        raise LutError("no rows to hold inside the grids")
+    grids = grids or GRIDS
+    for device, grid in grids.items():
+        grid.check()
+        if device not in RAILS:
+            raise LutError(f"no supplies are known for {device}; the known devices are {', '.join(RAILS)}")
+    coldest, hottest = min(TEMPERATURES), max(TEMPERATURES)
+    found, seen = [], set()
+    for row in rows:
+        for condition in row.conditions:
+            nominal = condition.nominal
+            if (row.name, nominal) in seen:
+                continue
+            seen.add((row.name, nominal))
+            where = f"{row.name} at {nominal.where}"
+
+            # Check the temperature against the common temperature axis
+            temp = _finite(condition.temp, f"{where}: temp")
+            if not coldest <= temp <= hottest:
+                found.append(Outside("every table", where, f"temp = {temp:g} C lies outside {coldest:g} to {hottest:g} C"))
+
+            # Check each supply against the bias axes of the devices that see it
+            supplies = {"vdd": _finite(condition.vdd, f"{where}: vdd")}
+            if condition.vddio is not None:
+                supplies["vddio"] = _finite(condition.vddio, f"{where}: vddio")
+            for device, grid in grids.items():
+                for rail in RAILS[device]:
+                    if rail not in supplies:
+                        continue
+                    for axis in ("vgs", "vds"):
+                        top = getattr(grid, axis)[-1]
+                        if supplies[rail] > top + 1e-9:
+                            found.append(Outside(device, where, f"{axis.upper()} axis ends at {top:g} V, below {rail} = {supplies[rail]:g} V"))
+    return found
+
+
+def lengths_to_cover(sizing, config=None):
+    """(where, device, length) for the kit's minimum lengths, every group of the sizing and the config's length bounds.
+
+    Bounds are read from [bounds.CELL.GROUP] tables as l = [low, high].
+    """
+    from .draw.devices import CELLS, SizingError, devices as cell_devices
+
+    lengths = [(f"kit minimum of {device}", device, limits["min_l"]) for device, limits in kit.DEVICES.items()]
+
+    # Collect the sized groups of every cell in the sizing
+    cells = [cell for cell in sizing if cell in CELLS]
+    if not cells:
+        raise LutError(f"the sizing holds none of the cells {', '.join(CELLS)}")
+    for cell in cells:
+        try:
+            found = cell_devices(cell, sizing)
+        except SizingError as error:
+            raise LutError(str(error)) from None
+        groups = {device.group: device for device in found}
+        lengths += [(f"sizing {cell}.{group}", device.model, device.l) for group, device in groups.items()]
+
+    # Collect the length bounds of the search
+    bounds = (config or {}).get("bounds", {})
+    if not isinstance(bounds, dict):
+        raise LutError("the config's bounds are not a table")
+    for cell, groups in bounds.items():
+        if cell not in CELLS or not isinstance(groups, dict):
+            raise LutError(f"bounds.{cell} names no cell; the cells are {', '.join(CELLS)}")
+        for group, bound in groups.items():
+            where = f"bounds.{cell}.{group}"
+            if group not in CELLS[cell]["groups"] or not isinstance(bound, dict):
+                raise LutError(f"{where} names no group of {cell}")
+            if "l" not in bound:
+                continue
+            pair = bound["l"]
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise LutError(f"{where}.l must be [low, high], not {pair!r}")
+            low, high = (_finite(value, f"{where}.l") for value in pair)
+            if not 0 < low <= high:
+                raise LutError(f"{where}.l must be [low, high] with 0 < low <= high, not {pair!r}")
+            model = CELLS[cell]["groups"][group]
+            lengths += [(f"{where}.l low", model, low), (f"{where}.l high", model, high)]
+    return lengths
+
+
+def uncovered_lengths(lengths, grids=None):
+    """Every (where, device, length) whose length lies outside the device's length axis."""
+    lengths = list(lengths)
+    if not lengths:
+        raise LutError("no lengths to hold inside the grids")
+    found = []
+    for where, device, length in lengths:
+        grid = grid_of(device, grids)
+        length = _finite(length, f"{where}: length")
+        shortest, longest = grid.lengths[0], grid.lengths[-1]
+        if not shortest - 1e-9 <= length <= longest + 1e-9:
+            found.append(Outside(device, where, f"L = {length:g} um lies outside the length axis, {shortest:g} to {longest:g} um"))
+    return found
 
 
 def main(devices, corners=None, workers=None):

@@ -298,9 +298,12 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
     # Build the tables
     types = sorted({device.model for cell in config["cells"] for device in sized[cell]})
     processes = sorted({condition.process for row in rows for condition in row.conditions}, key=kit.CORNERS.index)
-    outside = lut.uncovered(rows, lut.GRIDS) if hasattr(lut, "uncovered") else []
+    try:
+        outside = lut.uncovered(rows, lut.GRIDS) + lut.uncovered_lengths(lut.lengths_to_cover(sizing, config), lut.GRIDS)
+    except lut.LutError as error:
+        raise SizeError(f"the tables' coverage can't be checked: {error}") from None
     if outside:
-        raise SizeError(f"the tables' grids do not cover {len(outside)} conditions, the first: {outside[0]}")
+        raise SizeError(f"the tables' grids leave out {len(outside)} points of the limits or sizing, the first: {outside[0]}")
     try:
         tables = lut.ensure(types, processes, workers, progress=progress)
     except (lut.LutError, kit.KitError, spice.SpiceError) as error:

@@ -1,9 +1,12 @@
 """gm/ID tables"""
 
 import dataclasses
+import fcntl
+import json
 import math
 import re
 import shutil
+import threading
 import time
 import types
 from pathlib import Path
@@ -12,7 +15,7 @@ import numpy as np
 import pytest
 
 from siksize import kit, lut, spice
-from siksize.lut import Grid, LutError, Table, steps
+from siksize.lut import Grid, LutError, StaleTable, Table, steps
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -59,7 +62,7 @@ def built(tmp_path_factory):
 
 
 def table(built, device, corner="tt"):
-    return Table.of(device, corner, built.cache)
+    return Table.of(device, corner, built.cache, grids=GRIDS)
 
 
 def copied_cache(built, folder):
@@ -442,6 +445,140 @@ def test_truncated_table_fails(built, tmp_path):
     print(f"open {path}, the first 2000 of {source.stat().st_size} bytes of a table")
     with pytest.raises(LutError, match=re.escape(str(path))):
         Table(path)
+
+
+# Stale tables
+
+def rewrite(path, about=None, **arrays):
+    """Store a table again with some of its record or arrays replaced."""
+    with np.load(path) as stored:
+        data = {name: stored[name] for name in stored.files}
+    data["about"] = np.array(json.dumps(json.loads(str(data["about"])) | (about or {})))
+    np.savez(path, **(data | arrays))
+
+
+def table_times(cache):
+    return {path: path.stat().st_mtime_ns for path in (Path(cache) / "tables").rglob("*.npz")}
+
+
+def test_table_of_another_version_is_refused_and_rebuilt(built, tmp_path):
+    cache = copied_cache(built, tmp_path)
+    path = lut.table_path("nfet_01v8", "tt", cache)
+    rewrite(path, about={"version": lut.TABLE_VERSION - 1})
+    with pytest.raises(StaleTable, match=f"version {lut.TABLE_VERSION - 1}, not {lut.TABLE_VERSION}") as refusal:
+        Table.of("nfet_01v8", "tt", cache, grids=GRIDS)
+    print(f"refused: {refusal.value}")
+
+    progress = Recorder()
+    tables = lut.ensure(["nfet_01v8"], ["tt"], WORKERS, cache, GRIDS, progress=progress)
+    assert any(line.startswith("siksize lut: building nfet_01v8 at tt: ") and "version" in line for line in progress)
+    assert "siksize lut: 6 runs, 6 already done, 0 to run on 4 workers" in progress
+    assert tables[("nfet_01v8", "tt")].about["version"] == lut.TABLE_VERSION
+    assert Table.of("nfet_01v8", "tt", cache, grids=GRIDS).about["version"] == lut.TABLE_VERSION
+
+
+@pytest.mark.parametrize("axis", AXES)
+def test_table_with_another_axis_is_refused_and_rebuilt(built, tmp_path, axis):
+    cache = copied_cache(built, tmp_path)
+    path = lut.table_path("pfet_01v8", "tt", cache)
+
+    # Move the last node of one axis a little outward
+    with np.load(path) as stored:
+        values = stored[axis].copy()
+    values[-1] += 0.5 * (values[-1] - values[-2])
+    rewrite(path, **{axis: values})
+    with pytest.raises(StaleTable, match=f"its {axis} axis runs") as refusal:
+        Table.of("pfet_01v8", "tt", cache, grids=GRIDS)
+    print(f"refused: {refusal.value}")
+
+    progress = Recorder()
+    tables = lut.ensure(["pfet_01v8"], ["tt"], WORKERS, cache, GRIDS, progress=progress)
+    assert any(line.startswith("siksize lut: building pfet_01v8 at tt: ") for line in progress)
+    assert tables[("pfet_01v8", "tt")].stale(GRIDS["pfet_01v8"]) == ""
+
+
+def test_changed_grid_reruns_only_its_device(built, tmp_path):
+    cache = copied_cache(built, tmp_path)
+    grid = GRIDS["nfet_01v8"]
+    grids = GRIDS | {"nfet_01v8": Grid(grid.lengths, grid.vgs, steps(0.2, 2.2, 0.4))}
+    with pytest.raises(StaleTable, match=r"its vds axis runs 0.2 to 1.8 in 5 points, not 0.2 to 2.2 in 6"):
+        Table.of("nfet_01v8", "tt", cache, grids=grids)
+
+    # Rebuild under the wider grid; the pfet's table must stay as it was
+    kept = lut.table_path("pfet_01v8", "tt", cache)
+    before = kept.stat().st_mtime_ns
+    progress = Recorder()
+    tables = lut.ensure(THIN, ["tt"], WORKERS, cache, grids, progress=progress)
+    assert "siksize lut: 6 runs, 0 already done, 6 to run on 4 workers" in progress
+    assert len([line for line in progress if line.startswith("siksize lut: building")]) == 1
+    assert kept.stat().st_mtime_ns == before
+    rebuilt = tables[("nfet_01v8", "tt")]
+    print(f"rebuilt nfet_01v8 tt: vds {rebuilt.axes['vds'].tolist()}")
+    assert rebuilt.axes["vds"][-1] == pytest.approx(2.2)
+    assert rebuilt.at("id_w", ROOM, LONG, 2.2, vgs=1.0) > 0
+
+
+def test_missing_table_is_built_by_ensure(built, tmp_path):
+    cache = copied_cache(built, tmp_path)
+    removed = lut.table_path("pfet_01v8", "ss", cache)
+    removed.unlink()
+    others = {path: stamp for path, stamp in table_times(cache).items()}
+    with pytest.raises(LutError, match="no table at"):
+        Table.of("pfet_01v8", "ss", cache, grids=GRIDS)
+
+    progress = Recorder()
+    tables = lut.ensure(THIN, ["ss", "ff"], WORKERS, cache, GRIDS, progress=progress)
+    assert [line for line in progress if line.startswith("siksize lut: building")] == [
+        f"siksize lut: building pfet_01v8 at ss: no table at {removed}; run siksize lut first"]
+    assert removed.is_file() and sorted(tables) == sorted((device, corner) for device in THIN for corner in ("ss", "ff"))
+    assert {path: stamp for path, stamp in table_times(cache).items() if path != removed} == others
+
+
+def test_ensure_leaves_current_tables_alone(built, tmp_path):
+    cache = copied_cache(built, tmp_path)
+    before = table_times(cache)
+    progress = Recorder()
+    tables = lut.ensure(DEVICES, ["tt"], WORKERS, cache, GRIDS, progress=progress)
+    print(f"{len(tables)} tables current, {len(progress)} lines printed")
+    assert len(tables) == 4 and not progress
+    assert table_times(cache) == before
+
+
+def test_version_change_reruns_the_runs(built, monkeypatch):
+    runs = lut.plan_runs(["nfet_01v8"], ["tt"], built.cache, GRIDS)
+    assert all(lut.finished(run) for run in runs)
+    monkeypatch.setattr(lut, "TABLE_VERSION", lut.TABLE_VERSION + 1)
+    runs = lut.plan_runs(["nfet_01v8"], ["tt"], built.cache, GRIDS)
+    print(f"version {lut.TABLE_VERSION}: {sum(map(lut.finished, runs))} of {len(runs)} runs count as done")
+    assert not any(lut.finished(run) for run in runs)
+
+
+def test_table_of_a_device_without_a_grid_fails(built):
+    with pytest.raises(LutError, match="no grid for pfet_01v8"):
+        Table.of("pfet_01v8", "tt", built.cache, grids={"nfet_01v8": GRIDS["nfet_01v8"]})
+
+
+def test_ensure_waits_for_the_lock(built, tmp_path):
+    cache = copied_cache(built, tmp_path)
+    lut.table_path("nfet_01v8", "tt", cache).unlink()
+    progress = Recorder()
+    outcome = {}
+
+    def build():
+        outcome["tables"] = lut.ensure(["nfet_01v8"], ["tt"], WORKERS, cache, GRIDS, progress=progress)
+
+    # Hold the lock as another build would, and release it once ensure reports that it waits
+    with open(cache / "lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        worker = threading.Thread(target=build)
+        worker.start()
+        deadline = time.monotonic() + 30
+        while f"siksize lut: waiting for another build in {cache}" not in progress and time.monotonic() < deadline:
+            time.sleep(0.05)
+        assert f"siksize lut: waiting for another build in {cache}" in progress
+        assert not lut.table_path("nfet_01v8", "tt", cache).exists()
+    worker.join(60)
+    assert ("nfet_01v8", "tt") in outcome["tables"]
 
 
 # Runs

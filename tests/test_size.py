@@ -97,3 +97,10 @@ def test_difference_is_against_the_simulation(predicted, simulated, expected):
 
 def test_difference_without_a_simulation_is_none():
     assert size.difference(1.0, None) is None
+
+
+def test_condition_outside_the_tables_stops_the_check(tmp_path, monkeypatch):
+    root = project(tmp_path, CASES / "static_above_grid.limits.toml")
+    monkeypatch.setattr(lut, "ensure", lambda *args, **kwargs: pytest.fail("the tables were built for a condition outside them"))
+    with pytest.raises(SizeError, match="grids leave out"):
+        size.check(VARIANT, root, workers=1)
