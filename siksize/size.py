@@ -213,19 +213,20 @@ def number(value):
 
 
 def table(lines, shifter_area):
-    head = ("row", "limit", "predicted", "where", "simulated", "where", "difference", "compared")
+    head = ("row", "limit", "predicted", "where", "simulated", "where", "simulated row", "difference", "compared")
     body = []
     for line in lines:
         row = line.row
         limit = f"{'<=' if row.sense == 'max' else '>='} {number(row.limit)} {row.unit}".strip()
         change = "n/a" if line.difference_pct is None else f"{line.difference_pct:+.1f} %"
         mark = " MISS" if line.miss else ""
+        verdict = "met" if row.meets(line.simulated) else "missed"
         body.append((row.name + (" (stretch)" if row.stretch else ""), limit, number(line.predicted), line.predicted_where,
-                     number(line.simulated), line.simulated_where, change + mark, line.compared))
+                     number(line.simulated), line.simulated_where, verdict, change + mark, line.compared))
     if shifter_area is not None:
         predicted, drawn = shifter_area
         change = difference(predicted, drawn)
-        body.append(("level_shifter area (no row)", "none", number(predicted), "layout", number(drawn), "layout",
+        body.append(("level_shifter area (no row)", "none", number(predicted), "layout", number(drawn), "layout", "",
                      f"{change:+.1f} %", "area"))
     widths = [max(len(str(item)) for item in column) for column in zip(head, *body)]
     text = [" | ".join(str(item).ljust(width) for item, width in zip(head, widths))]

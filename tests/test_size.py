@@ -104,3 +104,25 @@ def test_condition_outside_the_tables_stops_the_check(tmp_path, monkeypatch):
     monkeypatch.setattr(lut, "ensure", lambda *args, **kwargs: pytest.fail("the tables were built for a condition outside them"))
     with pytest.raises(SizeError, match="grids leave out"):
         size.check(VARIANT, root, workers=1)
+
+
+@pytest.mark.parametrize("simulated, verdict", [(15.0, "met"), (15.001, "missed"), (None, "missed")])
+def test_printed_row_judges_the_simulated_worst_against_the_limit(simulated, verdict):
+    from siksize.corners import read_limits
+
+    row = next(row for row in read_limits(ROOT / "signoff" / f"{VARIANT}.limits.toml") if row.name == "shifter_fall")
+    line = size.Line(row, 14.0, "here", simulated, "there", "worst value", size.difference(14.0, simulated), False)
+    printed = size.table([line], None).splitlines()[-1]
+    print(printed)
+    assert f"| {verdict} " in printed
+
+
+def test_prediction_of_a_mismatch_row_adds_the_spread_of_40_samples():
+    from siksize.corners import read_limits
+
+    rows = {row.name: row for row in read_limits(ROOT / "signoff" / f"{VARIANT}.limits.toml")}
+    figures = {"fall_ns": 2.0, "fall_sigma_ns": 0.1}
+    assert size.row_prediction(rows["shifter_fall"], figures) == 2.0
+    assert size.row_prediction(rows["shifter_fall_mismatch"], figures) == pytest.approx(2.0 + equations.LARGEST_OF_40 * 0.1)
+    with pytest.raises(SizeError, match="no rise_ns"):
+        size.row_prediction(rows["shifter_rise"], figures)
