@@ -83,7 +83,7 @@ def test_ngspice_is_on_path():
 # Model lines
 
 def test_typical_models_leave_out_the_legacy_files():
-    lines = spice.model_lines("tt")
+    lines = spice.model_header("tt")
     print("\n".join(lines))
     includes = [line for line in lines if line.startswith(".include")]
     assert includes
@@ -97,7 +97,7 @@ def test_typical_models_leave_out_the_legacy_files():
 
 @pytest.mark.parametrize("process", spice.CORNERS)
 def test_every_corner_loads_its_own_transistors(process):
-    lines = spice.model_lines(process, mismatch=True)
+    lines = spice.model_header(process, mismatch=True)
     print(f"{process}: {len(lines)} lines")
     assert any(line.endswith(f'parameters_fet_{process}.spice"') for line in lines)
     assert ".param MC_MM_SWITCH=1" in lines
@@ -105,24 +105,24 @@ def test_every_corner_loads_its_own_transistors(process):
 
 def test_unknown_corner_fails():
     with pytest.raises(KitError, match="unknown corner 'typical'"):
-        spice.model_lines("typical")
+        spice.model_header("typical")
 
 
 def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
-        spice.model_lines("tt")
+        spice.model_header("tt")
 
 
 def test_unknown_kit_fails():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
-        spice.model_lines("tt", kit="nokit")
+        spice.model_header("tt", kit="nokit")
 
 
 def test_kit_not_installed_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="not installed"):
-        spice.model_lines("tt")
+        spice.model_header("tt")
 
 
 # Decision bench
@@ -176,16 +176,16 @@ def test_resolve_time_counts_to_the_last_crossing(tmp_path):
 def test_run_folder_holds_the_deck_as_run(tmp_path):
     run(DECISION, "resolve_5_9", tmp_path)
     folder = tmp_path / "resolve_5_9"
-    assert (folder / ".spiceinit").read_text().split("\n")[:3] == [
-        "set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+    assert (folder / ".spiceinit").read_text().split("\n")[:5] == [
+        "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
     assert "Compatibility modes selected: hs a" in (folder / "run.log").read_text()
     lines = (folder / "run.sp").read_text().split("\n")
     print(f"run.sp: {len(lines)} lines, title {lines[0]!r}")
 
     # Check the order of the header
     header = lines[:lines.index(".option seed=1") + 4]
-    assert header[1:-4] == spice.model_lines("tt")
-    assert header[-3:] == [".temp 27", ".param vdd=1.8", f'.include "{CASES / "resolve_5_9.sp"}"']
+    assert header[1:-4] == spice.model_header("tt")
+    assert header[-3:] == [".temp 27.0", ".param vdd=1.8", f'.include "{CASES / "resolve_5_9.sp"}"']
 
     # Check the deck's own lines
     assert "Sense latch decision testbench" not in lines

@@ -73,5 +73,5 @@ def test_kit_without_continuous_models_fails(tmp_path, monkeypatch):
     (folder / "parameters_fet_tt.spice").write_text("* corner parameters only\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     print("loading tt from a kit that has only the corner's parameter file")
-    with pytest.raises(KitError, match="has no parameters_res_nom.spice, parameters_cap_nom.spice, models_global.spice, models_fet.spice"):
-        spice.model_lines("tt")
+    with pytest.raises(KitError, match="has no continuous/parameters_res_nom.spice, continuous/parameters_cap_nom.spice, continuous/models_global.spice, continuous/models_fet.spice"):
+        spice.model_header("tt")
