@@ -29,20 +29,20 @@ CPU time is read with `getrusage(RUSAGE_CHILDREN)` before and after each group o
 
 ## Results
 
-The table below was printed by `.venv/bin/python -m siksize.benchmark` (8 samples, `-j 4`) on the working tree of 2026-12-21, on the 8-core machine while other jobs shared it (load average about 5 at the end of the run). The whole benchmark took 1 min 47 s of wall-clock time.
+The table below was printed by `.venv/bin/python -m siksize.benchmark` (8 samples, `-j 4`) on commit b7d3281, on the 8-core machine while another job shared it. The whole benchmark took 1 min 51 s of wall-clock time.
 
 | Bench | Condition | siksize, transistor files (CPU s per run) | siksize, signoff's files (CPU s per run) | signoff sim (CPU s per run) | signoff's decks alone (CPU s per run) | signoff runs | Most ngspice at once | Same figures, transistor files | Same figures, signoff's files |
 |---|---|---|---|---|---|---|---|---|---|
-| decision | tt temp=-40.0 vdd=1.62 | 0.65 | 0.93 | 1.13 | 1.02 | 8 | 4 | yes | yes |
-| power | tt temp=-40.0 vdd=1.62 | 1.73 | 1.58 | 1.87 | 1.63 | 9 | 4 | yes | yes |
-| delay | ss temp=-40.0 vdd=1.62 vddio=4.0 | 0.44 | 0.67 | 0.96 | 0.70 | 9 | 4 | yes | yes |
-| static | tt temp=-40.0 vdd=1.62 vddio=4.0 | 0.45 | 0.59 | 0.90 | 0.67 | 9 | 4 | yes | yes |
+| decision | tt temp=-40 vdd=1.62 | 0.56 | 0.83 | 1.16 | 0.91 | 8 | 4 | yes | yes |
+| power | tt temp=-40 vdd=1.62 | 1.37 | 1.78 | 2.06 | 1.90 | 9 | 4 | yes | yes |
+| delay | ss temp=-40 vdd=1.62 vddio=4.0 | 0.50 | 0.76 | 1.11 | 0.82 | 9 | 4 | yes | yes |
+| static | tt temp=-40 vdd=1.62 vddio=4.0 | 0.53 | 0.79 | 0.95 | 0.72 | 9 | 4 | yes | yes |
 
 Both model sets printed exactly the same figures as signoff for every sample of every bench, and signoff's decks run again printed the same figures as in signoff's own runs. The column for siksize with signoff's files and the column for signoff's decks alone measure the same simulation in two ways, and they agree within 12 %.
 
 ## What the results mean
 
-siksize's runs must cost no more than signoff's, and they do, for every bench and both model sets, against the `signoff sim` figure. The transistor files save 0.14 to 0.28 s per run on the decision, delay and static benches, which is the load time of the model files that they leave out. On the power bench the simulation dominates, and the two model sets differ by less than the spread between runs. In the benchmark runs made with 2 and with 8 samples, a power run cost 1.65 s and 1.73 s with the transistor files, and 2.03 s and 1.58 s with signoff's files.
+siksize's runs must cost no more than signoff's, and they do, for every bench and both model sets, against the `signoff sim` figure. The transistor files save 0.2 to 0.4 s per run, which is the load time of the model files that they leave out. An earlier run of the same benchmark on the working tree before that commit gave 0.65, 1.73, 0.44 and 0.45 s with the transistor files, so the figures carry a spread of about 25 % on this shared machine, most of all on the power bench.
 
 The transistor files may be used only where the benchmark prints identical figures. At the committed sizing they do for all four benches, so siksize's search may use them for every bench. Run the benchmark again after a change to a bench deck, to the kit or to the model sets, and use `models="signoff"` for any bench where a figure differs.
 
@@ -52,12 +52,12 @@ The search sets its trial count from these figures. With the transistor files, o
 
 | Bench | CPU s per run |
 |---|---|
-| decision | 0.65 |
-| power | 1.73 |
-| delay | 0.44 |
-| static | 0.45 |
+| decision | 0.56 |
+| power | 1.37 |
+| delay | 0.50 |
+| static | 0.53 |
 
-A latch trial (20 decision and 20 power runs) therefore costs about 48 s of CPU, and a shifter trial (40 delay and 40 static runs) about 36 s. Both are above the estimates of 37 s and 26 s in siksize architecture, section Runs, mostly because a power run costs 1.7 s. The budget for the whole `siksize size` of both cells, Verify included, is 30 minutes of wall-clock time on 8 cores.
+A latch trial (20 decision and 20 power runs) therefore costs about 39 s of CPU, and a shifter trial (40 delay and 40 static runs) about 41 s, against the estimates of 37 s and 26 s in siksize architecture, section Runs. The offset bisection of one latch sample (`benches/sense_latch_offset.sp`, 12 transients) costs about 1.6 s, so the 800 bisections of `siksize size --check` cost about 1,250 s of CPU. The budget for the whole `siksize size` of both cells, Verify included, is 30 minutes of wall-clock time on 8 cores.
 
 ## Simulations at once
 
