@@ -1,5 +1,6 @@
 """Sense latch hand equations"""
 
+import copy
 import math
 from pathlib import Path
 
@@ -96,6 +97,15 @@ def test_supply_current_matches_the_power_bench(typical, tmp_path):
     assert within(typical["supply_ua"], found["supply_ua"], 0.40)
 
 
+def test_supply_current_matches_the_power_bench_when_hot(devices, tables, tmp_path):
+    condition = Condition("ff", 125, 1.98)
+    figures = equations.latch(devices, condition, tables)
+    print(f"predicted at {condition.where}: leakage {figures['leak_ua']:.3g} uA, crowbar {figures['crowbar_ua']:.3g} uA")
+    print(f"run: power bench at {condition.where} without mismatch")
+    found = spice.run_deck(POWER, NETLIST, tmp_path / "power", "ff", 125, 1.98)
+    assert within(figures["supply_ua"], found["supply_ua"], 0.20)
+
+
 def test_hold_current_matches_an_operating_point(devices, tables, tmp_path):
     condition = Condition("ss", -40, 1.62)
     figures = equations.latch(devices, condition, tables)
@@ -114,6 +124,23 @@ def test_hold_current_matches_an_operating_point(devices, tables, tmp_path):
     assert figures["held"] == 1.0
 
 
+def test_off_current_matches_an_operating_point(devices, tables, tmp_path):
+    # Check at ss, because the off-state shifts were taken at tt, 125 C
+    condition = Condition("ss", 125, 1.98)
+    pfet = equations.group(devices, "clock_pfet")
+    predicted = equations.off_current(equations.table(tables, pfet.model, condition), 125.0, pfet, 1.98)
+    deck = tmp_path / "off.sp"
+    deck.write_text(
+        "Clock pfet off with the supply across it\n"
+        "VS S 0 {vdd}\n"
+        f"XMP 0 S S S sky130_fd_pr__pfet_01v8 W={pfet.w:g} L={pfet.l:g} nf=1 m={pfet.m}\n"
+        ".control\nop\nlet off = 1e9 * abs(i(vs))\necho \"off_na = $&off\"\n.endc\n.end\n"
+    )
+    print(f"run: op of one clock pfet at {condition.where}, gate on its source")
+    found = spice.run_deck(deck, NETLIST, tmp_path / "off", "ss", 125, 1.98, expect=("off_na",))
+    assert within(1e9 * predicted, found["off_na"], 0.30)
+
+
 def test_foot_current_matches_the_hand_calculation(typical):
     print("foot current at tt, 27 C, 1.8 V against 12.8 uA from the hand calculation")
     assert within(typical["foot_ua"], 12.8, 0.25)
@@ -129,7 +156,49 @@ def test_area_matches_the_committed_layout(devices):
     assert within(equations.area("sense_latch", devices), box.width() * box.height(), 0.02)
 
 
+def test_area_equation_predicts_another_drawn_sizing(tmp_path):
+    from siksize.draw.layout import DRAWERS
+
+    sizing = copy.deepcopy(cells.load_sizing(ROOT / "designs" / "encoder-5v" / "sizing.toml"))
+    sizing["sense_latch"]["pair_pfet"].update(w=2.0, l=1.0)
+    other = cells.devices("sense_latch", sizing)
+    print("drawing the sense latch with pair pfets at 2/1 um")
+    width, height = DRAWERS["sense_latch"](other, tmp_path / "magic", tmp_path / "sense_latch.gds")
+    assert within(equations.area("sense_latch", other), width * height, 0.20)
+
+
 # Limits and refusals
+
+def unit(model, w, l):
+    return cells.Device("X", "unit", model, "D", "G", "S", "B", w, l, 1)
+
+
+@pytest.mark.parametrize("w, l", [(0.419, 1.0), (1.0, 0.149), (1.0, 20.01)])
+def test_threshold_shift_refuses_a_size_outside_its_runs(w, l):
+    print(f"threshold shift of a pfet_01v8 at {w:g}/{l:g} um")
+    with pytest.raises(equations.EquationError, match="outside the measured threshold shifts"):
+        equations.threshold_shift(unit("pfet_01v8", w, l))
+
+
+def test_threshold_shift_follows_its_runs():
+    print("threshold shift at a measured size, at the table width and just past it")
+    assert equations.threshold_shift(unit("pfet_01v8", 1.0, 1.0)) == pytest.approx(-0.0619)
+    assert equations.threshold_shift(unit("nfet_01v8", 0.42, 0.15)) == pytest.approx(0.0668)
+    assert equations.threshold_shift(unit("pfet_01v8", 5.0, 1.0)) == 0.0
+    assert equations.threshold_shift(unit("pfet_01v8", 5.01, 1.0)) == 0.0
+    between = equations.threshold_shift(unit("pfet_01v8", 0.9, 1.0))
+    assert -0.0720 < between < -0.0619
+
+
+def test_current_carries_a_raised_threshold_below_the_table(tables):
+    lookup = tables[("nfet_01v8", "tt")]
+    narrow, wide = unit("nfet_01v8", 0.42, 0.15), unit("nfet_01v8", 5.0, 0.15)
+    print("off current of a 0.42/0.15 um nfet, whose threshold is 67 mV above the table's")
+    per_um = [equations.current(lookup, 27.0, device, 0.0, 1.8) / equations.width_um(device) for device in (narrow, wide)]
+    assert 0 < per_um[0] < per_um[1] / 4
+    assert equations.current(lookup, 27.0, wide, 1.0, 0.05) == pytest.approx(
+        equations.current(lookup, 27.0, wide, 1.0, 0.1) / 2)
+
 
 def test_decision_turns_just_past_its_threshold():
     print(f"decision at {equations.LARGEST_ABS_OF_40} sigma, just below and just above")

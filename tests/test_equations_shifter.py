@@ -174,6 +174,27 @@ def test_every_condition_is_finite_and_the_fall_is_slower(shifter_devices, table
     print(f"  last: {item.where}: " + ", ".join(f"{key} {value:.4g}" for key, value in predicted.items()))
 
 
+def test_ramp_stage_reduces_to_the_step_formula(shifter_devices, tables):
+    bias = equations.ShifterBias(shifter_devices, SLOWEST, tables)
+    node = bias.node_capacitances()["Y"]
+    hand = node * bias.vddio / 2 / bias.current("MON", bias.vddio, 0.75 * bias.vddio) * 1e9
+    step = equations.shifter_ramp(bias, "Y falls", node, bias.vddio, 1e-6, bias.vddio, "MON", "MOP")
+    ramp = equations.shifter_ramp(bias, "Y falls", node, bias.vddio, 1.0, bias.vddio, "MON", "MOP")
+    print(f"Y falls through MON at {SLOWEST.where}: C V / 2 I {hand:.4f} ns, step input {step['ns']:.4f} ns, "
+          f"1 ns ramp {ramp['ns']:.4f} ns")
+    assert step["ns"] == pytest.approx(hand, rel=1e-3)
+    assert step["transition_ns"] == pytest.approx(2 * hand, rel=1e-3)
+    assert hand < ramp["ns"] < hand + 0.5
+
+
+def test_ramp_stage_without_net_current_fails(shifter_devices, tables):
+    bias = equations.ShifterBias(shifter_devices, SLOWEST, tables)
+    print("MLX against MDX held fully on")
+    with pytest.raises(equations.EquationError, match="no current") as refused:
+        equations.shifter_ramp(bias, "X rises", 6e-15, bias.vddio, 0.5, bias.vddio, "MLX", "MDX", bias.vdd)
+    print(f"  refused: {refused.value}")
+
+
 # Static current
 
 def test_static_current_matches_the_static_bench(shifter_devices, tables, simulated):
@@ -280,3 +301,38 @@ def test_missing_device_fails(shifter_devices, tables):
     print("predicting without MLXB")
     with pytest.raises(equations.EquationError, match="MLXB"):
         equations.predict("level_shifter", short, SLOWEST, tables)
+
+
+# Area
+
+# Drawn area over predicted area of a sizing other than the committed one, beyond which the overhead
+# factor does not carry over
+AREA_TOLERANCE = 0.20
+
+
+@pytest.fixture(scope="module")
+def other_devices(sizing):
+    other = copy.deepcopy(sizing)
+    other["level_shifter"]["pulldown"].update(w=4.0, l=0.5)
+    other["level_shifter"]["load"].update(w=0.84, l=1.0)
+    return devices("level_shifter", other)
+
+
+# The overhead factor scales the whole bounding box with the gate area, while the drawn cell grows by
+# little more than the added gate area itself (77.2 um2 drawn against 119.4 um2 predicted)
+AREA_MISS = ("siksize:miss:shifter_area_equation the area equation multiplies the gate area by the overhead "
+             "measured at the committed sizing, but the cell's wells and spacings do not grow with the devices")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=AREA_MISS)
+def test_area_equation_predicts_another_drawn_sizing(other_devices, tmp_path):
+    from siksize.draw.layout import DRAWERS
+
+    # Draw the other sizing
+    print("drawing the level shifter with pull-downs at 4/0.5 um and loads at 0.84/1 um")
+    width, height = DRAWERS["level_shifter"](other_devices, tmp_path / "magic", tmp_path / "level_shifter.gds")
+    drawn = width * height
+    predicted = equations.area("level_shifter", other_devices)
+    print(f"  drawn {width:.2f} x {height:.2f} um = {drawn:.2f} um2, predicted {predicted:.2f} um2, "
+          f"{predicted / drawn - 1:+.1%}")
+    assert within(predicted, drawn, AREA_TOLERANCE)

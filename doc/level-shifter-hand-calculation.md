@@ -241,30 +241,108 @@ The mismatch rows were run at the slowest condition only, not at all twelve of t
 
 ## Hand equations
 
-`siksize.equations.shifter(devices, condition, tables)` repeats the estimate of the Delays, Static current and Mismatch sections at one condition from the gm/ID tables alone, without ngspice, so that `siksize size` can predict every shifter row of a candidate. You reach it through `siksize.equations.predict("level_shifter", devices, condition, tables)`, which returns these figures:
+`siksize.equations.shifter(devices, condition, tables)` predicts every shifter row at one condition from the gm/ID tables alone, without ngspice, so that `siksize size` can predict a candidate. You reach it through `siksize.equations.predict("level_shifter", devices, condition, tables)`, which returns these figures:
 
 | Key | Unit | Prediction |
 |---|---|---|
-| `rise_ns`, `fall_ns` | ns | the four stages of each edge, as in the Delays section |
+| `rise_ns`, `fall_ns` | ns | the four stages of each edge, each driven by a ramp |
 | `skew_ns` | ns | the difference of the two predicted delays |
 | `low_ua`, `high_ua` | uA | the summed off currents of the devices that have a supply across them with A low or high |
 | `contention_ratio` | | MDX at VGS = VDD, VDS = VDDIO/2 over MLX at VSG = VDDIO, VSD = VDDIO/2 |
 | `rise_sigma_ns`, `fall_sigma_ns`, `skew_sigma_ns` | ns | the spread from the threshold mismatch of every device, as in the Mismatch section |
 
-The currents come from `id_w` times the device width, interpolated in log(ID) between the table's VGS points so that the off currents at VGS = 0 and the subthreshold currents of a stall keep their exponential shape. Each node capacitance is the mean over the two static states of `cgg_w` for every gate on the node and `cgd_w` for every drain on it. The tables hold the model's intrinsic capacitances only, and their `cgd_w` is zero in saturation, so the equations add the overlap of each gate edge from the kit's model cards (cgdo + cgdl + cf, 0.25, 0.07, 0.32 and 0.22 fF/um for nfet_01v8, pfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5). At ss, 125 °C, 1.62 V, 4.0 V this gives 4.59, 3.24, 6.22, 2.34 and 101.55 fF for AB, AT, X, XB and Y, against the 4.85, 3.50, 6.32, 2.54 and 101.87 fF of the Node capacitance section.
+### Currents and capacitances
 
-A contended stage whose pull-down loses at VDDIO/2 gets the stall of the Fault shifter_pulldown_min_width section. An edge that would take longer than the delay testbench's 100 ns window is predicted at 100 ns, which is the figure that the testbench prints for an edge that does not arrive.
+The currents come from `id_w` times the device width, interpolated in log(ID) between the table's VGS points so that the off currents at VGS = 0 and the subthreshold currents of a stall keep their exponential shape. Each node capacitance is the mean over the two static states of `cgg_w` for every gate on the node and `cgd_w` for every drain on it. The tables hold the model's intrinsic capacitances only, and their `cgd_w` is zero in saturation, so the overlap of each gate edge is added from the kit's model cards (cgdo + cgdl + cf, 0.25, 0.07, 0.32 and 0.22 fF/um for nfet_01v8, pfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5).
+
+### Stage delays
+
+Each stage is driven by a linear ramp at its input. The driver's gate drive rises from 0 V to the full swing over the input's transition time, which is 1 ns for A. The net current is the driver's current at VDS = 3/4 of the output swing less the opposing current at VDS = 1/4 of it. In an inverter the opposing device is its partner, whose drive falls as the driver's rises. In a contended stage it is the load at full gate drive. The net current is integrated along the ramp until the node has taken C·V/2, and the stage delay runs from the input's midswing to that point. The stage hands on a transition time of C·V over its net current at that point, which is the ramp that the next stage sees. With a step at its input, the stage reduces to C·V/2/I of the Delays section.
+
+Two charges are added to the node capacitances:
+
+- The overlap between a stage's input and its output is counted twice, because the two nodes move in opposite directions (the inverters' own overlaps and the pull-down's on X or XB).
+- When AT falls in the fall edge, MDX turns off from triode and pushes its channel charge and overlap charge out through its drain. X is left below ground, and MLX must return that charge before X starts to rise. The equations take it as the integral of `cgd_w` at the table's lowest VDS from VGS = 0 to VDD, plus the overlap times VDD.
+
+A contended stage whose pull-down loses at VDDIO/2 gets the stall of the Fault shifter_pulldown_min_width section instead. An edge that would take longer than the delay testbench's 100 ns window is predicted at 100 ns, which is the figure that the testbench prints for an edge that does not arrive.
+
+### Contention
 
 `siksize.equations.contention(devices, condition, tables, x_cap_f=None, sigma_shift=0.0)` gives the contention for the search's constraint. It weakens MDX and strengthens MLX by `sigma_shift` standard deviations of their thresholds, using the kit's coefficients from the Mismatch section. It returns `ratio` at VDDIO/2, `trip_ratio` with the load at VSD = |Vtp|, and `stall_ns`, the stall of the fall with X at `x_cap_f` farads. The ratio itself does not depend on the capacitance of X. The capacitance enters only through the stall, which is zero while the pull-down wins at VDDIO/2.
 
-### Comparison with the testbenches
+### Stages against the schematic
 
-`.venv/bin/python -m pytest -s tests/test_equations_shifter.py` compares each figure at one condition with a run on the schematic netlist. It takes about 15 s on four workers. The figures below come from that command on the working tree of 2026-12-21.
+`.venv/bin/python doc/hand/shifter_stages.py` compares the equations with op and ac runs of the devices at their drawn widths and with one transient of the delay testbench's stimulus, at ss, 125 °C, 1.62 V, 4.0 V. The figures below come from that command on the working tree of 2026-12-21.
+
+| Device | \|VGS\| (V) | \|VDS\| (V) | Table at the drawn width (uA) | Op run (uA) |
+|---|---|---|---|---|
+| MNC | 1.62 | 1.22 | 131.5 | 94.4 |
+| MPC, MPT | 1.62 | 1.22 | 105.2 | 103.3 |
+| MON | 4.00 | 3.00 | 356.9 | 355.4 |
+| MOP | 4.00 | 3.00 | 368.0 | 353.0 |
+| MDX | 1.62 | 3.00 | 136.5 | 131.4 |
+| MLX | 4.00 | 1.00 | 21.8 | 21.7 |
+| MLX | 4.00 | 3.00 | 37.9 | 38.2 |
+
+The node capacitances from the tables are 4 to 8 % below the ac run (4.59, 3.24, 6.22, 2.34 and 101.55 fF against 4.85, 3.50, 6.32, 2.54 and 101.87 fF for AB, AT, X, XB and Y). Apart from MNC, every current is within 4 % of the op run. The shortfall of the earlier estimate therefore came from the stage model and not from the tables.
+
+| Edge | Stage | Equations (ns) | Simulated (ns) |
+|---|---|---|---|
+| rise | AB falls through MNC | 0.171 | 0.225 |
+| rise | AT rises through MPT | 0.069 | 0.068 |
+| rise | X falls through MDX against MLX | 0.150 | 0.167 |
+| rise | Y rises through MOP | 0.611 | 0.677 |
+| rise | total | 1.002 | 1.136 |
+| fall | AB rises through MPC | 0.192 | 0.150 |
+| fall | XB falls through MDXB against MLXB | 0.129 | 0.145 |
+| fall | X rises through MLX | 0.394 | 0.482 |
+| fall | Y falls through MON | 0.702 | 0.774 |
+| fall | total | 1.417 | 1.550 |
+
+With a step at each stage and the gate at full drive, the earlier equations gave 0.034 ns for AT, 0.053 ns for XB and 0.342 ns for X in the fall. The pull-downs are 5 V nfets with a threshold of about 0.8 V, half of VDD, so they conduct only late in the ramp of AT or AB. In the transient, MDXB carries 78 uA against 38 uA in MLXB when XB crosses VDDIO/2, while the op run gives 131 uA at full drive. XB then hands MLX a slow gate. X also sits at −0.33 V when XB crosses VDDIO/2, and it takes 0.14 ns of the stage's 0.48 ns from there until X passes 0.05 V. From 0.05 V to VDDIO/2, MLX charges X as 6.33 fF, the node capacitance of the ac run. The equations put 1.56 fC of feedthrough on X, which is 0.25 V on its 6.2 fF.
+
+The rise is still 13 % short. Most of it is AB, where the table gives the 0.42/0.15 um MNC 39 % more current than the op run, and Y, whose 0.61 ns is 10 % short.
+
+### Narrow devices
+
+The tables are swept 5 um wide, and the kit scales each corner's threshold shift and its drawn-dimension offsets by factors that grow at small widths. `.venv/bin/python doc/hand/shifter_widths.py` compares the current per um of each narrow device with a 5 um device in op runs at all five corners, at −40, 27 and 125 °C and at 1.62 V with 4.0 V and 1.98 V with 5.0 V. The 5 um runs agree with the tables within 1 % wherever the current is above a few picoamperes.
+
+| Device and bias | Narrow over 5 um, range over the 30 runs | At ff, 125 °C |
+|---|---|---|
+| nfet_01v8 0.42/0.15, VGS = VDD, VDS = 3/4 VDD | 0.71 to 1.08 | 1.07 to 1.08 |
+| pfet_01v8 0.84/0.15, VGS = VDD, VDS = 3/4 VDD | 0.90 to 1.04 | 1.01 |
+| pfet_01v8 0.84/0.15, VGS = 0, VDS = VDD | 1.28 to 11.2 | 1.28 to 1.39 |
+| pfet_g5v0d10v5 0.42/1, VSG = VDDIO, VSD = 1/4 VDDIO | 0.99 to 1.16 | 1.15 |
+
+The ratio depends on the corner as much as on the width. At 125 °C the off current of the 0.84/0.15 um pfet_01v8 is 1.3 to 1.4 times the table at ff, 2.0 at tt and 3.3 to 3.4 at ss. A single width factor measured at one corner would therefore be wrong by up to a factor of 2.6 at another, so the equations carry none. The static rows stay 22 % low at ff, 125 °C, 1.98 V, 5.0 V, where the off current of MPT or MPC carries 98 % of the current, and 0.3 to 0.8 times the testbench at the other 125 °C conditions. For the same reason the predicted contention ratio at the weakest condition (1.843) is 15 % above the op run (1.608), and a floor on the ratio for the search must allow for it. A table swept at the cell's own widths would remove the error.
+
+The stall of a lost contention depends on the subthreshold current of the opposite load, where the width error is largest. Treat a predicted stall as a sign that the contention is lost, not as a delay.
+
+### Predictions at the 40 conditions
+
+`.venv/bin/python doc/hand/shifter_predictions.py` prints the equations' figures at the 40 nominal conditions next to the simulated figures that `siksize size cfg/encoder-5v.toml --check --workers 6` wrote to `designs/encoder-5v/predictions.csv` on commit c496e1f. The equations are those of the working tree of 2026-12-21. The mismatch rows are the nominal prediction plus 2.25 times the predicted spread, evaluated at their own conditions with the same equations, against the simulated worst values of that file.
+
+| Row | Equations, worst | Where | Schematic, worst | Difference | Equations over schematic, 40 conditions |
+|---|---|---|---|---|---|
+| shifter_rise | 1.002 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.147 ns | −12.7 % | 0.83 to 0.96 |
+| shifter_fall | 1.417 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.547 ns | −8.4 % | 0.92 to 1.04 |
+| shifter_skew | 0.498 ns | sf, 125 °C, 1.98 V, 4.0 V | 0.498 ns | +0.1 % | 0.94 to 1.55 |
+| shifter_static_low | 0.1155 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.1472 uA | −21.6 % | 0.00 to 0.79 |
+| shifter_static_high | 0.1160 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.1488 uA | −22.0 % | 0.00 to 0.78 |
+| shifter_rise_mismatch | 1.079 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.275 ns | −15.4 % | |
+| shifter_fall_mismatch | 1.441 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.597 ns | −9.8 % | |
+| shifter_skew_mismatch | 0.531 ns | sf, −40 °C, 1.62 V, 4.0 V | 0.542 ns | −2.0 % | |
+
+The static ratios near 0 are the cold conditions, where the table's off current of pfet_01v8 is far below a 5 um op run and both figures are below 0.1 nA. Both the equations and the schematic find the fall slower at all 40 conditions. The equations take about 0.1 s for one condition.
+
+### Tests
+
+`.venv/bin/python -m pytest -s tests/test_equations_shifter.py` compares each figure at one condition with a run on the schematic netlist and takes about 16 s on four workers. On the working tree of 2026-12-21 it gave:
 
 | Figure | Condition | Equations | Schematic | Test tolerance |
 |---|---|---|---|---|
-| rise_ns | ss, 125 °C, 1.62 V, 4.0 V | 0.934 ns | 1.147 ns (delay testbench) | ±35 %, same slower edge |
-| fall_ns | ss, 125 °C, 1.62 V, 4.0 V | 1.275 ns | 1.547 ns (delay testbench) | ±35 %, same slower edge |
+| rise_ns | ss, 125 °C, 1.62 V, 4.0 V | 1.002 ns | 1.147 ns (delay testbench) | ±35 %, same slower edge |
+| fall_ns | ss, 125 °C, 1.62 V, 4.0 V | 1.417 ns | 1.547 ns (delay testbench) | ±35 %, same slower edge |
 | low_ua | ff, 125 °C, 1.98 V, 5.0 V | 0.1155 uA | 0.1472 uA (static testbench) | ±30 % |
 | high_ua | ff, 125 °C, 1.98 V, 5.0 V | 0.1160 uA | 0.1488 uA (static testbench) | ±30 % |
 | contention_ratio | fs, −40 °C, 1.62 V, 5.0 V | 1.843 (148.4 over 80.6 uA) | 1.608 (142.9 over 88.9 uA, op run) | ±25 % |
@@ -272,22 +350,8 @@ A contended stage whose pull-down loses at VDDIO/2 gets the stall of the Fault s
 | fall_sigma_ns | ss, 125 °C, 1.62 V, 4.0 V | 10.9 ps | 15.4 ps (40 mismatch samples) | factor 1.6 |
 | skew_sigma_ns | ss, 125 °C, 1.62 V, 4.0 V | 36.1 ps | 42.4 ps (40 mismatch samples) | factor 1.6 |
 
-A 3σ shift at the weakest contention lowers the ratio from 1.843 to 1.724, to 0.936 of its nominal value, against 0.932 in the Mismatch section. The tests also refuse a prediction with the edges swapped or doubled, and they check that a missing table, a condition without vddio, a vddio outside the tables and a cell without MLXB raise `EquationError`.
+A ramp stage with a step at its input must give C·V/2/I within 0.1 %. A 3σ shift at the weakest contention lowers the ratio from 1.843 to 1.724, to 0.936 of its nominal value, against 0.932 in the Mismatch section. The tests also refuse a prediction with the edges swapped or doubled, and they check that a missing table, a condition without vddio, a vddio outside the tables, a cell without MLXB and a stage without net current raise `EquationError`.
 
-The equations were also evaluated at the 40 nominal conditions next to the delay and static testbenches on the schematic, on the same working tree, by calling `predict` and running the benches through `siksize.spice.run_all` on four workers. The equations take about 80 ms for one condition.
+### Area
 
-| Row | Equations, worst | Where | Schematic, worst | Where | Equations over schematic |
-|---|---|---|---|---|---|
-| shifter_rise | 0.934 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.147 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.76 to 1.07 |
-| shifter_fall | 1.275 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.547 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.74 to 0.99 |
-| shifter_skew | 0.405 ns | fs, 125 °C, 1.98 V, 4.0 V | 0.498 ns | sf, 125 °C, 1.98 V, 4.0 V | 0.52 to 1.43 |
-| shifter_static_low | 0.1155 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.1472 uA | ff, 125 °C, 1.98 V, 5.0 V | |
-| shifter_static_high | 0.1160 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.1488 uA | ff, 125 °C, 1.98 V, 5.0 V | |
-
-Both the equations and the schematic find the fall slower at all 40 conditions. The weakest predicted contention is 1.843 at fs, −40 °C, 1.62 V, 5.0 V, the condition of the Contention section. The largest predicted spreads are 34.4 ps (rise), 10.9 ps (fall) and 36.1 ps (skew).
-
-### Limits of the tables
-
-Every table is swept on a 5 um wide device, so the narrow devices of this cell carry the threshold of a wide one. The 0.42 um load is the one that matters. Its current at the contention bias is 9 % below the op run, so the predicted contention ratio at the weakest condition is 15 % above the simulated one. A floor on the ratio for the search must allow for this. For the same reason the static current is 22 % low at its worst condition and 0.3 to 0.7 times the testbench at the other 125 °C conditions, where both are below 0.1 uA.
-
-The stall of a lost contention depends on the subthreshold current of the opposite load, where the width error is largest. For the pull-downs at 0.42 um (the fault), the equations predict a fall of 16.3 ns at tt, −40 °C, 1.62 V, 4.0 V against 7.01 ns on the schematic, and no fall at all at ff, −40 °C, 1.62 V, 5.0 V, where the schematic gives 11.09 ns. Treat a predicted stall as a sign that the contention is lost, not as a delay.
+The area equation multiplies the summed gate area by the overhead factor measured on the committed layout (15.80). A test draws the level shifter with pull-downs at 4/0.5 um and loads at 0.84/1 um. The drawn cell is 5.01 × 15.41 um (77.20 um²), while the equation gives 119.42 um², 55 % too much. The drawn cell grew by 2.6 um² for 2.8 um² of added gate area, because its wells and spacings do not grow with the devices. The test stays in as the expected failure `siksize:miss:shifter_area_equation`.

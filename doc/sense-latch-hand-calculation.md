@@ -51,9 +51,9 @@ A threshold shift does not act on the decision at its full transconductance. The
 | tt, −40 °C, 1.98 V | +3.09 | −0.63 | +8.05 |
 | sf, 125 °C, 1.62 V | +0.76 | −1.04 | +5.22 |
 
-The sensor half acts at its full gm (33.4 uS at tt, 27 °C, within 2 % of the measured figure). The pair nfets conduct strongly only in the first part of the common fall, and the pair pfets only once the nodes are below VDD − |Vtp|, while dI acts over the whole window. At tt, 27 °C and 1.8 V the pair nfet acts at 0.13 of its gm at half the foot current and the pair pfet at 0.09 of its gm at the branch current. Both shares vary by a factor of about 2 over the other conditions, in opposite directions, so their root sum varies less. A 20 mV shift on one precharge pfet moves the offset by −0.12 % at tt, 27 °C, which with the precharge pair's σΔVth of 33 mV adds about 0.19 % in quadrature. The output inverters add less than 0.2 % per 20 mV.
+The sensor half acts at its full gm (33.4 uS at tt, 27 °C, within 2 % of the measured figure). The pair nfets conduct strongly only in the first part of the common fall, and the pair pfets only once the nodes are below VDD − |Vtp|, while dI acts over the whole window. At tt, 27 °C and 1.8 V the pair nfet acts at 0.148 of its gm at half the foot current and the pair pfet at 0.092 of its gm at the branch current, with gm taken at the drawn thresholds (section Hand equations). Both shares vary by a factor of about 2 over the other conditions, in opposite directions, so their root sum varies less. A 20 mV shift on one precharge pfet moves the offset by −0.12 % at tt, 27 °C, which with the precharge pair's σΔVth of 33 mV adds about 0.19 % in quadrature. The output inverters add less than 0.2 % per 20 mV.
 
-The bisection bench gives the offset of each Monte Carlo sample. At tt, 27 °C and 1.8 V the 40 samples of the schematic have σ = 1.10 % (0.055 uA), and the hand equations predict 0.86 % (`.venv/bin/pytest -s tests/test_equations_latch.py`, the working tree of 2026-12-21). The first budget of this section, 0.18 uA, overestimated the spread because it counted each pair at its full transconductance.
+The bisection bench gives the offset of each Monte Carlo sample. At tt, 27 °C and 1.8 V the 40 samples of the schematic have σ = 1.10 % (0.055 uA), and the hand equations predict 0.95 % (`.venv/bin/pytest -s tests/test_equations_latch.py`, the working tree of 2026-12-21). The first budget of this section, 0.18 uA, overestimated the spread because it counted each pair at its full transconductance.
 
 ## Foot current
 
@@ -249,33 +249,147 @@ The misses follow the foot current, as the offset bound says, and the pfet pair'
 
 ## Hand equations
 
-`siksize.equations.latch` predicts the figures of the sense latch at one condition from the gm/ID tables alone. Every figure is finite at the 20 conditions of the specification and at tt, 27 °C, 1.8 V. The tables are drawn at VSB = 0 and 5 um wide, so the pair nfets get a body effect fitted to op runs (γ = 0.43 V^½, 2φF = 0.7 V) and every nfet_01v8 an effective width loss of 0.065 um, which matches a 0.42/4 um device within 1 % at tt, 27 °C.
+`siksize.equations.latch` predicts the figures of the sense latch at one condition from the gm/ID tables alone. Every figure is finite at the 20 conditions of the specification and at tt, 27 °C, 1.8 V. The tables are drawn at VSB = 0 and 5 um wide, so three corrections are applied to each device:
+
+- a body effect on the pair nfets, fitted to op runs (γ = 0.43 V^½, 2φF = 0.7 V),
+- an effective width loss of 0.065 um on every nfet_01v8, which matches a 0.42/4 um device within 1 % at tt, 27 °C,
+- a threshold shift for the drawn width and length, because the kit bins its models in W and L.
+
+The threshold shifts come from `python doc/hand/threshold_by_width.py`, which runs op on a grid of widths (0.42 to 5 um) and lengths (0.15 to 20 um) at tt. In the grid the shift is interpolated in 1/W and log L. A device wider than 5 um is taken at the table's own threshold, and a size outside the grid is refused. Two sets are stored, because the bins differ in DIBL and subthreshold slope as well as in threshold.
+
+| Set | Bias | Used for | pfet 1/1 | pfet 0.84/0.15 | nfet 0.42/0.15 | nfet 1/2 |
+|---|---|---|---|---|---|---|
+| `THRESHOLD_SHIFT_MV` | \|VGS\| = \|VDS\| = 0.9 V, 27 °C | every current, gm/ID and capacitance | −62 mV | −70 mV | +67 mV | +28 mV |
+| `OFF_SHIFT_MV` | VGS = 0, \|VDS\| = 1.8 V, 125 °C | off currents | −2 mV | −56 mV | +83 mV | +11 mV |
+
+Both sets are taken at tt. The kit's corner shifts also differ between bins, so the error grows away from tt. On a scratch deck outside the repository, the 0.84/0.15 um pfet's shift at 0.9 V was −45 mV at ff, 125 °C and −81 mV at ss, 125 °C.
 
 | Key | Prediction |
 |---|---|
-| `offset_sigma_pct` | root sum of the sensor halves, the pair nfets and the pair pfets as above |
+| `offset_sigma_pct` | root sum of the sensor halves, the pair nfets, the pair pfets and the precharge pfets |
 | `noise_sigma_pct` | the 25 nA branch noise of both branches averaged over the common fall and the regeneration |
 | `sigma_pct` | root sum of the two |
 | `margin_8pct_sigma`, `margin_2pct_sigma` | the input over `sigma_pct` |
 | `correct_8pct`, `correct_2pct` | 1 when the margin exceeds 2.43, the expected largest magnitude of 40 standard normal draws |
 | `resolve_ns` | clock buffer, common fall to the lower of Vtn and VDD − \|Vtp\| with the foot current falling as the nodes drop, regeneration at C/(gm_n + gm_p) from the charged input to VDD/2, the losing node's return and the output inverter |
-| `supply_ua` | the charge terms of the section Supply current at 1 MHz, and the off currents of the devices that see the supply |
+| `supply_ua` | the charge terms of the section Supply current, the crowbar below and the off currents, at 1 MHz |
+| `crowbar_ua` | the output inverters and the pairs conducting while the nodes fall to their hover level and regenerate from it |
+| `hover_v`, `hover_ns` | the hover level and the time that the power bench's noise needs to regenerate from it |
 | `hold_ua`, `hold_ratio`, `held` | the pair pfet with its gate at 0 V and 10 % of VDD across it, over the 5.06 uA sensor half |
 | `foot_ua` | the foot current with both nodes at VDD |
 
 `siksize.equations.area` multiplies the summed gate areas W·L·m by each cell's overhead factor. The factors are 16.70 for the sense latch and 15.80 for the level shifter, measured as the bounding box of `build/encoder-5v/gds/CELL.gds` from `siksize draw encoder-5v` (245.32 and 74.56 um²) over the gate areas of the committed sizing.
 
-The tests compare the predictions at one point each (`.venv/bin/pytest -s tests/test_equations_latch.py`, the working tree of 2026-12-21).
+### Supply current over the conditions
+
+The first equations, run by `siksize size cfg/encoder-5v.toml --check --workers 6` on commit c496e1f, predicted 0.31 to 0.33 uA at every −40 °C, 1.62 V condition against 0.135 to 0.166 uA simulated, and 0.18 to 0.51 uA at 125 °C against 0.21 to 1.20 uA. `python doc/hand/latch_supply_parts.py --all` splits the simulated figure. It runs the power bench on a copy of the schematic netlist with a 0 V source in every source and body lead at a supply, and takes the static level of each lead over the last 0.1 us of each phase. The rest of the charge is drawn at the clock edges. The figures below are from the working tree of 2026-12-21 and are in fC per 1 us cycle where not in uA.
+
+| Condition | Supply (uA) | Static, precharge (uA) | Static, evaluation (uA) | At the edges (fC) | Output pfets at the edges (fC) | Foot at the edges (fC) |
+|---|---|---|---|---|---|---|
+| tt, −40 °C, 1.62 V | 0.148 | 0.004 | 0.000 | 146 | 37 | 88 |
+| tt, −40 °C, 1.98 V | 0.272 | 0.004 | 0.000 | 271 | 84 | 152 |
+| tt, 125 °C, 1.98 V | 0.653 | 0.102 | 0.080 | 562 | 350 | 164 |
+| ss, 125 °C, 1.98 V | 0.443 | 0.028 | 0.022 | 418 | 225 | 152 |
+| ff, −40 °C, 1.98 V | 0.350 | 0.004 | 0.000 | 348 | 141 | 162 |
+| ff, 125 °C, 1.62 V | 0.597 | 0.287 | 0.246 | 331 | 174 | 120 |
+| ff, 125 °C, 1.98 V | 1.203 | 0.507 | 0.397 | 752 | 514 | 175 |
+| sf, 125 °C, 1.98 V | 0.665 | 0.032 | 0.025 | 636 | 418 | 166 |
+| fs, 125 °C, 1.98 V | 0.796 | 0.330 | 0.266 | 498 | 287 | 161 |
+
+Two terms were missing or wrong, and a third was overstated.
+
+The output inverters conduct from VDD to VSS while both latch nodes pass their switching level. The nodes do not fall to the pair threshold together, as the first equations assumed. They fall towards a hover level, where the two pair pfets feed the branch current and half the foot current, and they sit there until the branch noise has regenerated into a decision. In the probed run at ff, 125 °C, 1.98 V both nodes stay between 0.85 and 0.94 V from 4 to 6 ns after the clock edge, and each output inverter carries more than 13 uA from 2 to 8 ns after it, with peaks of 37 and 45 uA. The two output pfets draw 514 fC per cycle at that edge, of which the two 10 fF loads take under 50 fC. At tt, −40 °C, 1.62 V the nodes hover at 0.31 to 0.37 V, below the output nfets' threshold, and the output pfets draw little more than the load charge. The first equations had no term for this crowbar.
+
+The pair crowbar was taken as the foot current with both nodes at VDD (13 to 15 uA at −40 °C, 1.62 V) for the whole regeneration time, which at −40 °C and 1.62 V is 11 to 13 ns. That term was 160 to 180 fC at every −40 °C, 1.62 V condition, about the whole simulated figure. In the probed run at tt, −40 °C, 1.62 V the foot carries almost nothing while the nodes hover, because the hover level is below the pair nfets' threshold. The equations now give the foot 1.5 to 4.3 uA at the hover level over a hover of about 1.9 ns at 1.62 V and −40 °C. That is too much current for too short a time, but the product stays below 10 fC.
+
+The leakage at 125 °C comes almost entirely from the 0.84/0.15 um pfets, which leak more per um than the 5 um table. `python doc/hand/latch_off_currents.py` compares one off device of each group at its drawn size with the table scaled to its width and with the equations' off current.
+
+| Corner | 0.84/0.15 um pfet, simulated (nA) | Table scaled to W (nA) | Equations (nA) |
+|---|---|---|---|
+| tt | 27.6 | 14.0 | 27.8 |
+| ss | 6.41 | 1.96 | 4.81 |
+| ff | 145 | 114 | 223 |
+| sf | 7.44 | 5.22 | 11.1 |
+| fs | 93.1 | 34.3 | 66.7 |
+
+The figures are at 125 °C and 1.98 V. The 0.42/0.15 um precharge pfets (two units) leak less than the table, 30.9 against 114 nA at ff. During the precharge each output pfet has its gate about 18 mV below VDD, because the precharge pfet carries the sensor current, and leaks 0.18 uA at ff, 125 °C, 1.98 V.
+
+The equations now find the hover level from the pair pfets and the foot current, take the regeneration from the power bench's branch noise (√2 × 25 nA charged over the common fall) at C/(gm_n + gm_p) of the hover level, and add the output inverters' current along the fall and at the hover level. The pair crowbar uses the foot current at the hover level, and the precharge pfet that is off during the evaluation is added to the off currents. `python doc/hand/latch_predictions.py` prints the comparison, with the simulated figures read from `designs/encoder-5v/predictions.csv` of commit c496e1f.
+
+| Condition | Predicted (uA) | Simulated (uA) | Difference |
+|---|---|---|---|
+| tt, −40 °C, 1.62 V | 0.156 | 0.148 | +6 % |
+| tt, −40 °C, 1.98 V | 0.242 | 0.272 | −11 % |
+| tt, 125 °C, 1.62 V | 0.246 | 0.307 | −20 % |
+| tt, 125 °C, 1.98 V | 0.524 | 0.653 | −20 % |
+| ss, −40 °C, 1.62 V | 0.153 | 0.135 | +14 % |
+| ss, −40 °C, 1.98 V | 0.222 | 0.223 | −0 % |
+| ss, 125 °C, 1.62 V | 0.190 | 0.209 | −9 % |
+| ss, 125 °C, 1.98 V | 0.377 | 0.443 | −15 % |
+| ff, −40 °C, 1.62 V | 0.166 | 0.166 | −0 % |
+| ff, −40 °C, 1.98 V | 0.296 | 0.350 | −15 % |
+| ff, 125 °C, 1.62 V | 0.533 | 0.597 | −11 % |
+| ff, 125 °C, 1.98 V | 1.191 | 1.203 | −1 % |
+| sf, −40 °C, 1.62 V | 0.157 | 0.145 | +8 % |
+| sf, −40 °C, 1.98 V | 0.235 | 0.292 | −19 % |
+| sf, 125 °C, 1.62 V | 0.214 | 0.299 | −28 % |
+| sf, 125 °C, 1.98 V | 0.468 | 0.665 | −30 % |
+| fs, −40 °C, 1.62 V | 0.157 | 0.147 | +7 % |
+| fs, −40 °C, 1.98 V | 0.249 | 0.255 | −2 % |
+| fs, 125 °C, 1.62 V | 0.317 | 0.422 | −25 % |
+| fs, 125 °C, 1.98 V | 0.639 | 0.796 | −20 % |
+
+The worst predicted figure is 1.19 uA at ff, 125 °C, 1.98 V, where the simulation gives 1.20 uA. Three conditions at 125 °C still miss by more than 20 %. At sf the crowbar is short: the simulation draws 418 fC in the output pfets at 1.98 V and the equations give 232 fC of crowbar. The crowbar current rises steeply with the hover level, so a small error in the level, or a hover longer than the one regeneration from noise that the equations count, leaves this term short. At fs, 125 °C, 1.62 V the 0.84/0.15 um pfet leaks 59.7 nA against 42.4 nA from the off-state shift, because that shift was taken at tt. At ff, 125 °C, 1.98 V the same shift overstates its leakage (223 nA against 145 nA), and the short crowbar there offsets it.
+
+### Offset over the conditions
+
+The first equations predicted 0.61 to 1.21 % against 0.92 to 2.00 % from the 40 bisected offsets at each of the 20 conditions. `python doc/hand/latch_offset_shares.py` bisects, without mismatch, the offset of the schematic netlist and of two copies with 10 mV in series with the gate of MNL or of MPL, at all 20 conditions (the working tree of 2026-12-21). It divides each sensitivity by the transconductance that the equations give, and it adds the sensitivities in quadrature with the kit's σΔVth, the sensor term and the precharge term, to give the σ that exact shares would predict.
+
+| Condition | MNL (% per 10 mV) | MPL (% per 10 mV) | nfet share | pfet share | σ from these (%) | Monte Carlo σ (%) |
+|---|---|---|---|---|---|---|
+| tt, −40 °C, 1.62 V | +1.39 | −1.04 | 0.102 | 0.125 | 1.095 | 1.212 |
+| tt, −40 °C, 1.98 V | +3.09 | −0.63 | 0.176 | 0.075 | 1.455 | 1.767 |
+| tt, 125 °C, 1.62 V | +0.62 | −1.05 | 0.089 | 0.174 | 0.952 | 0.964 |
+| tt, 125 °C, 1.98 V | +1.56 | −0.63 | 0.176 | 0.103 | 0.886 | 1.003 |
+| ss, −40 °C, 1.62 V | +1.04 | −1.15 | 0.078 | 0.141 | 1.103 | 1.249 |
+| ss, −40 °C, 1.98 V | +2.58 | −0.63 | 0.152 | 0.077 | 1.261 | 1.539 |
+| ss, 125 °C, 1.62 V | +0.37 | −1.11 | 0.055 | 0.185 | 0.973 | 1.020 |
+| ss, 125 °C, 1.98 V | +1.33 | −0.62 | 0.153 | 0.104 | 0.813 | 0.916 |
+| ff, −40 °C, 1.62 V | +1.78 | −0.96 | 0.129 | 0.113 | 1.147 | 1.273 |
+| ff, −40 °C, 1.98 V | +3.59 | −0.59 | 0.200 | 0.069 | 1.644 | 1.996 |
+| ff, 125 °C, 1.62 V | +0.90 | −0.94 | 0.124 | 0.152 | 0.907 | 0.968 |
+| ff, 125 °C, 1.98 V | +1.88 | −0.59 | 0.205 | 0.095 | 0.974 | 1.126 |
+| sf, −40 °C, 1.62 V | +1.43 | −1.27 | 0.102 | 0.154 | 1.260 | 1.398 |
+| sf, −40 °C, 1.98 V | +3.16 | −0.62 | 0.178 | 0.075 | 1.485 | 1.852 |
+| sf, 125 °C, 1.62 V | +0.76 | −1.04 | 0.105 | 0.171 | 0.955 | 1.008 |
+| sf, 125 °C, 1.98 V | +1.72 | −0.55 | 0.188 | 0.090 | 0.903 | 1.057 |
+| fs, −40 °C, 1.62 V | +1.25 | −0.98 | 0.095 | 0.118 | 1.024 | 1.104 |
+| fs, −40 °C, 1.98 V | +3.05 | −0.51 | 0.181 | 0.061 | 1.407 | 1.686 |
+| fs, 125 °C, 1.62 V | +0.47 | −1.09 | 0.069 | 0.180 | 0.965 | 0.990 |
+| fs, 125 °C, 1.98 V | +1.48 | −0.66 | 0.170 | 0.109 | 0.881 | 1.008 |
+
+The pair nfets weigh most at 1.98 V and −40 °C, where the foot is strongest (18 to 25 uA with both nodes at VDD, section Foot current). Their sensitivity is then 2.6 to 3.6 % per 10 mV, against 0.4 to 0.9 % at 125 °C and 1.62 V. The equations' gm_n follows the foot current, but the share of it that acts also doubles from 1.62 V to 1.98 V (0.06 to 0.13 against 0.15 to 0.21). The pfet share moves the other way (0.11 to 0.19 at 1.62 V, 0.06 to 0.11 at 1.98 V). At 1.62 V the equations place the hover level at 0.26 to 0.56 V, where the pair nfets barely conduct and the pfets alone hold the balance. At 1.98 V it is 0.61 to 0.89 V, and the nfets conduct through the whole regeneration. A share fixed at one supply therefore misses at the other, and the root sum of the two only partly cancels the error. Even with the measured shares, the predicted σ stays 1 to 20 % below the Monte Carlo σ, most at 1.98 V, so part of the spread comes from devices or effects that no share covers. Note that a σ from 40 samples has a standard error of about 11 %.
+
+No physical form of the shares was found that follows both trends, so the shares remain constants measured at tt, 27 °C, 1.8 V (8.4 uS and 3.3 uS per volt, 1.68 % and −0.66 % per 10 mV). With the drawn thresholds, the equations' gm_n and gm_p at that point are 56.8 uS and 36.0 uS, so the shares are now 0.148 and 0.092. The precharge pfets' mismatch is added with its sensitivity measured at the same point (−0.12 % per 20 mV), which gives 0.20 % at the committed sizing. The predicted σ is now 0.68 to 1.35 % against 0.92 to 2.00 %, between −1 % and −33 %, with the largest miss at ss, 125 °C, 1.62 V (0.681 % against 1.020 %) and ff, −40 °C, 1.98 V (1.347 % against 1.996 %).
+
+### Checks at one point
+
+The tests compare each figure at one point (`.venv/bin/pytest -s tests/test_equations_latch.py`, the working tree of 2026-12-21).
 
 | Figure | Condition | Predicted | Simulated or hand figure |
 |---|---|---|---|
-| Offset σ | tt, 27 °C, 1.8 V | 0.86 % | 1.10 % (40 bisected samples) |
-| Resolve time | tt, 27 °C, 1.8 V | 6.93 ns | 7.30 ns (decision bench, no mismatch) |
-| Supply current | tt, 27 °C, 1.8 V | 0.206 uA | 0.241 uA (power bench, no mismatch) |
-| Hold current | ss, −40 °C, 1.62 V | 11.4 uA | 12.6 uA (op run) |
-| Foot current | tt, 27 °C, 1.8 V | 14.0 uA | 12.8 uA (section Foot current) |
+| Offset σ | tt, 27 °C, 1.8 V | 0.95 % | 1.10 % (40 bisected samples) |
+| Resolve time | tt, 27 °C, 1.8 V | 6.77 ns | 7.30 ns (decision bench, no mismatch) |
+| Supply current | tt, 27 °C, 1.8 V | 0.215 uA | 0.241 uA (power bench, no mismatch) |
+| Supply current | ff, 125 °C, 1.98 V | 1.191 uA | 1.203 uA (power bench, no mismatch) |
+| Hold current | ss, −40 °C, 1.62 V | 13.1 uA | 12.6 uA (op run) |
+| Off current of a clock pfet | ss, 125 °C, 1.98 V | 4.81 nA | 6.41 nA (op run) |
+| Foot current | tt, 27 °C, 1.8 V | 13.9 uA | 12.8 uA (section Foot current) |
 | Area | committed sizing | 245.3 um² | 245.3 um² (GDS bounding box) |
+| Area | pair pfets at 2/1 um | 312.1 um² | 267.2 um² (drawn by the test) |
 
-The largest predicted resolve time is 17.4 ns at ss, −40 °C, 1.62 V, against 17.2 ns for the worst schematic Monte Carlo sample (section Schematic results). The largest predicted supply current is 0.51 uA at ff, 125 °C, 1.98 V, against 1.20 uA simulated there. The off currents from the tables give only 0.29 uA of that, so the rest of the hot, fast figure is not explained by these equations.
+The area test draws the cell with the pair pfets at 2/1 um per unit. The prediction is 17 % above the drawn box, within the 20 % that the test allows. A foot of 0.42/8 um, drawn once with the same drawer outside the tests, leaves the box unchanged at 245.3 um², and the equation gives 273.3 um² (+11 %). The overhead factor scales the whole box with the gate area, while the cell grows only where a device outgrows its row.
 
-The equations leave out the precharge pfets' mismatch and its release race with the foot, the output inverters' mismatch, and the body effect on the pair nfets' mismatch. The two pair shares are fixed at their tt, 27 °C values. The noise figure assumes that the latch weighs the noise evenly over the window, and it was not compared with a separate simulation.
+The largest predicted resolve time is 17.0 ns at ss, −40 °C, 1.62 V, against 17.2 ns for the worst schematic Monte Carlo sample (section Schematic results).
+
+The equations leave out the output inverters' mismatch, the body effect on the pair nfets' mismatch, and any dependence of the pair shares on the condition. The noise figure assumes that the latch weighs the noise evenly over the window, and it was not compared with a separate simulation.
