@@ -72,12 +72,12 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The tables of nfet_01v8 and pfet_01v8 stopped at 1.8 V, while half of every latch and shifter condition is at VDD = 1.98 V, so every prediction there would have raised an error, and a cached table of the old grid would have been used without notice.
      - high
      - The 1.8 V devices are swept to 2.0 V and the 5 V devices to 5.2 V (VGS) and 5.25 V (VDS). A table stores its version and axes, and ``Table.of`` refuses a table whose version or axes differ from the current grid, which ``siksize.lut.ensure`` then rebuilds. ``siksize size --check`` checks that the grids cover every condition of the limits before it predicts.
-     - The grid and stale-table tests in ``tests/test_lut.py``, and ``siksize size encoder-5v --check``, which predicts every row at all its conditions, the 1.98 V ones included (Predictions study).
+     - ``test_table_of_another_version_is_refused_and_rebuilt`` and ``test_table_with_another_axis_is_refused_and_rebuilt`` in ``tests/test_lut.py``, ``test_every_condition_of_the_limits_lies_inside_the_grids`` and ``test_every_length_of_the_sizing_and_the_kit_lies_inside_the_grids`` with their cases just past each edge in ``tests/test_grids.py``, and ``siksize size cfg/encoder-5v.toml --check`` on a clean clone of commit f14d618 with an empty cache, which built every table and predicted every row at all its conditions, the 1.98 V ones included (Predictions study).
    * - R13
      - The shifter's guard band was a ratio measured far from the contention edge that an area search drives to, where the extracted fall is about twice the schematic one.
      - high
      - The hand equations give the contention ratio of the pull-down over the load, with a threshold shift of a chosen number of sigma, for the search's constraint. Verify through sign-off comes with the search.
-     - The contention ratio's test against an op run in ``tests/test_equations_shifter.py``. The constraint and Verify are not built yet, because the search is not written (``siksize:command:size``).
+     - ``test_contention_ratio_matches_an_op_run`` and ``test_threshold_shift_lowers_the_ratio_as_the_hand_does`` in ``tests/test_equations_shifter.py``. The predicted ratio is 15 % above the op run at the weakest condition, because the tables are swept 5 um wide (level shifter hand calculation, section Hand equations), so the search's floor must allow for it. The constraint and Verify are not built yet, because the search is not written (``siksize:command:size``).
    * - R14
      - The schematic Monte Carlo draws other offsets than the extracted netlist for the same seed, so a search that stops at the first margin at which its schematic samples pass leaves the sign-off samples to chance.
      - high
@@ -87,7 +87,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The plan's target of 0.1 s of CPU per decision sample could not be reached, and several samples in one netlist would draw other offsets than signoff's samples.
      - medium
      - One sample is one ngspice process with signoff's seed, laid out as signoff lays out its runs. A benchmark prints siksize's CPU cost per run of each bench beside signoff's, and the model files that siksize loads are the subset for which that benchmark prints identical figures.
-     - ``tests/test_runs.py``, which runs each bench at one mismatch sample through siksize and through ``signoff sim`` and requires the same figures, and the benchmark recorded in the run cost document. The 30-minute budget of the whole search comes with the search.
+     - ``test_run_prints_signoff_figures`` in ``tests/test_runs.py``, which runs each of the four benches at sample 3 through siksize and through ``signoff sim`` and requires the same figures, and the benchmark on commit b7d3281, in which both model sets printed signoff's figures for 8 samples of every bench at 0.50 to 1.37 s of CPU per run against 0.95 to 2.06 s for signoff (Bench run cost). The 30-minute budget of the whole search comes with the search.
    * - R16
      - Odd unit counts of the matched pairs cannot be drawn, and a refused candidate taught the sampler nothing.
      - medium
