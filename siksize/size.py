@@ -257,10 +257,7 @@ def predictions_csv(command_line, lines, predicted, simulated, offsets, rows, sh
             nominal.setdefault(condition.nominal, []).append(value)
         for condition, values in nominal.items():
             guess = row_prediction(row, predicted[(row.cell, condition)])
-            if any(value is None for value in values):
-                found = None
-            else:
-                found = max(values) if row.sense == "max" else min(values)
+            found, _ = corners.worst(row, [(condition, value) for value in values])
             change = difference(guess, found) if row.quantity not in PASS_FAIL + tuple(DECISION_ROWS) else None
             writer.writerow((row.name, condition.where, f"{guess:.6g}", number(found),
                              "" if change is None else f"{change:.1f}",
@@ -332,7 +329,7 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
         raise SizeError(f"{len(failures)} of {len(everything)} runs failed, so no worst value is taken")
     simulated = {key: result[0] for key, result in zip(runs, results)}
     try:
-        found = offset.offsets(results[len(runs):], list(bisections))
+        found = offset.offsets(results[len(runs):], list(bisections)) if bisections else []
     except offset.OffsetError as error:
         raise SizeError(f"an offset bisection failed: {error}") from None
     offsets = {}

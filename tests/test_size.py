@@ -126,3 +126,23 @@ def test_prediction_of_a_mismatch_row_adds_the_spread_of_40_samples():
     assert size.row_prediction(rows["shifter_fall_mismatch"], figures) == pytest.approx(2.0 + equations.LARGEST_OF_40 * 0.1)
     with pytest.raises(SizeError, match="no rise_ns"):
         size.row_prediction(rows["shifter_rise"], figures)
+
+
+def test_check_of_one_row_prints_and_writes_its_predictions(tmp_path, capsys):
+    """The whole check on one static row at one condition, with the real tables, equations, bench and layouts."""
+    root = project(tmp_path, CASES / "static_one_condition.limits.toml")
+    assert size.check(f"cfg/{VARIANT}.toml", root, workers=2) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    line = next(text for text in printed.splitlines() if text.startswith("shifter_static_low"))
+    assert "tt temp=27 vdd=1.8 vddio=5.0" in line and "| met " in line
+    assert "level_shifter area (no row)" in printed
+
+    # Check the written predictions
+    written = (root / "designs" / VARIANT / "predictions.csv").read_text().splitlines()
+    assert written[0] == f"# Written by siksize size cfg/{VARIANT}.toml --check; edits are overwritten"
+    assert written[1] == "row,where,predicted,simulated,difference_pct,compared"
+    rows = [text.split(",")[:2] for text in written[2:]]
+    assert ["shifter_static_low", "worst"] in rows
+    assert ["shifter_static_low", "tt temp=27 vdd=1.8 vddio=5.0"] in rows
+    assert ["level_shifter.area_um2", "worst"] in rows
