@@ -368,30 +368,29 @@ def report(line):
 
 def run_all(runs, workers, progress=None):
     """Run every unfinished run in a process pool; returns the failures as (name, message)."""
-    from concurrent.futures import ProcessPoolExecutor, as_completed
-
     progress = report if progress is None else progress
     waiting = [run for run in runs if not finished(run)]
     kept = len(runs) - len(waiting)
     progress(f"siksize lut: {len(runs)} runs, {kept} already done, {len(waiting)} to run on {workers} workers")
-    failures, done = [], 0
+    failures = []
     every = max(1, len(waiting) // 20)
-    if not waiting:
-        return failures
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(execute, run): run for run in waiting}
-        for future in as_completed(futures):
-            run = futures[future]
-            try:
-                name, message = future.result()
-            except Exception as error:
-                name, message = run.name, f"{spice.one_line(error)}; deck {run.folder / 'run.sp'}, log {run.folder / 'run.log'}"
-            done += 1
-            if message:
-                failures.append((name, message))
-                progress(f"siksize lut: {name} failed: {message}")
-            if done % every == 0 or done == len(waiting):
-                progress(f"siksize lut: {done} of {len(waiting)} runs done, {len(waiting) - done} left, {len(failures)} failed")
+    count = {"done": 0}
+
+    def finished_one(index, result, error):
+        run = waiting[index]
+        if error is None:
+            name, message = result
+        else:
+            name, message = run.name, f"{spice.one_line(error)}; deck {run.folder / 'run.sp'}, log {run.folder / 'run.log'}"
+        count["done"] += 1
+        if message:
+            failures.append((name, message))
+            progress(f"siksize lut: {name} failed: {message}")
+        if count["done"] % every == 0 or count["done"] == len(waiting):
+            progress(f"siksize lut: {count['done']} of {len(waiting)} runs done, {len(waiting) - count['done']} left, {len(failures)} failed")
+
+    if waiting:
+        spice.pool(execute, waiting, workers, finished_one)
     return failures
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -158,33 +159,46 @@ def execute(run):
         return None, str(error)
 
 
-def run_all(runs, workers, progress=None, label="runs"):
-    """Run bench runs in a process pool; returns (figures or None, message or None) for each run, in order."""
+def pool(function, items, workers, finished):
+    """Run function on every item in a process pool of workers processes.
+
+    finished(index, result, error) is called in this process as each item ends, with the exception that the
+    item raised as error, or None.
+    """
     from concurrent.futures import ProcessPoolExecutor, as_completed
 
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as executor:
+        futures = {executor.submit(function, item): index for index, item in enumerate(items)}
+        for future in as_completed(futures):
+            try:
+                result, error = future.result(), None
+            except Exception as caught:
+                result, error = None, caught
+            finished(futures[future], result, error)
+
+
+def run_all(runs, workers, progress=None, label="runs"):
+    """Run bench runs in a process pool; returns (figures or None, message or None) for each run, in order."""
     say = progress or (lambda line: print(line, flush=True))
     runs = list(runs)
     results = [None] * len(runs)
     if not runs:
         return results
-    folders = [Path(run.folder).resolve() for run in runs]
-    shared = sorted({str(folder) for folder in folders if folders.count(folder) > 1})
+    folders = Counter(Path(run.folder).resolve() for run in runs)
+    shared = sorted(str(folder) for folder, count in folders.items() if count > 1)
     if shared:
         raise SpiceError(f"two runs share the run folder {shared[0]}")
     every = max(1, len(runs) // 20)
-    done = failed = 0
-    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {pool.submit(execute, run): index for index, run in enumerate(runs)}
-        for future in as_completed(futures):
-            index = futures[future]
-            try:
-                results[index] = future.result()
-            except Exception as error:
-                results[index] = (None, f"{one_line(error)}; run folder {runs[index].folder}")
-            done += 1
-            failed += results[index][1] is not None
-            if done % every == 0 or done == len(runs):
-                say(f"{label}: {done} of {len(runs)} done, {len(runs) - done} left, {failed} failed")
+    counts = {"done": 0, "failed": 0}
+
+    def finished(index, result, error):
+        results[index] = result if error is None else (None, f"{one_line(error)}; run folder {runs[index].folder}")
+        counts["done"] += 1
+        counts["failed"] += results[index][1] is not None
+        if counts["done"] % every == 0 or counts["done"] == len(runs):
+            say(f"{label}: {counts['done']} of {len(runs)} done, {len(runs) - counts['done']} left, {counts['failed']} failed")
+
+    pool(execute, runs, workers, finished)
     return results
 
 

@@ -34,7 +34,7 @@ The area is the sum of the devices' gate areas times an overhead factor measured
 
 ## Runs
 
-The candidate netlists are written straight from the sizing (`siksize.netlist`) in the form of xschem's netlist, with the devices in the schematic's order, because the kit draws mismatch per instance in netlist order. The benches in `benches/` run unchanged. Each run has its own folder under `build/size/encoder-5v/runs/`, one ngspice thread and signoff's seed, and the runs go through a process pool of `--workers` processes (one for each core by default). The deck of a run is laid out as signoff lays out its runs, and a test compares siksize's figures with a `signoff sim` run of the same deck, corner and sample for each bench. The run cost document gives the CPU time of one run of each bench.
+The candidate netlists are written straight from the sizing (`siksize.netlist`) in the form of xschem's netlist, with the devices in the schematic's order, because the kit draws mismatch per instance in netlist order. The benches in `benches/` run unchanged. Each run has its own folder under `build/size/encoder-5v/runs/`, one ngspice thread and signoff's seed, and the runs go through the process pool that `siksize lut` uses (`siksize.spice.pool`), with `--workers` processes (one for each core by default). The deck of a run is laid out as signoff lays out its runs, and a test compares siksize's figures with a `signoff sim` run of the same deck, corner and sample for each bench. The run cost document gives the CPU time of one run of each bench.
 
 ## Output
 
