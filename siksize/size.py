@@ -188,6 +188,8 @@ def compare(rows, predicted, simulated, offsets, sized, areas):
 
 def decision_line(row, best_guess, guess_where, value, where, predicted, offsets):
     """A decision row compares the predicted offset sigma with that of the bisected offsets, at each condition."""
+    if not offsets:
+        raise SizeError(f"{row.name}: no bisected offsets to compare its prediction with")
     worst_change, worst_where = 0.0, None
     for nominal, samples in offsets.items():
         if len(samples) < 2:
