@@ -1,21 +1,21 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit f843361, which adds `siksize size --check` and its tests, limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The run exited 0 with SIGNOFF PASS in 46 min 60 s of wall-clock time, with 3,677 s of user and 406 s of system CPU time (`/usr/bin/time -v`). A second clean clone of the same commit ran at the same time on the other six cores (`taskset -c 2-7`) and passed in 34 min 22 s, so the two runs shared the machine's memory and caches.
+CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit c6d02aa, which adds `siksize size --check` and its tests, limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment, and with nothing else running. The clone sat beside the shared lock folder, so the lock check ran. The run exited 0 with SIGNOFF PASS in 47 min 32 s of wall-clock time, with 3,790 s of user and 408 s of system CPU time (`/usr/bin/time -v`).
 
-The earlier runs, on commits 76f22a6 and acb970b, were made on an 8-core AMD EPYC machine, which ran the same decks markedly faster. Their figures are kept in the table for comparison.
+Two more clean clones were timed. A clone of commit f843361 on two cores took 46 min 60 s while a second clone ran on the other six cores beside it, and a clone of commit c6d02aa on all eight cores, alone, took 21 min 52 s. The earlier runs, on commits 76f22a6 and acb970b, were made on an 8-core AMD EPYC machine, which ran the same decks markedly faster. Their figures are kept below for comparison.
 
 ## This run
 
-| Step | f843361, two cores | f843361, six cores at the same time | Budget on 2 cores |
+| Step | c6d02aa, two cores | c6d02aa, eight cores | Budget on 2 cores |
 |---|---|---|---|
 | Tool and PDK checks, system packages, `make venv`, `siksize draw encoder-5v` | about 1 min | about 1 min | 4 min |
-| pytest | 702 s, 399 passed and 5 listed misses | 475 s | 5 min |
-| signoff lock, pex, lvs, drc | 0 s, 3 s, 3 s, 12 s | 0 s, 1 s, 1 s, 13 s | 4 min with lef |
-| signoff spec | 852 s | 318 s | 14 min |
-| signoff faults | 1,187 s, four faults | 1,188 s | 16 min |
-| Total | 46 min 60 s | 34 min 22 s | under 50 min |
+| pytest | 687 s, 400 passed and 5 listed misses | 419 s | 5 min |
+| signoff lock, pex, lvs, drc | 0 s, 2 s, 2 s, 10 s | 0 s, 1 s, 1 s, 11 s | 4 min with lef |
+| signoff spec | 912 s | 220 s | 14 min |
+| signoff faults | 1,188 s, four faults | 622 s | 16 min |
+| Total | 47 min 32 s | 21 min 52 s | under 50 min |
 
-pytest now takes 12 minutes on two cores, more than twice its budget. Its largest part is the gm/ID tables of all four devices at all five corners, which the hand equation tests build through `siksize.lut.ensure` in the empty cache (the full sweep took 104 s on eight workers in the predictions run on commit f14d618, about 700 s of CPU). The rest is the 40 offset bisections and the other bench runs of the equation tests, and the `signoff sim` runs of `tests/test_runs.py`. The faults check took the same time on two cores as on six. Read from the modification times of its copies, the half-width fault took 1,184 s and the other three 5 s, 14 s and 37 s, so signoff ran the faults side by side and the half-width fault's 800 decision runs nearly one at a time, 1.48 s each. That fault is about 10 min over the plan's 10 min on this machine. The run leaves 13 minutes of the hour for the best-corner sizing fault, which the plan budgets at 8 min. If the next change takes CI past the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
+pytest now takes 11 to 12 minutes on two cores, more than twice its budget. Its largest part is the gm/ID tables of all four devices at all five corners, which the hand equation tests build through `siksize.lut.ensure` in the empty cache (the full sweep took 104 s on eight workers in the predictions run on commit f14d618, about 700 s of CPU). The rest is the 40 offset bisections and the other bench runs of the equation tests, and the `signoff sim` runs of `tests/test_runs.py`. Read from the modification times of its copies, the half-width fault took 1,184 s on two cores and the other three 5 s, 14 s and 37 s, so signoff ran the faults side by side and the half-width fault's 800 decision runs nearly one at a time, 1.48 s each. That fault is about 10 min over the plan's 10 min on this machine. The run leaves 12 minutes of the hour for the best-corner sizing fault, which the plan budgets at 8 min. If the next change takes CI past the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
 
 ## Earlier runs
 
