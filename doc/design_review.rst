@@ -76,23 +76,23 @@ Each finding against the plan of siksize is kept here with its failing case, its
    * - R13
      - The shifter's guard band was a ratio measured far from the contention edge that an area search drives to, where the extracted fall is about twice the schematic one.
      - high
-     - The hand equations give the contention ratio of the pull-down over the load, with a threshold shift of a chosen number of sigma, for the search's constraint. Verify through sign-off comes with the search.
-     - ``test_contention_ratio_matches_an_op_run`` and ``test_threshold_shift_lowers_the_ratio_as_the_hand_does`` in ``tests/test_equations_shifter.py``. The predicted ratio is 15 % above the op run at the weakest condition, because the tables are swept 5 um wide (level shifter hand calculation, section Hand equations), so the search's floor must allow for it. The constraint and Verify are not built yet, because the search is not written (``siksize:command:size``).
+     - The hand equations give the contention ratio of the pull-down over the load at the trip point, with a 3 sigma threshold shift against it and the wiring capacitance of X from ``signoff extract`` on the drawn candidate. The search holds it above a floor of 1.5 that the configuration states, and Verify signs the winner off and raises a missed row's guard band to the ratio measured on it.
+     - ``test_contention_ratio_matches_an_op_run`` and ``test_threshold_shift_lowers_the_ratio_as_the_hand_does`` in ``tests/test_equations_shifter.py``, ``test_contention_floor_is_a_constraint`` and ``test_search_that_runs_out_of_rounds_fails`` in ``tests/test_search.py``. The predicted ratio is 15 % above the op run at the weakest condition, because the tables are swept 5 um wide, and the floor of 1.5 leaves room for that. The search that re-sized encoder-5v stopped at a ratio of 1.60, and Verify found the extracted fall at 1.84 ns nominal and 1.98 ns with mismatch (Sizing search, section Result for encoder-5v).
    * - R14
      - The schematic Monte Carlo draws other offsets than the extracted netlist for the same seed, so a search that stops at the first margin at which its schematic samples pass leaves the sign-off samples to chance.
      - high
-     - Verify runs signoff's own drc, lvs, pex and spec checks on the drawn candidate and reads its report.
-     - Not covered yet. Verify comes with the search (``siksize:command:size``).
+     - Verify runs signoff's own drc, lvs, pex and spec checks on the drawn candidate in a scratch copy and reads its ``report.json``, so it judges the draws that CI judges. It prints the worst bisected offset of the extracted latch against the 8 % input.
+     - ``test_report_gives_each_rows_worst_figure``, ``test_report_with_a_row_past_its_limit_misses_it`` and ``test_report_without_a_check_or_figure_fails`` in ``tests/test_search.py``, and the Verify of the search that re-sized encoder-5v (worst offset +3.50 % at ff, −40 °C, 1.98 V, sample 2).
    * - R15
      - The plan's target of 0.1 s of CPU per decision sample could not be reached, and several samples in one netlist would draw other offsets than signoff's samples.
      - medium
      - One sample is one ngspice process with signoff's seed, laid out as signoff lays out its runs. A benchmark prints siksize's CPU cost per run of each bench beside signoff's, and the model files that siksize loads are the subset for which that benchmark prints identical figures.
-     - ``test_run_prints_signoff_figures`` in ``tests/test_runs.py``, which runs each of the four benches at sample 3 through siksize and through ``signoff sim`` and requires the same figures, and the benchmark on commit b7d3281, in which both model sets printed signoff's figures for 8 samples of every bench at 0.50 to 1.37 s of CPU per run against 0.95 to 2.06 s for signoff (Bench run cost). The 30-minute budget of the whole search comes with the search.
+     - ``test_run_prints_signoff_figures`` in ``tests/test_runs.py``, which runs each of the four benches at sample 3 through siksize and through ``signoff sim`` and requires the same figures, and the benchmark on commit b7d3281, in which both model sets printed signoff's figures for 8 samples of every bench at 0.50 to 1.37 s of CPU per run against 0.95 to 2.06 s for signoff (Bench run cost). The search that re-sized encoder-5v took 715 s on 8 cores from start to a Verify that passed, and the check after it about 5 minutes more (Sizing search, section Cost).
    * - R16
      - Odd unit counts of the matched pairs cannot be drawn, and a refused candidate taught the sampler nothing.
      - medium
-     - A matched group is searched by its number of common-centroid rows, and a refused drawing is a completed trial that violates a constraint.
-     - Not covered yet. It comes with the search (``siksize:command:size``).
+     - A matched group is searched by its number of common-centroid row pairs k, with m = 2k, and the pair nfets' 0.84 um floor is a bound. Each candidate is drawn before it is simulated, and a refused drawing is a completed trial that violates every constraint.
+     - ``test_hand_start_and_every_bound_can_be_drawn``, ``test_refused_trial_counts_as_violating_every_constraint``, ``test_crashed_and_refused_trials_fail_alone_and_are_reported`` and ``test_bounds_refuse_what_the_kit_or_tables_do_not_cover`` in ``tests/test_search.py``. Pair nfets shorter than 2 um can't be drawn, so the bound starts at 2 um and the case stands as ``siksize:miss:latch_short_pair_twist``.
 
 Cases of the second round
 -------------------------

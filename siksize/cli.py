@@ -77,7 +77,10 @@ def size(args):
     from siksize import size as sizing
 
     args.argv = [args.config, *(["--check"] if args.check else []),
-                 *([f"--workers {args.workers}"] if args.workers is not None else [])]
+                 *([f"--workers {args.workers}"] if args.workers is not None else []),
+                 *(f"--cell {cell}" for cell in args.cell or []),
+                 *([f"--trials {args.trials}"] if args.trials is not None else []),
+                 *(["--no-verify"] if args.no_verify else [])]
     return sizing.main(args)
 
 
@@ -122,7 +125,14 @@ def parser():
             command.add_argument("--check", action="store_true",
                                  help="predict and simulate every row at the committed sizing, without a search")
             command.add_argument("--workers", type=int, metavar="N",
-                                 help="ngspice runs at once (default: one for each core this process may use)")
+                                 help="ngspice runs at once (default: the configuration's workers for the search, "
+                                      "one for each core for --check)")
+            command.add_argument("--cell", action="append", metavar="CELL",
+                                 help="search only this cell and keep the others as committed; may be given more than once")
+            command.add_argument("--trials", type=int, metavar="N",
+                                 help="trials of each cell in the first round (default: the configuration's)")
+            command.add_argument("--no-verify", action="store_true",
+                                 help="write the best candidate without Verify and without further rounds")
             command.set_defaults(run=size)
         elif name == "signoff":
             command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")

@@ -1,5 +1,6 @@
 """gm/ID tables"""
 
+import bisect
 import fcntl
 import hashlib
 import json
@@ -498,6 +499,7 @@ class Table:
                 raise LutError(f"the table {path} has {name} of shape {values.shape} or with values that are not finite")
         self.path = path
         self._interpolators = {}
+        self._axis_lists = []
 
     @classmethod
     def of(cls, device, corner, cache=None, kit_name="sky130", grids=None):
@@ -529,6 +531,26 @@ class Table:
             self._interpolators[name] = RegularGridInterpolator(points, self.data[name], method="linear", bounds_error=True)
         return self._interpolators[name]
 
+    def linear(self, name, point):
+        """Multilinear interpolation at one point (temp, log length, vds, vgs), as RegularGridInterpolator gives it.
+
+        One point at a time through scipy took half a millisecond, which made a latch prediction take seconds.
+        """
+        if not self._axis_lists:
+            self._axis_lists = [self.axes["temp"].tolist(), np.log(self.axes["length"]).tolist(),
+                                self.axes["vds"].tolist(), self.axes["vgs"].tolist()]
+        block = self.data[name]
+        shares = []
+        cut = []
+        for axis, value in zip(self._axis_lists, point):
+            index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            shares.append((value - axis[index]) / (axis[index + 1] - axis[index]))
+            cut.append(slice(index, index + 2))
+        block = block[tuple(cut)]
+        for share in shares:
+            block = block[0] * (1 - share) + block[1] * share
+        return float(block)
+
     def _check(self, name, value):
         low, high = self.axes[name][0], self.axes[name][-1]
         if not (isinstance(value, (int, float)) and math.isfinite(value)) or not low - 1e-12 <= value <= high + 1e-12:
@@ -545,7 +567,7 @@ class Table:
         if vgs is None:
             vgs = self.vgs_at(temp, length, vds, gm_id)
         vgs = self._check("vgs", vgs)
-        value = float(self._interpolator(quantity)((temp, math.log(length), vds, vgs)))
+        value = self.linear(quantity, (temp, math.log(length), vds, vgs))
         if math.isnan(value):
             raise LutError(f"the kit's model gives no valid {quantity} near this point of {self.path.name}")
         return value

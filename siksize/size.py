@@ -1,4 +1,4 @@
-"""Sizing: predictions against ngspice"""
+"""Sizing: predictions against ngspice, and the search"""
 
 import csv
 import io
@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners, equations, kit, lut, netlist, offset, spice
+from . import corners, equations, kit, lut, netlist, offset, search, spice
 from .config import ConfigError, read_variant
 from .draw.devices import SizingError, devices, load_sizing
 
@@ -363,16 +363,202 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
     return 0
 
 
+# Search
+
+def write_sizing(path, header, sizings, committed):
+    """The sizing file: the searched cells, and every other cell as committed."""
+    from .verify import sizing_text
+
+    merged = {cell: sizings.get(cell, groups) for cell, groups in committed.items()}
+    for cell, groups in sizings.items():
+        merged.setdefault(cell, groups)
+    path.write_text(sizing_text(header, merged))
+    return path
+
+
+def describe(candidate, rows, settings):
+    """One line of a candidate's area, objective and each constraint."""
+    value, constraints = search.judge(candidate, rows, settings)
+    parts = [f"{name} {amount:+.3f}" for name, amount in constraints.items()]
+    return f"{candidate.cell} trial {candidate.number}: area {candidate.area or 0:.1f} um2, objective {value:.1f}; " + ", ".join(parts)
+
+
+def trials_csv(path, candidates, rows, settings):
+    """Every trial of every cell with its sizing, area, objective and constraints, as last judged."""
+    out = io.StringIO()
+    out.write("# Written by siksize size; trials of the last search\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(("cell", "trial", "state", "area_um2", "objective", "seconds", "sizing", "constraints"))
+    for cell, found in candidates.items():
+        for candidate in found:
+            state = "crashed" if candidate.crashed else "refused" if candidate.refused else (
+                "feasible" if search.feasible(candidate, rows, settings) else "infeasible")
+            value, constraints = (None, {}) if candidate.crashed else search.judge(candidate, rows, settings)
+            sizing = " ".join(f"{group}={table['w']:g}/{table['l']:g}x{table['m']}" for group, table in candidate.sizing.items())
+            writer.writerow((cell, candidate.number, state, f"{candidate.area or 0:.2f}",
+                             "" if value is None else f"{value:.2f}", f"{candidate.seconds:.1f}", sizing,
+                             " ".join(f"{name}={amount:.3f}" for name, amount in constraints.items())))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(out.getvalue())
+
+
+def raise_guards(verdict, candidates, rows, settings, progress):
+    """Raise the margin factor for a missed decision row, and a missed row's guard to the ratio on its candidate."""
+    for name in verdict.missed:
+        row = next(row for row in rows if row.name == name)
+        if row.quantity == "correct_8pct":
+            settings.margin_factor += settings.margin_step
+            progress(f"siksize size: {name} missed after extraction, so the margin factor rises to {settings.margin_factor:g}")
+            continue
+        kind = search.guard_kind(row)
+        candidate = candidates.get(row.cell)
+        if kind is None or candidate is None or row.bench not in candidate.results:
+            progress(f"siksize size: {name} missed after extraction, and no guard band of the search bears on it")
+            continue
+        schematic, _ = search.worst_of(row, candidate.results[row.bench])
+        ratio = math.ceil(1000 * verdict.figures[name] / schematic) / 1000
+        settings.guards[kind] = max(settings.guards[kind], ratio)
+        progress(f"siksize size: {name} missed after extraction ({verdict.figures[name]:.4g} against "
+                 f"{schematic:.4g} on the schematic), so the {kind} guard band rises to {settings.guards[kind]:g}")
+
+
+def run_search(name_or_path, root=None, workers=None, progress=say, command_line=None, cells=None, trials=None,
+               verify_rounds=True, evaluate=None):
+    """siksize size: search each cell's sizing, verify the best through sign-off and write the sizing.
+
+    Returns the exit status: 0 once a candidate of every cell is written, 1 when the rounds run out.
+    """
+    from . import verify as verifying
+    from .candidate import Evaluator
+
+    root = Path(root or Path.cwd()).resolve()
+    started = time.monotonic()
+    variant, config = resolve_config(name_or_path, root)
+    command_line = command_line or f"siksize size {name_or_path}"
+    try:
+        settings = search.read_settings(config)
+        rows = corners.read_limits(root / config["limits"])
+        committed = load_sizing(root / config["sizing"])
+        cells = cells or [cell for cell in config["cells"] if corners.rows_of(rows, cell)]
+        unknown = [cell for cell in cells if cell not in config["cells"]]
+        if unknown:
+            raise SizeError(f"{', '.join(unknown)} is not a cell of {variant}; its cells are {', '.join(config['cells'])}")
+        starts = {cell: search.load_start(root / settings.start, cell) for cell in cells}
+        for cell in cells:
+            search.params_of(settings.bounds[cell], starts[cell])
+    except (search.SearchError, corners.LimitsError, SizingError) as error:
+        raise SizeError(str(error)) from None
+    workers = workers or settings.workers
+    trials = trials or settings.trials
+    progress(f"siksize size: searching {', '.join(cells)} of {variant} with seed {settings.seed}, {trials} trials "
+             f"and {settings.more_trials} more in each further round, on {workers} workers")
+
+    # Build the tables that the searched cells need
+    if evaluate is None:
+        sized = {cell: devices(cell, {cell: starts[cell]}) for cell in cells}
+        types = sorted({device.model for cell in cells for device in sized[cell]})
+        processes = sorted({condition.process for row in rows if row.cell in cells for condition in row.conditions},
+                           key=kit.CORNERS.index)
+        try:
+            outside = lut.uncovered([row for row in rows if row.cell in cells], lut.GRIDS)
+            outside += lut.uncovered_lengths(lut.lengths_to_cover(starts, config), lut.GRIDS)
+        except lut.LutError as error:
+            raise SizeError(f"the tables' coverage can't be checked: {error}") from None
+        if outside:
+            raise SizeError(f"the tables' grids leave out {len(outside)} points, the first: {outside[0]}")
+        try:
+            tables = lut.ensure(types, processes, workers, progress=progress)
+        except (lut.LutError, kit.KitError, spice.SpiceError) as error:
+            raise SizeError(f"the tables can't be built: {error}") from None
+        evaluate = Evaluator(root, variant, rows, settings, tables, root / "build" / "size" / variant / "search",
+                             workers, progress)
+    else:
+        tables = None
+
+    candidates = {cell: [] for cell in cells}
+    rounds = settings.rounds if verify_rounds else 1
+    for round_number in range(rounds):
+        # Search each cell, going on from the trials that it has
+        for cell in cells:
+            if round_number and cell == "sense_latch" and hasattr(evaluate, "rescreen"):
+                for candidate in candidates[cell]:
+                    if candidate.simulated and candidate.factor < settings.margin_factor - 1e-9:
+                        evaluate.rescreen(candidate)
+            count = trials if round_number == 0 else settings.more_trials
+            candidates[cell] = search.search_cell(cell, rows, settings, evaluate, starts[cell], count, candidates[cell],
+                                                  round_number, progress)
+        leaders = {cell: search.best(candidates[cell], rows, settings) for cell in cells}
+        trials_csv(root / "build" / "size" / variant / "trials.csv", candidates, rows, settings)
+        for cell, leader in leaders.items():
+            if leader:
+                progress(f"siksize size: best {describe(leader, rows, settings)}")
+        lacking = [cell for cell, leader in leaders.items() if leader is None]
+        if lacking:
+            progress(f"siksize size: round {round_number + 1} found no feasible candidate of {', '.join(lacking)}")
+            continue
+
+        header = (f"# Written by {command_line} with seed {settings.seed} and {trials} trials of each cell "
+                  f"({settings.more_trials} more in each further round), round {round_number + 1}; edits are overwritten")
+        sizings = {cell: leader.sizing for cell, leader in leaders.items()}
+        if not verify_rounds:
+            path = write_sizing(root / config["sizing"], header, sizings, committed)
+            progress(f"siksize size: wrote {path.relative_to(root)} without Verify; {time.monotonic() - started:.0f} s")
+            return 0
+
+        # Verify the best candidates through sign-off
+        try:
+            verdict = verifying.verify(root, variant, rows, sizings, header,
+                                       root / "build" / "size" / variant / f"verify-{round_number + 1}", workers, tables,
+                                       progress)
+        except (verifying.VerifyError, offset.OffsetError, spice.SpiceError, equations.EquationError) as error:
+            raise SizeError(f"Verify failed: {error}") from None
+        for row in rows:
+            if row.name in verdict.figures:
+                mark = "missed" if row.name in verdict.missed else ("stretch" if row.stretch else "met")
+                progress(f"siksize size: Verify {row.name}: {verdict.texts[row.name] or verdict.figures[row.name]} ({mark})")
+        if verdict.offset:
+            value, where = verdict.offset
+            progress(f"siksize size: Verify: the worst bisected offset is {value:+.2f} % at {where.where}, "
+                     f"against the 8 % input")
+        if verdict.passed:
+            path = write_sizing(root / config["sizing"], header, sizings, committed)
+            progress(f"siksize size: Verify passed in round {round_number + 1}; wrote {path.relative_to(root)}; "
+                     f"margin factor {settings.margin_factor:g}, guard bands "
+                     + ", ".join(f"{kind} {value:g}" for kind, value in settings.guards.items())
+                     + f"; {time.monotonic() - started:.0f} s")
+            return 0
+        if verdict.failed_checks:
+            progress(f"siksize size: Verify: the checks {', '.join(verdict.failed_checks)} failed; see {verdict.folder}")
+        raise_guards(verdict, leaders, rows, settings, progress)
+
+    # Out of rounds
+    for cell in cells:
+        leader = search.best(candidates[cell], rows, settings)
+        if leader is None:
+            leader = min((candidate for candidate in candidates[cell] if not candidate.crashed and not candidate.refused),
+                         key=lambda candidate: sum(max(0.0, amount) for amount in search.judge(candidate, rows, settings)[1].values()),
+                         default=None)
+        if leader:
+            progress(f"siksize size: best of {cell}: {describe(leader, rows, settings)}")
+    raise SizeError(f"the search ran out of its {rounds} rounds without a candidate that Verify passes")
+
+
 def main(args):
-    if not args.check:
-        print("siksize size: the search is not written yet (listed in signoff/pending as siksize:command:size); "
-              "use --check for the predictions at the committed sizing", file=sys.stderr)
-        return 2
     if args.workers is not None and args.workers < 1:
         print(f"siksize size: --workers must be at least 1, not {args.workers}", file=sys.stderr)
         return 2
+    if args.trials is not None and args.trials < 1:
+        print(f"siksize size: --trials must be at least 1, not {args.trials}", file=sys.stderr)
+        return 2
+    command_line = " ".join(["siksize size", *args.argv])
     try:
-        return check(args.config, workers=args.workers, command_line=" ".join(["siksize size", *args.argv]))
+        if args.check:
+            return check(args.config, workers=args.workers, command_line=command_line)
+        status = run_search(args.config, workers=args.workers, command_line=command_line, cells=args.cell,
+                            trials=args.trials, verify_rounds=not args.no_verify)
+        if status == 0 and not args.no_verify and args.cell is None:
+            return check(args.config, workers=args.workers, command_line=command_line)
+        return status
     except SizeError as error:
         print(f"siksize size: {error}", file=sys.stderr)
         return 1

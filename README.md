@@ -25,7 +25,7 @@ The faults check of sign-off applies each patch in `tests/faults/` to a copy of 
 | --- | --- | --- |
 | `siksize lut DEVICE... [--corner C] [--workers N]` | gm/ID tables for the devices at every corner, in the cache folder | yes |
 | `siksize size VARIANT --check [--workers N]` | predicts every row of the limits at the committed sizing from the hand equations, simulates the same rows on the schematic, prints both and writes `designs/VARIANT/predictions.csv` | yes |
-| `siksize size VARIANT` | searches the sizes of the cells of a variant | not yet |
+| `siksize size VARIANT [--cell CELL] [--trials N] [--no-verify] [--workers N]` | searches the device sizes of the variant's cells from their hand start, verifies the best through sign-off, and writes `designs/VARIANT/sizing.toml` and `predictions.csv` | yes |
 | `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | yes |
 | `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
 | `siksize views VARIANT` | writes the LEF, Verilog and datasheet | not yet |
@@ -59,6 +59,7 @@ A command that is not written yet prints one line and exits with status 2.
 | `doc/ci-timing.md` | the time of each CI step on two cores, and the cost of one decision run |
 | `doc/lut.md` | the gm/ID tables of `siksize lut`, their grids and look-up, and the time of a full sweep |
 | `doc/size.md` | `siksize size --check`: the rows, conditions, hand equations and runs behind the predictions |
+| `doc/search.md` | `siksize size`: the search, its trials, Verify through sign-off, the guard bands and the search's cost |
 | `doc/run-cost.md` | the CPU cost of one run of each bench in siksize and in signoff |
 | `doc/studies/predictions.md` | each row's predicted worst figure against ngspice at the committed sizing |
 
