@@ -16,7 +16,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - A level shifter that never switches leaves its delay measure empty, so the run is voided instead of failed, and a worst value taken over a missing figure depends on argument order.
      - high
      - An edge that does not arrive within its 100 ns half period prints 100 ns, and the skew uses the printed delays. A missing figure fails before any worst value is taken.
-     - The ``shifter_pulldown_min_width`` fault entry, caught by ``spec:shifter_fall`` in the sign-off run on commit 76f22a6: after extraction the fall never arrives at five conditions at −40 °C and 1.62 V, each prints 100 ns, and the run is judged instead of voided (level shifter results, section Pull-down fault). The stand-in tests ``test_shifter_that_never_switches_prints_the_window``, ``test_edge_past_the_half_period_prints_the_window``, ``test_edge_that_falls_back_has_not_arrived`` and ``test_output_of_the_wrong_sense_prints_the_window``, and ``test_bench_without_a_figure_fails`` for both shifter benches. The worst-value function of ``siksize size`` is not built yet (``siksize:command:size``), so its tests with a missing value in both orders are not written.
+     - The ``shifter_pulldown_min_width`` fault entry, caught by ``spec:shifter_fall`` in the sign-off run on commit 76f22a6: after extraction the fall never arrives at five conditions at −40 °C and 1.62 V, each prints 100 ns, and the run is judged instead of voided. On the searched sizing, in the run on commit dc12250, the fault misses at 36 of 40 conditions (level shifter results, section Pull-down fault). The stand-in tests ``test_shifter_that_never_switches_prints_the_window``, ``test_edge_past_the_half_period_prints_the_window``, ``test_edge_that_falls_back_has_not_arrived`` and ``test_output_of_the_wrong_sense_prints_the_window``, and ``test_bench_without_a_figure_fails`` for both shifter benches. The worst-value function ``siksize.corners.worst`` refuses a missing or non-numeric value in both orders (``tests/test_corners.py``).
    * - R2
      - The fault runs, with a full sizing in the best-corner fault, take 70 to 90 minutes of CI on two cores.
      - high
@@ -61,7 +61,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The level shifter was never simulated with mismatch, so a cell close to a delay limit could miss it in a share of parts.
      - medium
      - Three locked rows hold the shifter's delay and skew limits with 40 mismatch samples at ss, sf and fs. The sizing guard band covers mismatch as well as parasitics.
-     - The three mismatch rows after extraction in the sign-off run on commit 76f22a6, worst 1.65 ns rise, 2.44 ns fall and 0.98 ns skew, and the hand estimate of the spread at ss, 125 °C, 1.62 V, 4.0 V, where a 3σ threshold shift of a pull-down moves an edge by 6 ps at most (level shifter hand calculation, section Mismatch). The sizing guard band is not set yet, because ``siksize size`` is not written.
+     - The three mismatch rows after extraction in the sign-off run on commit 76f22a6, worst 1.65 ns rise, 2.44 ns fall and 0.98 ns skew, and the hand estimate of the spread at ss, 125 °C, 1.62 V, 4.0 V, where a 3σ threshold shift of a pull-down moves an edge by 6 ps at most (level shifter hand calculation, section Mismatch). The shifter's guard bands in ``cfg/encoder-5v.toml`` carry the mismatch rows' spread over the nominal schematic worst (Sizing search, section Guard bands). On the searched sizing, in the run on commit dc12250, the mismatch rows' worst were 2.43 ns rise, 1.98 ns fall and 0.75 ns skew.
    * - R11
      - The plan and the first review call the weakest corner of the shifter's contention, slow nfets with fast pfets, sf. In the kit's continuous models the section named fs raises the nfet thresholds and lowers the magnitude of the pfet thresholds, and sf does the opposite, so a study run at sf alone would miss the weakest case. This was found while the level shifter was built.
      - low
@@ -114,4 +114,4 @@ Three cases were filed against the plan in the second round. Each held for the p
      - The power bench now prints ``held``. The committed latch holds at ss, −40 °C and 1.62 V, where each pair pfet supplies 2.47 times the branch current. Copies with pair pfets cut until they can't carry the branch current fail the 60 ns decision bench before they fail ``held``, so the case as written does not arise in this latch, but the check stays (sense latch hand calculation, section Holding the decision).
    * - 3
      - R10
-     - The level shifter was built and signed off on commit 76f22a6, and the three mismatch rows passed after extraction with 40 samples at each of their twelve conditions. The worst figures were a rise of 1.65 ns, a fall of 2.44 ns and a skew of 0.98 ns (level shifter results), far inside the 15 ns and 6 ns limits.
+     - The level shifter was built and signed off on commit 76f22a6, and the three mismatch rows passed after extraction with 40 samples at each of their twelve conditions. The worst figures were a rise of 1.65 ns, a fall of 2.44 ns and a skew of 0.98 ns in that run, far inside the 15 ns and 6 ns limits.

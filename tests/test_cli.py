@@ -60,7 +60,7 @@ def test_lut_of_an_unknown_device_fails_in_one_line_and_writes_nothing(tmp_path)
     assert not cache.exists()
 
 
-@pytest.mark.parametrize("command", ["size", "views"])
+@pytest.mark.parametrize("command", ["views"])
 def test_unwritten_command_fails_in_one_line(command):
     result = siksize(command, "encoder-5v")
     assert result.returncode != 0
@@ -199,3 +199,20 @@ def test_lut_builds_a_table_and_a_rerun_keeps_it(tmp_path):
     again = siksize("lut", "pfet_01v8", "--corner", "tt", "--workers", "2", cwd=tmp_path, env=environment)
     assert again.returncode == 0
     assert "24 runs, 24 already done, 0 to run" in again.stdout
+
+
+@pytest.mark.parametrize("args, message", [
+    (("--trials", "0"), "--trials must be at least 1"),
+    (("--workers", "0"), "--workers must be at least 1"),
+])
+def test_size_refuses_a_count_below_one(args, message):
+    result = siksize("size", "encoder-5v", *args)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_size_refuses_a_cell_of_no_variant():
+    result = siksize("size", "encoder-5v", "--cell", "nokit_cell", "--no-verify")
+    assert result.returncode == 1
+    assert "nokit_cell is not a cell of encoder-5v" in result.stderr
+    assert "Traceback" not in result.stderr

@@ -24,7 +24,7 @@ WORKERS = 4
 
 @pytest.fixture(scope="module")
 def devices():
-    return cells.devices("sense_latch", cells.load_sizing(ROOT / "designs" / "encoder-5v" / "sizing.toml"))
+    return cells.devices("sense_latch", cells.load_sizing(ROOT / "designs" / "encoder-5v" / "hand-start.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -159,7 +159,7 @@ def test_area_matches_the_committed_layout(devices):
 def test_area_equation_predicts_another_drawn_sizing(tmp_path):
     from siksize.draw.layout import DRAWERS
 
-    sizing = copy.deepcopy(cells.load_sizing(ROOT / "designs" / "encoder-5v" / "sizing.toml"))
+    sizing = copy.deepcopy(cells.load_sizing(ROOT / "designs" / "encoder-5v" / "hand-start.toml"))
     sizing["sense_latch"]["pair_pfet"].update(w=2.0, l=1.0)
     other = cells.devices("sense_latch", sizing)
     print("drawing the sense latch with pair pfets at 2/1 um")

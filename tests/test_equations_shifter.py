@@ -6,13 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from siksize import equations, lut, spice
+from siksize import equations, lut, netlist, spice
 from siksize.corners import Condition, read_limits
 from siksize.draw.devices import devices, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "designs/encoder-5v/netlists/level_shifter.spice"
-SIZING = ROOT / "designs/encoder-5v/sizing.toml"
+# The hand calculation describes the hand-equation start, from which siksize size begins
+SIZING = ROOT / "designs/encoder-5v/hand-start.toml"
 LIMITS = ROOT / "signoff/encoder-5v.limits.toml"
 DELAY = ROOT / "benches/level_shifter_delay.sp"
 STATIC = ROOT / "benches/level_shifter_static.sp"
@@ -94,18 +94,19 @@ def fault_devices(sizing):
 
 
 @pytest.fixture(scope="module")
-def simulated(tmp_path_factory, shifter_devices):
-    """Bench runs on the schematic netlist: one delay, one static, one contention op, 40 mismatch delays."""
+def simulated(tmp_path_factory, sizing, shifter_devices):
+    """Bench runs on the hand start's netlist: one delay, one static, one contention op, 40 mismatch delays."""
     build = tmp_path_factory.mktemp("equations_shifter")
+    schematic = netlist.write("level_shifter", sizing, build / "level_shifter.spice")
     by_name = {device.name: device for device in shifter_devices}
     sizes = (("pull_w", by_name["MDX"].w), ("pull_l", by_name["MDX"].l),
              ("load_w", by_name["MLX"].w), ("load_l", by_name["MLX"].l))
     runs = [
-        spice.BenchRun(DELAY, NETLIST, build / "delay", SLOWEST),
-        spice.BenchRun(STATIC, NETLIST, build / "static", LEAKIEST),
-        spice.BenchRun(CONTENTION, NETLIST, build / "contention", WEAKEST, sizes, expect=("pull_ua", "load_ua")),
+        spice.BenchRun(DELAY, schematic, build / "delay", SLOWEST),
+        spice.BenchRun(STATIC, schematic, build / "static", LEAKIEST),
+        spice.BenchRun(CONTENTION, schematic, build / "contention", WEAKEST, sizes, expect=("pull_ua", "load_ua")),
     ]
-    runs += [spice.BenchRun(DELAY, NETLIST, build / f"mismatch{sample}",
+    runs += [spice.BenchRun(DELAY, schematic, build / f"mismatch{sample}",
                             condition("ss", 125.0, 1.62, 4.0, sample)) for sample in range(1, SAMPLES + 1)]
     print(f"running {len(runs)} bench runs on {WORKERS} workers in {build}")
     results = spice.run_all(runs, WORKERS, label="shifter benches")

@@ -1,5 +1,6 @@
 """siksize's bench runs against signoff's"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -56,10 +57,11 @@ def test_candidate_equals_xschem_netlist(candidates, cell):
 def test_changed_width_names_device(candidates, tmp_path):
     committed = REPOSITORY / benchmark.COMMITTED.format(cell="level_shifter")
     text = candidates["level_shifter"].read_text()
-    assert "XMDX X AT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 " in text
+    line = next(line for line in text.splitlines() if line.startswith("XMDX "))
+    width = re.search(r" W=(\S+) ", line)
+    assert width, line
     changed = tmp_path / "level_shifter.spice"
-    changed.write_text(text.replace("XMDX X AT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 ",
-                                    "XMDX X AT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2.01 "))
+    changed.write_text(text.replace(line, line.replace(width[0], f" W={float(width[1]) + 0.01:g} ")))
 
     # Compare in both orders
     for first, second in ((changed, committed), (committed, changed)):

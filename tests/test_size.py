@@ -84,12 +84,6 @@ def test_unknown_variant_fails(tmp_path):
         size.check("cfg/nokit-variant.toml", tmp_path)
 
 
-def test_search_is_not_written_yet(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "siksize", "size", VARIANT], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 2
-    assert "siksize:command:size" in result.stderr
-
-
 @pytest.mark.parametrize("predicted, simulated, expected", [(1.2, 1.0, 20.0), (0.8, 1.0, -20.0), (2.0, 1.0, 100.0)])
 def test_difference_is_against_the_simulation(predicted, simulated, expected):
     assert size.difference(predicted, simulated) == pytest.approx(expected)

@@ -4,7 +4,7 @@ The level shifter passes the input A from the 1.8 V domain (VDD, 1.62 to 1.98 V)
 
 When A rises, AB falls and AT rises, and MDX pulls X down against MLX, which stays fully on until XB rises. Y then rises through MOP. When A falls, AB rises and MDXB pulls XB down against MLXB, MLX then pulls X up, and Y falls through MON. Each edge therefore depends on a pull-down that must win against a load that is fully on when the edge starts.
 
-This page gives the first sizing of the level shifter groups in `designs/encoder-5v/sizing.toml` and the estimates behind it. Unless a section names another command, every figure comes from `.venv/bin/python doc/hand/shifter_figures.py`, run from the top of the checkout. The script reads the device sizes from `designs/encoder-5v/netlists/level_shifter.spice`, runs small op and ac decks on the kit's continuous models through the project's deck runner, and runs the delay and static testbenches on the schematic. It runs four simulations at once, takes about half a minute, writes its run folders under `build/shifter_figures/`, and exits non-zero when the hand estimate and the schematic disagree (see Comparison).
+This page gives the hand-equation start of the level shifter groups and the estimates behind it. The start is kept in `designs/encoder-5v/hand-start.toml`, and `siksize size` begins its search there. The sizing that the search chose, which `designs/encoder-5v/sizing.toml` holds since commit dc12250, is given in Searched sizing. Where the other sections say the committed sizing, netlist or layout, they mean this hand start, which the project held up to commit 668ac7f. Unless a section names another command, every figure comes from `.venv/bin/python doc/hand/shifter_figures.py`, run from the top of the checkout. The script reads the device sizes from `designs/encoder-5v/netlists/level_shifter.spice`, runs small op and ac decks on the kit's continuous models through the project's deck runner, and runs the delay and static testbenches on the schematic. It runs four simulations at once, takes about half a minute, writes its run folders under `build/shifter_figures/`, and exits non-zero when the hand estimate and the schematic disagree (see Comparison). The scripts of this page read the netlist or sizing of the checkout, which hold the searched sizing since commit dc12250, so you must run them on a checkout of commit 668ac7f to reproduce the figures of the hand start.
 
 ## Sizing
 
@@ -16,7 +16,39 @@ This page gives the first sizing of the level shifter groups in `designs/encoder
 | load | MLX, MLXB | 0.42/1.0 | minimum width and twice the shortest length, weak for the contention but still lifts X in 0.35 ns |
 | output_nfet, output_pfet | MON, MOP | 1.0/0.5, 2.0/0.5 | 100 fF in 0.6 to 0.7 ns, the pfet twice as wide so that both edges get the same current (353 and 355 uA at ss, 125 °C, 4.0 V) |
 
-Every device has one unit (m = 1). The calculation below finds no reason to change this sizing.
+Every device has one unit (m = 1). This is the hand-equation start in `designs/encoder-5v/hand-start.toml`, the first trial of `siksize size`. The calculation below finds no reason to change it to meet the limits, and the search changes it to save area.
+
+## Searched sizing
+
+`siksize size cfg/encoder-5v.toml` (seed 15, 24 trials of each cell) began at the hand start and chose this sizing, which passed Verify in its first round (Sizing search, section Result for encoder-5v). Commit dc12250 holds it in `designs/encoder-5v/sizing.toml` and in the netlist.
+
+| Group | Devices | Hand start W/L (um) | Searched W/L (um) |
+|---|---|---|---|
+| complement_nfet, complement_pfet | MNC, MPC | 0.42/0.15, 0.84/0.15 | 0.80/0.15, 0.99/0.15 |
+| true_nfet, true_pfet | MNT, MPT | 0.42/0.15, 0.84/0.15 | 0.75/0.15, 1.53/0.15 |
+| pulldown | MDX, MDXB | 2.0/0.5 | 2.59/0.53 |
+| load | MLX, MLXB | 0.42/1.0 | 0.67/0.57 |
+| output_nfet, output_pfet | MON, MOP | 1.0/0.5, 2.0/0.5 | 1.02/0.5, 0.76/0.5 |
+
+The drawn cell shrinks from 74.6 um² to 55.4 um² (4.15 × 13.36 um). The search minimizes the drawn area plus a weighted static current, and it stopped where its contention screen binds. Every delay and static row stays far inside its limit (see the table below), so the screen is the only constraint near its bound. The search shortened and widened the loads and narrowed the output pfet, and the stronger loads work against the pull-downs. At the trip point, with the pull-down weakened and the load strengthened by 3 sigma of their thresholds, the contention ratio at the weakest condition (fs, −40 °C, 1.62 V, 5.0 V) falls from 3.32 at the hand start to 1.60, just above the search's floor of 1.5.
+
+At that condition the ratio at VDDIO/2 of the Contention section is no longer above 1. `siksize.equations.contention` gives 0.87 without a threshold shift and 0.82 with the 3 sigma shift, against 1.84 and 1.72 at the hand start. The pulled node therefore stops near its balance level (3.1 V in the equations) until the opposite load lifts the other node, as described in Fault shifter_pulldown_min_width, and the edge completes because the ratio at the trip point stays above 1. The equations put that stall at 0.07 ns without the wiring of X. Their ratio was 15 % above an op run at the hand start (see Narrow devices), and no op run of the searched pair was made. The equations miss the schematic delays most at this condition (rise −20.8 %, fall −26.5 %), and extraction lengthens the fall most here (level shifter results).
+
+The check that `siksize size cfg/encoder-5v.toml` ran after Verify predicted every row of the searched sizing with the hand equations, simulated it on the schematic, and wrote both to `designs/encoder-5v/predictions.csv`. Its schematic runs print signoff's figures, nominal at the 40 conditions and with 40 samples at each of the twelve conditions of the mismatch rows.
+
+| Row | Equations, worst | Where | Schematic, worst | Where | Difference |
+|---|---|---|---|---|---|
+| shifter_rise | 1.864 ns | ss, 125 °C, 1.62 V, 4.0 V | 2.037 ns | the same | −8.5 % |
+| shifter_fall | 1.118 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.226 ns | ss, −40 °C, 1.62 V, 5.0 V | −8.8 % |
+| shifter_skew | 0.745 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.826 ns | the same | −9.8 % |
+| shifter_static_low | 0.2094 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.2983 uA | the same | −29.8 % |
+| shifter_static_high | 0.1368 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.2185 uA | the same | −37.4 % |
+| shifter_rise_mismatch | 1.908 ns | ss, 125 °C, 1.62 V, 4.0 V | 2.123 ns | the same, sample 15 | −10.1 % |
+| shifter_fall_mismatch | 1.140 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.272 ns | fs, −40 °C, 1.62 V, 5.0 V, sample 25 | −10.4 % |
+| shifter_skew_mismatch | 0.795 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.921 ns | the same, sample 15 | −13.7 % |
+| area | 79.15 um² | area equation | 55.44 um² | drawn cell | +42.8 % |
+
+Both the equations and the schematic find the rise slower than the fall at all 40 conditions, because MOP is now narrower than MON. The static rows are 30 % and 37 % low, for the reason given in Narrow devices. The leakage flows through the off 0.99 and 1.53 um pfets of the input inverters, and the tables are swept 5 um wide. Both misses stand as `siksize:prediction:shifter_static_low` and `siksize:prediction:shifter_static_high` in `signoff/pending`. The area equation is 43 % high, as in Area. The figures after extraction are in the level shifter results.
 
 ## Kit corners
 
@@ -221,7 +253,41 @@ The mismatch rows run at ss and fs at −40 °C and 1.62 V, where the fault's ed
 
 ### After extraction
 
-The sign-off run on commit 76f22a6 applied the fault to the layout and caught it with the `shifter_fall` row. The fall misses 15 ns at 10 of the 40 conditions: it never arrives at the five conditions named above, and it takes 15.3 to 22.7 ns at five more, all at 1.62 V. Two of those five are the conditions that this page predicted to fail and the schematic passed (ff, −40 °C, 5.0 V with 22.7 ns and fs, 125 °C, 5.0 V with 20.3 ns). The other three (ss, 125 °C, 5.0 V, tt, −40 °C, 4.0 V and sf, −40 °C, 5.0 V) were predicted to pass. The level shifter results (section Pull-down fault) list each condition. The committed pull-downs keep a ratio of 1.61 at the weakest condition, so they can lose 38 % of their current before X stops above VDDIO/2 there.
+The sign-off run on commit 76f22a6 applied the fault to the layout and caught it with the `shifter_fall` row. The fall misses 15 ns at 10 of the 40 conditions: it never arrives at the five conditions named above, and it takes 15.3 to 22.7 ns at five more, all at 1.62 V. Two of those five are the conditions that this page predicted to fail and the schematic passed (ff, −40 °C, 5.0 V with 22.7 ns and fs, 125 °C, 5.0 V with 20.3 ns). The other three (ss, 125 °C, 5.0 V, tt, −40 °C, 4.0 V and sf, −40 °C, 5.0 V) were predicted to pass. That run's conditions are not listed any more, because the level shifter results now give the fault's run on the searched sizing (section Pull-down fault), where the fall misses at 36 of 40 conditions. The hand-start pull-downs keep a ratio of 1.61 at the weakest condition, so they can lose 38 % of their current before X stops above VDDIO/2 there.
+
+## Fault best_corner_sizing
+
+The fault's patch makes the worst-value function return the best condition of a row, which is the least value of a row with a maximum and the largest of a row with a minimum. The search's screens take their worst through the same function, so the contention screen also judges its best condition. The fault's build re-sizes only the level shifter from the hand start with eight trials and no Verify, and then redraws it. It is meant to be caught by `shifter_fall`.
+
+### Prediction
+
+By the hand figures the fault fails by nothing, and it is expected to survive. To be caught, the search must choose a candidate that meets every row and the contention floor at their best conditions and misses a row at its worst. The eight trials are the hand start and seven random ones, because the sampler draws its first 10 trials at random.
+
+On the schematic, every shifter row is 3.4 to 13 times inside its limit at both the hand start and the searched sizing (see Schematic results and Searched sizing). The spread between a delay row's best and worst conditions is far smaller than that margin. At the searched sizing, the rise spans 1.07 to 2.04 ns and the fall 0.75 to 1.23 ns on the schematic. A delay row is missed only where the contention is lost, as in Fault shifter_pulldown_min_width. The static rows leak through the off 1.8 V pfets, whose widths the search's bounds stop at 1.68 um. That is 10 % wider than the searched MPT, which leaks 0.298 uA, so no candidate is expected to reach 1 uA.
+
+The contention decides the fault. With the 3 sigma shift, `siksize.equations.contention` gives a trip ratio 3.9 to 4.2 times higher at the best condition (ff, 125 °C, 1.98 V, 4.0 V) than at the worst (fs, −40 °C, 1.62 V, 5.0 V) at the 40 conditions of each of these sizings:
+
+| Sizing | Best condition | Worst condition |
+|---|---|---|
+| hand start | 13.90 | 3.32 |
+| searched | 6.25 | 1.60 |
+| trial 2 of the fault's search | 9.29 | 2.40 |
+
+A candidate that the patched screen passes, with at least 1.5 at its best condition, loses its contention at the worst condition only if its best ratio lies between 1.5 and about 4. Weaker candidates are refused even by the patched screen. The 0.42 um pull-downs of Fault shifter_pulldown_min_width, with the searched loads, give at most 0.98. The hand start lies far above the band, and a random trial lands in it only by chance.
+
+### First application
+
+The whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250 applied the fault. Its search took 177 s on two workers. The hand start (trial 0) drew 74.6 um², trial 1 61.4 um² and trial 2 60.8 um², and no later trial beat it. The search chose trial 2:
+
+| Group | W/L (um) |
+|---|---|
+| pulldown | 3.31/0.6 |
+| load | 0.51/0.57 |
+| output_nfet, output_pfet | 0.48/0.5, 1.13/0.5 |
+| complement_nfet, complement_pfet | 0.81/0.15, 0.75/0.15 |
+| true_nfet, true_pfet | 0.72/0.15, 1.51/0.15 |
+
+The build log gives its contention constraint as −5.193, which is a trip ratio of 9.29 at the best condition against the floor of 1.5. At the worst condition the ratio is still 2.40, so the candidate holds its contention everywhere. The redrawn cell is 4.21 × 14.44 um (60.8 um²). After extraction its fall was at most 2.51 ns (ss, 125 °C, 1.62 V, 4.0 V) against 15 ns, so `shifter_fall` passed at all 40 conditions and the fault survived, as the prediction expects. The prediction was written after this first application, so it is not blind. The run's verdict is `SIGNOFF OPEN`, and the fault stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`.
 
 ## Schematic results
 

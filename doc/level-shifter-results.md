@@ -1,45 +1,82 @@
 # Level shifter results
 
-These are the figures of the level shifter after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit 76f22a6, whose verdict was `SIGNOFF PASS`. `signoff` extracts the GDS with Magic (wiring capacitance only, its default) and runs the delay and static testbenches on that netlist at the five process corners, −40 and 125 °C, VDD of 1.62 and 1.98 V and VDDIO of 4.0 and 5.0 V. The three mismatch rows add 40 fixed-seed samples at ss, sf and fs, −40 and 125 °C, VDD 1.62 V and both VDDIO values. The schematic column comes from the level shifter hand calculation (section Schematic results), which ran the same testbenches on the schematic netlist.
+These are the figures of the searched level shifter after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250. The sizing is the one that `siksize size cfg/encoder-5v.toml` chose with seed 15 and 24 trials of each cell, and it passed Verify in the first round (Sizing search, section Result for encoder-5v). The run's verdict was `SIGNOFF OPEN`. Every shifter row met its limit and every other check passed, but the `best_corner_sizing` fault survives (see Best-corner sizing fault), and it stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`.
+
+`signoff` extracts the GDS with Magic (wiring capacitance only, its default) and runs the delay and static testbenches on that netlist at the five process corners, −40 and 125 °C, VDD of 1.62 and 1.98 V and VDDIO of 4.0 and 5.0 V. The three mismatch rows add 40 fixed-seed samples at ss, sf and fs, −40 and 125 °C, VDD 1.62 V and both VDDIO values. The schematic column is the worst simulated figure of each row in `designs/encoder-5v/predictions.csv`, which the check after Verify wrote. Its runs are siksize's runs of the same testbenches on the schematic netlist, which print signoff's figures, at the 40 nominal conditions and with 40 samples at each of the twelve mismatch conditions.
 
 | Row | Limit | After extraction | Where | Schematic |
 |---|---|---|---|---|
-| shifter_rise | at most 15 ns | 1.52 ns | ss, 125 °C, 1.62 V, 5.0 V | 1.15 ns |
-| shifter_fall | at most 15 ns | 2.40 ns | ss, 125 °C, 1.62 V, 4.0 V | 1.55 ns |
-| shifter_skew | at most 6 ns | 0.96 ns | ss, 125 °C, 1.98 V, 4.0 V | 0.50 ns |
-| shifter_static_low | at most 1 uA | 0.147 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.147 uA |
-| shifter_static_high | at most 1 uA | 0.149 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.149 uA |
-| shifter_rise_mismatch | at most 15 ns | 1.65 ns | ss, 125 °C, 1.62 V, 5.0 V, sample 23 | 1.28 ns at ss, 125 °C, 1.62 V, 4.0 V only |
-| shifter_fall_mismatch | at most 15 ns | 2.44 ns | ss, 125 °C, 1.62 V, 4.0 V, sample 34 | 1.60 ns at the same condition only |
-| shifter_skew_mismatch | at most 6 ns | 0.98 ns | ss, 125 °C, 1.62 V, 4.0 V, sample 10 | |
+| shifter_rise | at most 15 ns | 2.39 ns | ss, 125 °C, 1.62 V, 4.0 V | 2.04 ns |
+| shifter_fall | at most 15 ns | 1.84 ns | fs, −40 °C, 1.62 V, 5.0 V | 1.23 ns at ss, −40 °C, 1.62 V, 5.0 V |
+| shifter_skew | at most 6 ns | 0.69 ns | ss, 125 °C, 1.62 V, 4.0 V | 0.83 ns |
+| shifter_static_low | at most 1 uA | 0.2984 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.2983 uA |
+| shifter_static_high | at most 1 uA | 0.2186 uA | ff, 125 °C, 1.98 V, 5.0 V | 0.2185 uA |
+| shifter_rise_mismatch | at most 15 ns | 2.43 ns | ss, 125 °C, 1.62 V, 4.0 V, sample 34 | 2.12 ns at the same condition, sample 15 |
+| shifter_fall_mismatch | at most 15 ns | 1.98 ns | fs, −40 °C, 1.62 V, 5.0 V, sample 34 | 1.27 ns at the same condition, sample 25 |
+| shifter_skew_mismatch | at most 6 ns | 0.75 ns | ss, 125 °C, 1.62 V, 4.0 V, sample 33 | 0.92 ns at the same condition, sample 15 |
 
-The cell measures 5.56 by 13.41 um (74.6 um²). It passes the kit's KLayout DRC deck and Magic's full rules, matches the schematic in LVS (10 devices and 5 ports), and carries 17.6 fF of extracted wiring capacitance.
+The cell measures 4.15 by 13.36 um (55.4 um²), against 74.6 um² for the hand start. It passes the kit's KLayout DRC deck and Magic's full rules, matches the schematic in LVS (10 devices and 5 ports), and carries 15.6 fF of extracted wiring capacitance.
 
-Every row holds with a wide margin. The slowest edge is the fall, at 16 % of its limit, and the static current is under a sixth of its limit. Extraction lengthens the fall by 55 % at its slowest condition. The fall charges X through the weak 0.42/1 um load, and X gains 4.3 fF of wiring to the supplies, to Y and to the other nodes, besides the drain junctions that the schematic has none of. The wiring alone adds two thirds to the 6.3 fF that the hand calculation gives X on the schematic. The leakage is the same on both netlists, because it flows through the off 1.8 V pfet of an input inverter, which the wiring does not change.
+Every row holds with a wide margin. The slowest edge is now the rise, at 16 % of its limit, and the static current is under a third of its limit. The search narrowed the output pfet from 2.0 to 0.76 um, so Y rises more slowly than it falls, and the rise is the slower edge at all 40 conditions on both netlists. Condition by condition, extraction lengthens the fall by 30 to 53 % and the rise by 10 to 43 %. Both grow most at fs, −40 °C, 1.62 V, 5.0 V, the weakest contention, where the search's contention screen binds. X gains 3.4 fF of wiring and XB 2.9 fF, besides the drain junctions that the schematic has none of. Because the fall grows more than the rise, the skew is smaller after extraction than on the schematic. The leakage is the same on both netlists, because it flows through the off 1.8 V pfet of an input inverter, which the wiring does not change. It has grown from 0.147 and 0.149 uA at the hand start, because the search widened those pfets to 1.53 um (MPT, off with A low) and 0.99 um (MPC, off with A high) from 0.84 um.
+
+At the hand start, the whole run on commit 76f22a6 gave 1.52 ns for the rise and 2.40 ns for the fall after extraction.
+
+## Wire resistance
+
+The shifter signs off with wire resistance as well (`parasitics = "rc"` on its `[[cell]]` in `signoff/encoder-5v.toml`), because resistance moved some of its worst figures by more than 2 %. The figures above come from the run with wiring capacitance only. A run with resistance on both cells, `signoff run signoff/encoder-5v.toml --only drc,lvs,pex,spec` on a copy of commit dc12250's tree, gave these worst figures:
+
+| Row | Capacitance only | With resistance | Change |
+|---|---|---|---|
+| shifter_rise | 2.388 ns | 2.468 ns | +3.3 % |
+| shifter_fall | 1.838 ns | 1.873 ns | +1.9 % |
+| shifter_skew | 0.690 ns | 0.728 ns | +5.4 % |
+| shifter_static_low | 0.2984 uA | 0.2980 uA | −0.1 % |
+| shifter_static_high | 0.2186 uA | 0.2183 uA | −0.1 % |
+| shifter_rise_mismatch | 2.430 ns | 2.510 ns | +3.3 % |
+| shifter_fall_mismatch | 1.984 ns | 1.982 ns | −0.1 % |
+| shifter_skew_mismatch | 0.748 ns | 0.783 ns | +4.7 % |
+
+Every figure kept its condition. The delay rows remain at least six times inside their limits, and the static rows more than three times.
 
 ## Layout
 
-The cell is built from rows between three tap rails. At the bottom, an n tap ties the 1.8 V well (VDD) under the row of 1.8 V pfets. The 1.8 V nfets sit above them and face a substrate tap (VSS) in the middle of the cell. Above that tap lie the 5 V nfets (the pull-downs and the output nfet) and the 5 V pfets (the loads and the output pfet), under a well tap (VDDIO) at the top. One thick-oxide marker covers the 5 V rows and the VDDIO tap across the whole width of the cell, and its lower edge runs in the channel between the substrate tap and the 5 V nfets, so it crosses no device. The two wells are 7.4 um apart, against 2.0 um that the kit needs between a 5 V well and a 1.8 V well. The 5 V well reaches the sides of the cell, and the cell is widened so that it encloses the 5 V p diffusion by 0.33 um, and so that the thick-oxide marker of the 0.42/1 um load, which the kit's generator draws 0.6 um past its diffusion, stays inside the cell.
+The cell is built from rows between three tap rails. At the bottom, an n tap ties the 1.8 V well (VDD) under the row of 1.8 V pfets. The 1.8 V nfets sit above them and face a substrate tap (VSS) in the middle of the cell. Above that tap lie the 5 V nfets (the pull-downs and the output nfet) and the 5 V pfets (the loads and the output pfet), under a well tap (VDDIO) at the top. One thick-oxide marker covers the 5 V rows and the VDDIO tap across the whole width of the cell, and its lower edge runs in the channel between the substrate tap and the 5 V nfets, so it crosses no device. The two wells are 7.94 um apart, against 2.0 um that the kit needs between a 5 V well and a 1.8 V well.
+
+The 5 V well reaches the sides of the cell, and the cell is widened so that it encloses the 5 V p diffusion by 0.33 um. The row of the loads and the output pfet is the widest, with 3.49 um of diffusion, so it sets the cell's width of 4.15 um. The pull-down row has 3.41 um and each 1.8 V row 1.73 um. The thick-oxide markers that the kit's generator draws around the searched 5 V devices reach 0.185 um past their diffusion, which stays inside the 0.33 um margin. These dimensions were read from the GDS that the run checked.
 
 ## Pull-down fault
 
-The `shifter_pulldown_min_width` fault draws both pull-downs at the kit's least width of 0.42 um in both views. It is caught by the `shifter_fall` row in the same sign-off run. After extraction the fall misses 15 ns at 10 of the 40 conditions, every one at VDD 1.62 V.
+The `shifter_pulldown_min_width` fault draws both pull-downs at the kit's least width of 0.42 um in both views. At the searched sizing they are 0.42/0.53 um against loads of 0.67/0.57 um, and the fault's cell is 4.15 by 11.79 um. The `shifter_fall` row catches it in the same sign-off run. After extraction the fall misses 15 ns at 36 of the 40 conditions. It never arrives within the 100 ns window at 30 of them, which are all 20 conditions at −40 °C, the nine at 125 °C and 1.62 V other than ff at 4.0 V, and ss, 125 °C, 1.98 V, 5.0 V. The rise, which the same runs print, never arrives at those 30 either. The other ten conditions, all at 125 °C, give these falls.
 
-| Condition | Fall after extraction | Fall on the schematic |
+| Condition (125 °C) | Fall after extraction | Row |
 |---|---|---|
-| tt, −40 °C, 5.0 V | never arrives (100 ns) | never arrives |
-| ss, −40 °C, 4.0 V | never arrives | never arrives |
-| ss, −40 °C, 5.0 V | never arrives | never arrives |
-| fs, −40 °C, 4.0 V | never arrives | never arrives |
-| fs, −40 °C, 5.0 V | never arrives | never arrives |
-| ff, −40 °C, 5.0 V | 22.7 ns | 11.1 ns |
-| fs, 125 °C, 5.0 V | 20.3 ns | 10.8 ns |
-| ss, 125 °C, 5.0 V | 18.2 ns | 9.6 ns |
-| tt, −40 °C, 4.0 V | 15.4 ns | 7.0 ns |
-| sf, −40 °C, 5.0 V | 15.3 ns | 7.5 ns |
+| ff, 1.62 V, 4.0 V | 85.0 ns | missed |
+| ss, 1.98 V, 4.0 V | 71.3 ns | missed |
+| fs, 1.98 V, 5.0 V | 68.6 ns | missed |
+| tt, 1.98 V, 5.0 V | 55.6 ns | missed |
+| sf, 1.98 V, 5.0 V | 35.6 ns | missed |
+| fs, 1.98 V, 4.0 V | 24.4 ns | missed |
+| tt, 1.98 V, 4.0 V | 14.8 ns | met |
+| ff, 1.98 V, 5.0 V | 13.5 ns | met |
+| sf, 1.98 V, 4.0 V | 7.48 ns | met |
+| ff, 1.98 V, 4.0 V | 5.32 ns | met |
 
-The figures after extraction are read from the fault's own run logs under `build/signoff/encoder-5v/faults/shifter_pulldown_min_width/run/`. The hand calculation predicted that the fall row fails first, that the fall never arrives at the five conditions at −40 °C that the table lists first, and that the fall also fails at ff, −40 °C, 5.0 V and fs, 125 °C, 5.0 V. On the schematic those two passed, and after extraction they fail, because the wiring on X and XB lengthens every stall. The last three rows of the table were not predicted to fail. The committed pull-downs, 2.0 um wide, keep a current ratio of 1.61 over the load at the weakest condition (fs, −40 °C, 1.62 V, 5.0 V).
+The figures are read from the fault's own run logs under `build/signoff/encoder-5v/faults/shifter_pulldown_min_width/run/`, one delay run per condition. The fault was not run on the schematic at the searched sizing, so the table has no schematic column. At the hand start the same fault missed at 10 of the 40 conditions (run on commit 76f22a6, level shifter hand calculation, section Fault shifter_pulldown_min_width). It fails far more widely now because the searched loads are shorter and wider. The hand equations give them 2.6 times the current of the hand start's loads at the contention bias (211 against 81 uA at fs, −40 °C, 1.62 V, 5.0 V), so a 0.42 um pull-down loses the contention almost everywhere. The searched pull-downs, 2.59/0.53 um, keep a contention ratio of 1.60 at the trip point with a 3 sigma threshold shift at the weakest condition (fs, −40 °C, 1.62 V, 5.0 V).
+
+## Best-corner sizing fault
+
+The `best_corner_sizing` fault makes the worst-value function take the best condition of every row. Its build re-sizes only the level shifter from the hand start with eight trials and no Verify, then redraws it. The search chose trial 2 (60.8 um², 4.21 by 14.44 um) with these sizes:
+
+| Group | W/L (um) |
+|---|---|
+| pulldown | 3.31/0.6 |
+| load | 0.51/0.57 |
+| output_nfet, output_pfet | 0.48/0.5, 1.13/0.5 |
+| complement_nfet, complement_pfet | 0.81/0.15, 0.75/0.15 |
+| true_nfet, true_pfet | 0.72/0.15, 1.51/0.15 |
+
+Its least contention ratio at the trip point with a 3 sigma shift is 2.40 at the worst condition (fs, −40 °C, 1.62 V, 5.0 V), above the search's floor of 1.5. After extraction its fall was at most 2.51 ns (ss, 125 °C, 1.62 V, 4.0 V) against 15 ns, so `shifter_fall` passed at all 40 conditions and the fault survives. To be caught, the search must choose a candidate that meets every row and the contention floor at their best conditions and misses a row at its worst. The shifter rows keep 3 to 13 times their margin at the hand start and at the searched sizing, and a delay row is missed only where the contention is lost. Such a candidate therefore lies in a narrow band of contention ratios (level shifter hand calculation, section Fault best_corner_sizing), which the hand start and seven random trials did not reach.
 
 ## Simulation cost
 
-In the run on commit 76f22a6 on this 8-core machine, the spec check took 163 s for all rows of both cells, and the faults check took 420 s for the four faults, of which the shifter fault simulates only the 40 conditions of the `shifter_fall` row.
+In the run on commit dc12250 on this 8-core machine, the spec check took 240 s for all rows of both cells, and the faults check took 1247 s for the five faults. The faults ran side by side, each of their spec runs on one core. Of the faults check, the `latch_nfet_half_width` fault's 800 decision runs took 1181 s. The `best_corner_sizing` fault's eight-trial search took 177 s on two workers, and its spec run took 37 s. The `shifter_pulldown_min_width` fault simulates only the 40 conditions of the `shifter_fall` row, in 33 s. The whole run took 24 min 51 s of wall time and 53 min 39 s of user CPU. Another sign-off run of the project shared the machine during the last nine minutes of the faults check, so that check would be shorter on an idle machine.

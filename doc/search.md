@@ -58,7 +58,7 @@ Each guard band is the extracted worst figure of its row kind over the schematic
 | skew | 2.204 |
 | static | 1.001 |
 
-Such a ratio holds only near the design that it was measured on, so the shifter also carries the contention screen, and Verify judges the result.
+Such a ratio holds only near the design that it was measured on, so the shifter also carries the contention screen, and Verify judges the result. The ratios come from the extraction of wiring capacitance alone. The level shifter has signed off with wire resistance as well since this search (see the level shifter results), which moved its worst rise by 3.3 % and its worst skew by 5.4 %, so the next search of the shifter should take its ratios from a run with `parasitics = "rc"`.
 
 ## Verify
 
@@ -68,20 +68,20 @@ A missed decision row raises the margin factor by its step. A missed resolve, su
 
 ## Result for encoder-5v
 
-The search on commit 1d2c6b0's parent tree (seed 15, 24 trials of each cell) passed Verify in its first round.
+`siksize size cfg/encoder-5v.toml` (seed 15, 24 trials of each cell) passed Verify in its first round. It ran on the tree that became commit dc12250. The committed code differs from the code that ran only in the trials file that it now writes to `build/size/encoder-5v/trials.csv`, in the number format of the sizing file, and in the screens taking their worst through the rows' worst-value function, none of which changes a figure.
 
 | Cell | Area | Trials simulated | Trials screened out | Chosen |
 |---|---|---|---|---|
 | sense latch | 245.3 um2 | 23 | 1 (offset) | the hand start, trial 0 |
 | level shifter | 55.4 um2, from 74.6 um2 | 19 | 5 (contention) | trial 21 |
 
-No latch trial beat the hand start. The latch's bounding box is set by its seven rows and by the clock row's width, so the pair and foot sizes that the bounds allow move its area little, while smaller pair pfets raise the offset. The shifter's winner sits at its contention screen (ratio 1.60 against the floor of 1.5), as the design review expected of an area search.
+No latch trial beat the hand start. The latch has nine rows, six of them matched, and is 10.93 um wide at the hand start and with most groups at either bound (`test_hand_start_and_every_bound_can_be_drawn` prints each size). The pair and foot sizes that the bounds allow therefore move its area little, while smaller pair pfets raise the offset. The shifter's winner sits at its contention screen (ratio 1.60 against the floor of 1.5), as the design review expected of an area search.
 
 Verify on the winner gave every binding row met, with the worst bisected offset +3.50 % at ff, −40 °C, 1.98 V, sample 2, against the 8 % input.
 
 ## Cost
 
-The run above (wall time on 8 cores, with the gm/ID tables already in the cache) took 715 s from start to a written sizing:
+The run above, on this 8-core machine with the gm/ID tables already in the cache and 8 workers, took 715 s of wall time from start to a written sizing, and 17 min 34 s with the check that follows. The whole command used 106 min of CPU (user and system time of all its processes, from the shell's `time`).
 
 | Stage | Runs | Wall time |
 |---|---|---|

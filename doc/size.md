@@ -5,7 +5,7 @@
     siksize size cfg/encoder-5v.toml --check
     siksize size encoder-5v --check --workers 6
 
-The command reads the sizing in `designs/encoder-5v/sizing.toml` and the limits in `signoff/encoder-5v.limits.toml`, the file that signoff includes, so the predicted rows are the signed-off rows. It prints one line per row and writes `designs/encoder-5v/predictions.csv`. The search itself, `siksize size cfg/encoder-5v.toml` without `--check`, is not written yet.
+The command reads the sizing in `designs/encoder-5v/sizing.toml` and the limits in `signoff/encoder-5v.limits.toml`, the file that signoff includes, so the predicted rows are the signed-off rows. It prints one line per row and writes `designs/encoder-5v/predictions.csv`. The search, `siksize size cfg/encoder-5v.toml` without `--check`, runs this check on the sizing that it writes (see the Sizing search document).
 
 ## Rows and conditions
 
