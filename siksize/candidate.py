@@ -77,12 +77,21 @@ def nominal_conditions(rows, bench):
 
 
 def wire_capacitance(text, net):
-    """The extracted wiring capacitance on a net in F, from the Cw lines of an extracted netlist."""
+    """The extracted wiring capacitance on a net in F, from the Cw lines of an extracted netlist.
+
+    With wire resistance a net is split into pieces named NET__*, and a capacitor between two pieces of the
+    same net loads nothing, so it is left out.
+    """
+    def on_net(node):
+        node = node.lower()
+        return node == net.lower() or node.startswith(net.lower() + "__")
+
     total, found = 0.0, False
     for line in text.splitlines():
         words = line.split()
         if len(words) == 4 and words[0].lower().startswith("cw"):
-            if net.lower() in (words[1].lower(), words[2].lower()):
+            ends = [on_net(words[1]), on_net(words[2])]
+            if any(ends) and not all(ends):
                 total += float(words[3])
                 found = True
     if not found:

@@ -463,3 +463,59 @@ def test_missed_row_without_a_guard_is_reported():
     verdict = verify.Verdict(Path("."), {}, {"latch_hold": 0.0}, {}, missed=["latch_hold"])
     size.raise_guards(verdict, {}, ROWS, settings(), lines.append)
     assert any("no guard band of the search bears on it" in line for line in lines)
+
+
+# The decision screen against the decision bench
+
+def test_screen_at_8pct_prints_what_the_decision_bench_prints(tmp_path):
+    from siksize import netlist, spice
+
+    condition = ROWS[0].conditions[0].nominal
+    cell = netlist.write("sense_latch", {"sense_latch": start("sense_latch")}, tmp_path / "sense_latch.spice")
+    screen = screen_deck(ROOT / "benches" / "sense_latch_decision.sp", 0.08, tmp_path / "screen" / "screen.sp")
+    runs = [spice.BenchRun(ROOT / "benches" / "sense_latch_decision.sp", cell, tmp_path / "bench", condition),
+            spice.BenchRun(screen, cell, tmp_path / "screen" / "run", condition, expect=("correct_8pct", "resolve_ns"))]
+    (bench, failed), (screened, failed_too) = spice.run_all(runs, 2, label="decision and screen")
+    assert failed is None and failed_too is None
+    print(f"at {condition.where}: bench {bench['resolve_ns']} ns, screen {screened['resolve_ns']} ns")
+    assert screened["correct_8pct"] == bench["correct_8pct"] == 1
+    assert screened["resolve_ns"] == pytest.approx(bench["resolve_ns"], rel=1e-6)
+
+
+# A latch whose decision row keeps missing after extraction
+
+def latch_stand_in(cell, number, params, sizing):
+    candidate = Candidate(cell, number, params, sizing)
+    pair = sizing["pair_nfet"]
+    candidate.area = 200 + 20 * pair["w"] * pair["l"]
+    candidate.screen = {"total_pct": 4.0 / (pair["w"] * pair["l"]) ** 0.5, "margin_2pct_sigma": 1.0,
+                        "offset_pct": {}}
+    candidate.results = {"decision": {}, "power": {}}
+    for row in search.binding_rows(ROWS, cell):
+        for condition in row.conditions:
+            if row.bench == "decision":
+                candidate.results["decision"][condition.nominal] = {"correct_8pct": 1.0, "resolve_ns": 15.0}
+            else:
+                candidate.results["power"][condition.nominal] = {"supply_ua": 1.5, "held": 1.0}
+    candidate.factor = 10.0
+    return candidate
+
+
+def test_search_whose_margin_rounds_run_out_fails(monkeypatch, tmp_path):
+    def decision_missed(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+        return verify.Verdict(Path(folder), {}, {"latch_decision_8pct": 0.0}, {"latch_decision_8pct": "0 pass"},
+                              missed=["latch_decision_8pct"])
+
+    monkeypatch.setattr(verify, "verify", decision_missed)
+    lines = []
+    with pytest.raises(SizeError, match="ran out of its 3 rounds"):
+        size.run_search(VARIANT, scratch_project(tmp_path), workers=1, progress=lines.append, cells=["sense_latch"],
+                        trials=3, evaluate=latch_stand_in)
+    raised = [line for line in lines if "margin factor rises to" in line]
+    assert [line.split("rises to ")[1] for line in raised] == ["1.75", "2", "2.25"]
+
+
+def test_wire_capacitance_sums_the_pieces_of_a_net_with_wire_resistance():
+    text = (CASES / "x_wiring_rc.spice").read_text()
+    # Cw0, Cw2 and Cw4 touch a piece of x; Cw1 lies on xb alone and Cw3 joins two pieces of x
+    assert wire_capacitance(text, "x") == pytest.approx(1.3957e-16 + 2.0e-16 + 3.0e-17, rel=1e-12)

@@ -1,6 +1,6 @@
 # Level shifter results
 
-These are the figures of the searched level shifter after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250. The sizing is the one that `siksize size cfg/encoder-5v.toml` chose with seed 15 and 24 trials of each cell, and it passed Verify in the first round (Sizing search, section Result for encoder-5v). The run's verdict was `SIGNOFF OPEN`. Every shifter row met its limit and every other check passed, but the `best_corner_sizing` fault survives (see Best-corner sizing fault), and it stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`.
+These are the figures of the searched level shifter after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250. The sizing is the one that `siksize size cfg/encoder-5v.toml` chose with seed 15 and 24 trials of each cell, and it passed Verify in the first round (Sizing search, section Result for encoder-5v). The run's verdict was `SIGNOFF OPEN`. Every shifter row met its limit and every other check passed, but the `best_corner_sizing` fault survives (see Best-corner sizing fault), and it stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. From commit cf8d2ab on, the shifter signs off with wire resistance as well, and the section Wire resistance gives those figures.
 
 `signoff` extracts the GDS with Magic (wiring capacitance only, its default) and runs the delay and static testbenches on that netlist at the five process corners, −40 and 125 °C, VDD of 1.62 and 1.98 V and VDDIO of 4.0 and 5.0 V. The three mismatch rows add 40 fixed-seed samples at ss, sf and fs, −40 and 125 °C, VDD 1.62 V and both VDDIO values. The schematic column is the worst simulated figure of each row in `designs/encoder-5v/predictions.csv`, which the check after Verify wrote. Its runs are siksize's runs of the same testbenches on the schematic netlist, which print signoff's figures, at the 40 nominal conditions and with 40 samples at each of the twelve mismatch conditions.
 
