@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners, kit, lut
-from .draw.devices import CELLS, SizingError, devices
+from .draw.devices import CELLS
 
 # Groups whose two devices are placed as common-centroid rows, searched by k with m = 2k
 MATCHED = {"sense_latch": ("pair_nfet", "pair_pfet", "precharge")}
@@ -259,13 +259,6 @@ def corner_sizings(bounds, start):
                 table["m"] = 2 * bound.k[index]
             found.append((f"{bound.name} at its {end} bound", sizing))
     return found
-
-
-def check_devices(cell, sizing):
-    try:
-        return devices(cell, {cell: sizing})
-    except SizingError as error:
-        raise SearchError(str(error)) from None
 
 
 def load_start(path, cell):

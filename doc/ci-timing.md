@@ -1,21 +1,23 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit c6d02aa, which adds `siksize size --check` and its tests, limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment, and with nothing else running. The clone sat beside the shared lock folder, so the lock check ran. The run exited 0 with SIGNOFF PASS in 47 min 32 s of wall-clock time, with 3,790 s of user and 408 s of system CPU time (`/usr/bin/time -v`).
+CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit 8ce364b, which adds `siksize size` and the `best_corner_sizing` fault and signs the level shifter off with wire resistance. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment, and with nothing else running. The clone sat beside the shared lock folder, so the lock check ran. The run exited 0 in 48 min 19 s of wall-clock time, with 4,205 s of user and 424 s of system CPU time (`/usr/bin/time -v`). Its verdict was SIGNOFF OPEN, because the `best_corner_sizing` fault survives and stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. Every other check passed.
 
-Two more clean clones were timed. A clone of commit f843361 on two cores took 46 min 60 s while a second clone ran on the other six cores beside it, and a clone of commit c6d02aa on all eight cores, alone, took 21 min 52 s. The earlier runs, on commits 76f22a6 and acb970b, were made on an 8-core AMD EPYC machine, which ran the same decks markedly faster. Their figures are kept below for comparison.
+A clone of commit cf8d2ab, timed the same way, exited 0 in 47 min 25 s, but the best-corner fault's build failed there in seconds, because every trial's extraction of X crashed under wire resistance (mended in commit 8ce364b). Its time therefore leaves out that fault's search.
 
 ## This run
 
-| Step | c6d02aa, two cores | c6d02aa, eight cores | Budget on 2 cores |
+| Step | 8ce364b, two cores | c6d02aa, two cores | Budget on 2 cores |
 |---|---|---|---|
 | Tool and PDK checks, system packages, `make venv`, `siksize draw encoder-5v` | about 1 min | about 1 min | 4 min |
-| pytest | 687 s, 400 passed and 5 listed misses | 419 s | 5 min |
-| signoff lock, pex, lvs, drc | 0 s, 2 s, 2 s, 10 s | 0 s, 1 s, 1 s, 11 s | 4 min with lef |
-| signoff spec | 912 s | 220 s | 14 min |
-| signoff faults | 1,188 s, four faults | 622 s | 16 min |
-| Total | 47 min 32 s | 21 min 52 s | under 50 min |
+| pytest | 577 s, 465 passed and 6 listed misses | 687 s | 5 min |
+| signoff lock, pex, lvs, drc | 0 s, 4 s, 2 s, 12 s | 0 s, 2 s, 2 s, 10 s | 4 min with lef |
+| signoff spec | 1,012 s | 912 s | 14 min |
+| signoff faults | 1,247 s, five faults | 1,188 s, four faults | 24 min |
+| Total | 48 min 19 s | 47 min 32 s | under 50 min |
 
-pytest now takes 11 to 12 minutes on two cores, more than twice its budget. Its largest part is the gm/ID tables of all four devices at all five corners, which the hand equation tests build through `siksize.lut.ensure` in the empty cache (the full sweep took 104 s on eight workers in the predictions run on commit f14d618, about 700 s of CPU). The rest is the 40 offset bisections and the other bench runs of the equation tests, and the `signoff sim` runs of `tests/test_runs.py`. Read from the modification times of its copies, the half-width fault took 1,184 s on two cores and the other three 5 s, 14 s and 37 s, so signoff ran the faults side by side and the half-width fault's 800 decision runs nearly one at a time, 1.48 s each. That fault is about 10 min over the plan's 10 min on this machine. The run leaves 12 minutes of the hour for the best-corner sizing fault, which the plan budgets at 8 min. If the next change takes CI past the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
+The spec check is 100 s longer than before, because the level shifter's 560 runs now use its netlist with wire resistance. The faults ran side by side. Read from the modification times of their copies' logs, the half-width fault took 1,240 s with its 800 decision runs one at a time, and the best-corner fault took 5 min 25 s beside it: 266 s for its eight-trial search of the level shifter on two workers (with the gm/ID tables that pytest had built in the cache), a few seconds to redraw the shifter, and 52 s for the 40 runs of `shifter_fall` on the extracted netlist. The other three faults took 5 s, 13 s and 47 s. pytest is still nearly twice its budget, mostly because the hand equation tests build the gm/ID tables of all four devices at all five corners in the empty cache. The best-corner fault therefore costs almost no wall time, because the half-width fault leaves one core free.
+
+The run leaves 11 to 12 minutes of the hour. Wire resistance on the sense latch would not fit: one decision run on the latch's netlist with resistance took 5.1 to 5.8 s of CPU against 2.1 to 3.0 s without (sense latch results, section Wire resistance), and the spec check and the half-width fault each run 800 of them. If a later change takes CI past the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
 
 ## Earlier runs
 
