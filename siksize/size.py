@@ -103,6 +103,22 @@ def predict_all(rows, sized, tables):
     return predicted
 
 
+def build_tables(rows, sized, sizing, config, workers, progress):
+    """The gm/ID tables of the cells' devices at the rows' corners, once the grids hold every condition and length."""
+    types = sorted({device.model for found in sized.values() for device in found})
+    processes = sorted({condition.process for row in rows for condition in row.conditions}, key=kit.CORNERS.index)
+    try:
+        outside = lut.uncovered(rows, lut.GRIDS) + lut.uncovered_lengths(lut.lengths_to_cover(sizing, config), lut.GRIDS)
+    except lut.LutError as error:
+        raise SizeError(f"the tables' coverage can't be checked: {error}") from None
+    if outside:
+        raise SizeError(f"the tables' grids leave out {len(outside)} points of the limits or sizing, the first: {outside[0]}")
+    try:
+        return lut.ensure(types, processes, workers, progress=progress)
+    except (lut.LutError, kit.KitError, spice.SpiceError) as error:
+        raise SizeError(f"the tables can't be built: {error}") from None
+
+
 # Simulations
 
 def plan_runs(rows, root, folder, netlists):
@@ -295,19 +311,7 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
         raise SizeError(str(error)) from None
     progress(f"siksize size: {len(rows)} rows of {config['limits']} for {', '.join(cells)}")
 
-    # Build the tables
-    types = sorted({device.model for cell in config["cells"] for device in sized[cell]})
-    processes = sorted({condition.process for row in rows for condition in row.conditions}, key=kit.CORNERS.index)
-    try:
-        outside = lut.uncovered(rows, lut.GRIDS) + lut.uncovered_lengths(lut.lengths_to_cover(sizing, config), lut.GRIDS)
-    except lut.LutError as error:
-        raise SizeError(f"the tables' coverage can't be checked: {error}") from None
-    if outside:
-        raise SizeError(f"the tables' grids leave out {len(outside)} points of the limits or sizing, the first: {outside[0]}")
-    try:
-        tables = lut.ensure(types, processes, workers, progress=progress)
-    except (lut.LutError, kit.KitError, spice.SpiceError) as error:
-        raise SizeError(f"the tables can't be built: {error}") from None
+    tables = build_tables(rows, sized, sizing, config, workers, progress)
 
     # Predict every row at every condition
     try:
@@ -456,20 +460,7 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
     # Build the tables that the searched cells need
     if evaluate is None:
         sized = {cell: devices(cell, {cell: starts[cell]}) for cell in cells}
-        types = sorted({device.model for cell in cells for device in sized[cell]})
-        processes = sorted({condition.process for row in rows if row.cell in cells for condition in row.conditions},
-                           key=kit.CORNERS.index)
-        try:
-            outside = lut.uncovered([row for row in rows if row.cell in cells], lut.GRIDS)
-            outside += lut.uncovered_lengths(lut.lengths_to_cover(starts, config), lut.GRIDS)
-        except lut.LutError as error:
-            raise SizeError(f"the tables' coverage can't be checked: {error}") from None
-        if outside:
-            raise SizeError(f"the tables' grids leave out {len(outside)} points, the first: {outside[0]}")
-        try:
-            tables = lut.ensure(types, processes, workers, progress=progress)
-        except (lut.LutError, kit.KitError, spice.SpiceError) as error:
-            raise SizeError(f"the tables can't be built: {error}") from None
+        tables = build_tables([row for row in rows if row.cell in cells], sized, starts, config, workers, progress)
         evaluate = Evaluator(root, variant, rows, settings, tables, root / "build" / "size" / variant / "search",
                              workers, progress)
     else:
