@@ -125,14 +125,19 @@ class Evaluator:
             return candidate
 
         # Draw it first, so that a refused drawing costs no simulation
-        try:
-            from .draw import layout
+        from .draw import layout
+        from .draw.place import PlacementError
 
-            gds = here / "gds" / f"{cell}.gds"
+        gds = here / "gds" / f"{cell}.gds"
+        try:
             width, height = layout.DRAWERS[cell](found, here / "magic", gds)
             candidate.area = width * height
-        except Exception as error:
+        except PlacementError as error:
             candidate.refused = f"the layout writer refused it: {spice.one_line(error)}"
+            return candidate
+        except Exception as error:
+            # A missing tool or a fault of the writer fails this trial alone, and is reported as it goes
+            candidate.crashed = f"the layout could not be drawn: {spice.one_line(error)}"
             return candidate
 
         try:

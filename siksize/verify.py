@@ -36,9 +36,10 @@ class Verdict:
 
 
 def tracked_files(root):
-    """The project's files as git lists them, so that nothing built or ignored is copied."""
+    """The project's files as git lists them, tracked or new, without the ignored ones."""
     try:
-        done = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=root, capture_output=True, check=True)
+        done = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=root,
+                              capture_output=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise VerifyError(f"git can't list the project's files in {root}: {error}") from None
     names = [name for name in done.stdout.decode().split("\0") if name]
@@ -48,7 +49,7 @@ def tracked_files(root):
 
 
 def scratch_copy(root, folder):
-    """A copy of the project's tracked files, with the venv linked."""
+    """A copy of every file that git tracks or would track, so that nothing built or ignored comes along."""
     if folder.exists():
         shutil.rmtree(folder)
     for name in tracked_files(root):

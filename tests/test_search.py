@@ -519,3 +519,22 @@ def test_wire_capacitance_sums_the_pieces_of_a_net_with_wire_resistance():
     text = (CASES / "x_wiring_rc.spice").read_text()
     # Cw0, Cw2 and Cw4 touch a piece of x; Cw1 lies on xb alone and Cw3 joins two pieces of x
     assert wire_capacitance(text, "x") == pytest.approx(1.3957e-16 + 2.0e-16 + 3.0e-17, rel=1e-12)
+
+
+def test_drawing_that_crashes_fails_the_trial_and_a_placer_refusal_refuses_it(monkeypatch, tmp_path):
+    from siksize.candidate import Evaluator
+    from siksize.draw import layout
+    from siksize.draw.place import PlacementError
+
+    def refuses(found, magic, gds):
+        raise PlacementError("no room for a trunk of Q")
+
+    def crashes(found, magic, gds):
+        raise layout.LayoutError("magic is not on PATH")
+
+    evaluate = Evaluator(ROOT, VARIANT, ROWS, settings(), {}, tmp_path, 1, quiet)
+    for drawer, field_name in ((refuses, "refused"), (crashes, "crashed")):
+        monkeypatch.setitem(layout.DRAWERS, "level_shifter", drawer)
+        candidate = evaluate("level_shifter", 0, {}, start("level_shifter"))
+        assert getattr(candidate, field_name), field_name
+        assert not candidate.simulated
