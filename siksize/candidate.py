@@ -92,7 +92,10 @@ def wire_capacitance(text, net):
         if len(words) == 4 and words[0].lower().startswith("cw"):
             ends = [on_net(words[1]), on_net(words[2])]
             if any(ends) and not all(ends):
-                total += float(words[3])
+                try:
+                    total += float(words[3])
+                except ValueError:
+                    raise CandidateError(f"the extracted netlist has an unreadable capacitor: {line.strip()}") from None
                 found = True
     if not found:
         raise CandidateError(f"the extracted netlist has no wiring capacitance on {net}")

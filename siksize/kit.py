@@ -6,7 +6,7 @@ from pathlib import Path
 KITS = {"sky130": "sky130A"}
 
 # smallest drawable size of each device, um
-# The largest width and length are the range of the kit's continuous models that the search may ask for
+# The largest width and length that a search bound may ask for; the kit's models were not checked this far
 DEVICES = {
     "nfet_01v8": {"min_w": 0.42, "min_l": 0.15, "max_w": 100.0, "max_l": 100.0, "well": "p"},
     "pfet_01v8": {"min_w": 0.42, "min_l": 0.15, "max_w": 100.0, "max_l": 100.0, "well": "n"},

@@ -420,6 +420,10 @@ def raise_guards(verdict, candidates, rows, settings, progress):
             progress(f"siksize size: {name} missed after extraction, and no guard band of the search bears on it")
             continue
         schematic, _ = search.worst_of(row, candidate.results[row.bench])
+        if schematic <= 0:
+            progress(f"siksize size: {name} missed after extraction, and its schematic worst of {schematic:g} "
+                     f"gives no ratio to raise the {kind} guard band to")
+            continue
         ratio = math.ceil(1000 * verdict.figures[name] / schematic) / 1000
         settings.guards[kind] = max(settings.guards[kind], ratio)
         progress(f"siksize size: {name} missed after extraction ({verdict.figures[name]:.4g} against "

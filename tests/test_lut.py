@@ -333,6 +333,23 @@ def test_half_way_lies_between_the_nodes(built, axis):
         assert ends[0] <= middle <= ends[1]
 
 
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_g5v0d10v5"])
+def test_direct_interpolation_equals_scipys(built, device):
+    from scipy.interpolate import RegularGridInterpolator
+
+    lookup = table(built, device)
+    axes = (lookup.axes["temp"], np.log(lookup.axes["length"]), lookup.axes["vds"], lookup.axes["vgs"])
+    generator = np.random.default_rng(7)
+    points = [tuple(float(generator.uniform(axis[0], axis[-1])) for axis in axes) for _ in range(200)]
+    points.append(tuple(float(axis[-1]) for axis in axes))
+    points.append(tuple(float(axis[0]) for axis in axes))
+    for quantity in ("id_w", "gm_id", "cgg_w", "vth"):
+        reference = RegularGridInterpolator(axes, lookup.data[quantity], method="linear", bounds_error=True)
+        for point in points:
+            assert lookup.linear(quantity, point) == pytest.approx(reference(point).item(), rel=1e-12, abs=1e-300)
+    print(f"{device}: {len(points)} points of four quantities equal scipy's interpolation")
+
+
 def gm_id_curve(lookup, point):
     return [at(lookup, "gm_id", point | {"vgs": float(vgs)}) for vgs in lookup.axes["vgs"]]
 

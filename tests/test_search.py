@@ -538,3 +538,18 @@ def test_drawing_that_crashes_fails_the_trial_and_a_placer_refusal_refuses_it(mo
         candidate = evaluate("level_shifter", 0, {}, start("level_shifter"))
         assert getattr(candidate, field_name), field_name
         assert not candidate.simulated
+
+
+def test_wire_capacitance_with_an_unreadable_value_fails():
+    with pytest.raises(CandidateError, match="unreadable capacitor"):
+        wire_capacitance("Cw0 VDD x 1.2ff3\n", "x")
+
+
+def test_missed_row_with_a_zero_schematic_figure_is_reported():
+    found = settings()
+    candidate = shifter_candidate(0, 0.0)
+    lines = []
+    verdict = verify.Verdict(Path("."), {}, {"shifter_fall": 15.5}, {}, missed=["shifter_fall"])
+    size.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, lines.append)
+    assert found.guards["fall"] == CONFIG["guard"]["fall"]["ratio"]
+    assert any("gives no ratio" in line for line in lines)
