@@ -369,14 +369,18 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
 
 # Search
 
-def write_sizing(path, header, sizings, committed):
-    """The sizing file: the searched cells, and every other cell as committed."""
-    from .verify import sizing_text
-
+def merged_sizing(sizings, committed):
+    """The searched cells' sizings, and every other cell as committed."""
     merged = {cell: sizings.get(cell, groups) for cell, groups in committed.items()}
     for cell, groups in sizings.items():
         merged.setdefault(cell, groups)
-    path.write_text(sizing_text(header, merged))
+    return merged
+
+
+def write_sizing(path, header, sizings, committed):
+    from .verify import sizing_text
+
+    path.write_text(sizing_text(header, merged_sizing(sizings, committed)))
     return path
 
 
@@ -502,7 +506,8 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
 
         # Verify the best candidates through sign-off
         try:
-            verdict = verifying.verify(root, variant, rows, sizings, header,
+            # A cell that is not searched is drawn and signed off as committed
+            verdict = verifying.verify(root, variant, rows, merged_sizing(sizings, committed), header,
                                        root / "build" / "size" / variant / f"verify-{round_number + 1}", workers, tables,
                                        progress)
         except (verifying.VerifyError, offset.OffsetError, spice.SpiceError, equations.EquationError) as error:

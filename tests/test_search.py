@@ -553,3 +553,19 @@ def test_missed_row_with_a_zero_schematic_figure_is_reported():
     size.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, lines.append)
     assert found.guards["fall"] == CONFIG["guard"]["fall"]["ratio"]
     assert any("gives no ratio" in line for line in lines)
+
+
+def test_verify_of_one_cell_draws_the_other_as_committed(monkeypatch, tmp_path):
+    seen = {}
+
+    def passes(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+        seen.update(sizings)
+        return verify.Verdict(Path(folder), {}, {}, {})
+
+    monkeypatch.setattr(verify, "verify", passes)
+    root = scratch_project(tmp_path)
+    assert size.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=2,
+                           evaluate=stand_in()) == 0
+    committed = tomllib.loads((ROOT / CONFIG["sizing"]).read_text())
+    assert set(seen) == {"sense_latch", "level_shifter"}
+    assert seen["sense_latch"] == committed["sense_latch"]
