@@ -331,10 +331,9 @@ def row_constraint(row, candidate, settings):
     if row.quantity == "correct_8pct" and (candidate.factor is None or candidate.factor < settings.margin_factor - 1e-9):
         return 1.0
     value, _ = worst_of(row, bench)
-    if row.minimum is not None and row.maximum is None:
-        return row.minimum - value if row.minimum else -value
-    guard = settings.guards.get(guard_kind(row), 1.0) if guard_kind(row) else 1.0
-    return value * guard / row.maximum - 1.0
+    if row.maximum is None:
+        return row.minimum - value
+    return value * settings.guards.get(guard_kind(row), 1.0) / row.maximum - 1.0
 
 
 def judge(candidate, rows, settings):
