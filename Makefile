@@ -6,12 +6,12 @@ VARIANT ?= encoder-5v
 BASE_PYTHON ?= python3.11
 STAMP = $(VENV)/.siksize-installed
 
-.PHONY: all venv lock build signoff test check pending clean
+.PHONY: all venv lock build views signoff datasheet test check pending clean
 
 # Run the steps of all and check in the order written, even under -j
 .NOTPARALLEL:
 
-all: build signoff
+all: build views signoff datasheet
 
 # Create the venv and install the package
 venv: $(STAMP)
@@ -29,14 +29,22 @@ lock:
 build: venv
 	$(VENV)/bin/siksize draw $(VARIANT)
 
+# Write the LEF and Verilog that sign-off judges
+views: venv
+	$(VENV)/bin/siksize views $(VARIANT) --only lef,verilog
+
 # Sign off the variant
 signoff: venv
 	$(VENV)/bin/siksize signoff $(VARIANT)
 
+# Write the datasheet from the sign-off report, and copy the judged views into views/
+datasheet: venv
+	$(VENV)/bin/siksize views $(VARIANT)
+
 test: venv
 	$(PYTHON) -m pytest -q tests/
 
-check: venv build test signoff
+check: venv build views test signoff datasheet
 
 pending:
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending does not exist"; fi

@@ -29,10 +29,6 @@ def one_line(error):
     return f"{name}: {text}" if text else name
 
 
-def not_written(args):
-    return fail(args.command, f"not written yet (listed in signoff/pending as siksize:command:{args.command})")
-
-
 def draw(args):
     root = Path.cwd()
     config = Path("cfg") / f"{args.variant}.toml"
@@ -82,6 +78,13 @@ def size(args):
                  *([f"--trials {args.trials}"] if args.trials is not None else []),
                  *(["--no-verify"] if args.no_verify else [])]
     return sizing.main(args)
+
+
+def views(args):
+    # Import here so a broken view writer cannot stop the other commands
+    from siksize import views as writers
+
+    return writers.main(args)
 
 
 def signoff(args):
@@ -137,9 +140,14 @@ def parser():
         elif name == "signoff":
             command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")
             command.set_defaults(run=signoff)
-        else:
-            command.add_argument("rest", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
-            command.set_defaults(run=not_written)
+        elif name == "views":
+            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.add_argument("--only", metavar="VIEWS",
+                                 help="lef, verilog or datasheet, with commas between them (default: all three; "
+                                      "the datasheet needs a sign-off report)")
+            command.add_argument("--cell", action="append", metavar="CELL",
+                                 help="write the LEF and Verilog of this cell only; may be given more than once")
+            command.set_defaults(run=views)
 
     return top
 

@@ -62,6 +62,7 @@ class Row:
     stretch: bool
     samples: int
     conditions: tuple = field(repr=False)
+    about: str = field(default="", compare=False)
 
     @property
     def bench(self):
@@ -207,8 +208,11 @@ def _row(spec, corners, where):
                 conditions += [Condition(base.process, temp, vdd, base.params, sample) for sample in range(1, samples + 1)]
             else:
                 conditions.append(base)
+    about = spec.get("about", "")
+    if not isinstance(about, str):
+        raise LimitsError(f"{where} has an about that is not text")
     return Row(name, cell, figure, spec.get("unit", ""), minimum, maximum, bool(spec.get("stretch", False)),
-               samples, tuple(conditions))
+               samples, tuple(conditions), about)
 
 
 def rows_of(rows, cell):

@@ -288,6 +288,19 @@ def predictions_csv(command_line, lines, predicted, simulated, offsets, rows, sh
     return out.getvalue()
 
 
+def offsets_csv(command_line, bisections, found):
+    """Each sample's bisected input offset, in the order of the bisection runs."""
+    if len(bisections) != len(found):
+        raise SizeError(f"{len(found)} offsets for {len(bisections)} bisections")
+    out = io.StringIO()
+    out.write(f"# Written by {command_line}; edits are overwritten\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(("where", "sample", "offset_pct"))
+    for condition, value in zip(bisections, found):
+        writer.writerow((condition.nominal.where, condition.sample, f"{value:.6g}"))
+    return out.getvalue()
+
+
 # Command
 
 def check(name_or_path, root=None, workers=None, progress=say, command_line=None):
@@ -361,6 +374,10 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
     progress(table(lines, shifter_area))
     path = root / "designs" / variant / "predictions.csv"
     path.write_text(predictions_csv(command_line, lines, predicted, simulated, offsets, rows, shifter_area))
+    if bisections:
+        offsets_path = root / "designs" / variant / "offsets.csv"
+        offsets_path.write_text(offsets_csv(command_line, list(bisections), found))
+        progress(f"siksize size: wrote {offsets_path.relative_to(root)}")
     misses = [line.row.name for line in lines if line.miss]
     progress(f"siksize size: wrote {path.relative_to(root)}; predictions that miss by more than {MISS_PCT:g} %: "
              f"{', '.join(misses) or 'none'}; {time.monotonic() - started:.0f} s")

@@ -60,16 +60,6 @@ def test_lut_of_an_unknown_device_fails_in_one_line_and_writes_nothing(tmp_path)
     assert not cache.exists()
 
 
-@pytest.mark.parametrize("command", ["views"])
-def test_unwritten_command_fails_in_one_line(command):
-    result = siksize(command, "encoder-5v")
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1
-    assert f"siksize:command:{command}" in lines[0]
-
-
 def test_draw_without_config_fails_in_one_line(tmp_path):
     result = siksize("draw", "nokit-variant", cwd=tmp_path)
     assert result.returncode != 0

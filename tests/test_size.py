@@ -140,3 +140,20 @@ def test_check_of_one_row_prints_and_writes_its_predictions(tmp_path, capsys):
     assert ["shifter_static_low", "worst"] in rows
     assert ["shifter_static_low", "tt temp=27 vdd=1.8 vddio=5.0"] in rows
     assert ["level_shifter.area_um2", "worst"] in rows
+
+
+def test_offsets_file_lists_each_sample_at_its_condition():
+    from siksize.corners import Condition
+
+    bisections = [Condition("tt", -40, 1.62, (), 1), Condition("ss", 125, 1.98, (), 2)]
+    text = size.offsets_csv("siksize size encoder-5v --check", bisections, [0.5, -1.25])
+    print(text)
+    assert text.splitlines() == ["# Written by siksize size encoder-5v --check; edits are overwritten",
+                                 "where,sample,offset_pct", "tt temp=-40 vdd=1.62,1,0.5", "ss temp=125 vdd=1.98,2,-1.25"]
+
+
+def test_offsets_file_refuses_a_count_that_differs():
+    from siksize.corners import Condition
+
+    with pytest.raises(size.SizeError, match="1 offsets for 2 bisections"):
+        size.offsets_csv("siksize size", [Condition("tt", 27, 1.8, (), 1), Condition("tt", 27, 1.8, (), 2)], [0.5])

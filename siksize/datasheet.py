@@ -1,0 +1,362 @@
+"""Datasheet of a variant from its sign-off run"""
+
+import csv
+import datetime
+import hashlib
+import json
+import math
+import shutil
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+from . import corners
+from .draw.devices import SizingError, devices, load_sizing
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+REPORT_KEYS = ("version", "name", "verdict", "figures", "checks", "inputs")
+
+# The printed resolve time of the waveform run may differ from the run's by this much
+RESOLVE_TOLERANCE_NS = 0.01
+NGSPICE_MINUTES = 5
+
+# Port functions; supplies get their ranges from the limits
+FUNCTIONS = {
+    "sense_latch": {
+        "CLK": "low precharges, high evaluates",
+        "LEFT": "latch node, discharged by the left sensor drain",
+        "RIGHT": "latch node, discharged by the right sensor drain",
+        "Q": "high when the left branch carried more current",
+        "QB": "high when the right branch carried more current",
+        "VSS": "ground, also the substrate tap",
+    },
+    "level_shifter": {
+        "A": "input in the VDD domain",
+        "Y": "output in the VDDIO domain, at the level of A",
+        "VSS": "ground, also the substrate tap",
+    },
+}
+USES = {"VDD": "power", "VDDIO": "power", "VSS": "ground"}
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def number(value, digits=4):
+    if value is None:
+        return "–"
+    if value == 0:
+        return "0"
+    return f"{value:.{digits}g}"
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def commit_of(root):
+    """The checked-out commit, and whether tracked files differ from it."""
+    if shutil.which("git") is None:
+        raise DatasheetError("git is not on PATH, so the datasheet can't name the commit of its figures")
+    found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    if found.returncode != 0:
+        raise DatasheetError(f"{root} is no git checkout, so the datasheet can't name the commit of its figures")
+    changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True)
+    if changed.returncode != 0:
+        raise DatasheetError(f"git status failed in {root}: {changed.stderr.strip()}")
+    return found.stdout.strip(), bool(changed.stdout.strip())
+
+
+# Inputs
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist; the datasheet is written after sign-off "
+                             f"(signoff run signoff/NAME.toml, or make)")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path} can't be read: {error}") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path} holds no report")
+    missing = [key for key in REPORT_KEYS if key not in report]
+    if missing:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    if not isinstance(report["figures"], dict) or not isinstance(report["checks"], dict):
+        raise DatasheetError(f"{path} has figures or checks that are not tables")
+    if report.get("not_run"):
+        raise DatasheetError(f"{path} is from a run that left out {', '.join(report['not_run'])}; "
+                             f"the datasheet needs a whole run")
+    return report
+
+
+def read_values(path, rows):
+    """Each row's value at each condition, from signoff's spec/values.csv; every condition of every row is needed."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist; the datasheet needs the values of a whole sign-off run")
+    names = {row.name for row in rows}
+    values = defaultdict(dict)
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUE_COLUMNS:
+            raise DatasheetError(f"{path}: the header is {header}, not {VALUE_COLUMNS}")
+        for line, fields in enumerate(reader, start=2):
+            if len(fields) != len(VALUE_COLUMNS):
+                raise DatasheetError(f"{path}, line {line}: {len(fields)} fields, not {len(VALUE_COLUMNS)}")
+            name, where, text = fields[0], fields[1], fields[2]
+            if name not in names:
+                raise DatasheetError(f"{path}, line {line}: {name!r} is no row of the limits")
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}, line {line}: the value {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}, line {line}: the value {text!r} is not finite")
+            if where in values[name]:
+                raise DatasheetError(f"{path}, line {line}: {name} at {where} is given twice")
+            values[name][where] = value
+
+    # Every condition of every row
+    for row in rows:
+        if not row.conditions:
+            if len(values[row.name]) != 1:
+                raise DatasheetError(f"{path} has {len(values[row.name])} values of {row.name}, not one")
+            continue
+        wanted = {condition.where for condition in row.conditions}
+        missing = sorted(wanted - set(values[row.name]))
+        if missing:
+            raise DatasheetError(f"{path} lacks {row.name} at {len(missing)} of its {len(wanted)} conditions, "
+                                 f"first at {missing[0]}")
+        extra = sorted(set(values[row.name]) - wanted)
+        if extra:
+            raise DatasheetError(f"{path} gives {row.name} at {extra[0]}, which is no condition of the row")
+    return values
+
+
+def worst_of(row, values):
+    """The row's worst value and its condition, as a text."""
+    if not row.conditions:
+        (where, value), = values.items()
+        return value, where
+    pairs = [(condition, values[condition.where]) for condition in row.conditions]
+    value, condition = corners.worst(row, pairs)
+    return value, condition.where
+
+
+def corner_worst(row, values, corner):
+    pairs = [(condition, values[condition.where]) for condition in row.conditions if condition.process == corner]
+    return corners.worst(row, pairs)[0] if pairs else None
+
+
+# Datasheet
+
+class Datasheet:
+    def __init__(self, variant, root, config):
+        self.variant = variant
+        self.root = Path(root)
+        self.config = config
+        self.folder = self.root / "build" / "signoff" / variant
+        self.report = read_report(self.folder / "report.json")
+        self.check_inputs()
+        try:
+            self.rows = corners.read_limits(self.root / config["limits"])
+        except corners.LimitsError as error:
+            raise DatasheetError(str(error)) from None
+        self.values = read_values(self.folder / "spec" / "values.csv", self.rows)
+
+        # Each row's worst value, which must be the report's
+        self.worst = {}
+        for row in self.rows:
+            try:
+                value, where = worst_of(row, self.values[row.name])
+            except corners.FigureError as error:
+                raise DatasheetError(str(error)) from None
+            reported = self.report["figures"].get(f"spec.{row.name}")
+            if not isinstance(reported, (int, float)) or isinstance(reported, bool):
+                raise DatasheetError(f"report.json lacks the figure spec.{row.name}")
+            if not math.isclose(value, reported, rel_tol=1e-4, abs_tol=1e-9):
+                raise DatasheetError(f"{row.name}: values.csv gives the worst {value:g} at {where}, "
+                                     f"report.json {reported:g}")
+            self.worst[row.name] = (value, where)
+
+        commit, changed = commit_of(self.root)
+        finished = datetime.datetime.fromtimestamp((self.folder / "report.json").stat().st_mtime, datetime.UTC)
+        self.run = {"name": self.report["name"], "version": self.report["version"],
+                    "verdict": self.report["verdict"], "commit": commit + ("+" if changed else ""),
+                    "changed": changed, "finished": finished.strftime("%Y-%m-%d %H:%M UTC")}
+
+    def check_inputs(self):
+        """Refuse a report whose inputs have changed since its run."""
+        inputs = self.report["inputs"]
+        if not isinstance(inputs, dict) or not inputs:
+            raise DatasheetError("report.json names no inputs, so it can't be tied to this tree")
+        for name, digest in sorted(inputs.items()):
+            path = self.root / name
+            if not path.is_file():
+                raise DatasheetError(f"{name}, an input of the sign-off run, no longer exists")
+            if sha256(path) != digest:
+                raise DatasheetError(f"{name} has changed since the sign-off run; sign off again first")
+
+    def lef_status(self, cell):
+        check = self.report["checks"].get("lef")
+        if not isinstance(check, dict):
+            return "missing"
+        items = [item for item in check.get("items", []) if str(item.get("name", "")).startswith(f"{cell}/")]
+        if not items:
+            return "missing"
+        bad = [item["status"] for item in items if item.get("status") != "pass"]
+        return bad[0] if bad else "pass"
+
+    def status(self, row):
+        value, _ = self.worst[row.name]
+        if row.meets(value):
+            return "met"
+        return "missed (stretch)" if row.stretch else "missed"
+
+    def misses(self, row):
+        values = self.values[row.name]
+        return sum(not row.meets(value) for value in values.values()), len(values)
+
+    # Tables
+
+    def supply_range(self, cell, name):
+        key = name.lower()
+        found = set()
+        for row in corners.rows_of(self.rows, cell):
+            for condition in row.conditions:
+                value = condition.vdd if key == "vdd" else dict(condition.params).get(key)
+                if value is not None:
+                    found.add(float(value))
+        if not found:
+            raise DatasheetError(f"the limits give no {name} for {cell}")
+        return f"supply, {min(found):g} to {max(found):g} V"
+
+    def port_table(self, cell):
+        from .views import netlist_ports
+
+        netlist = self.root / "designs" / self.variant / "netlists" / f"{cell}.spice"
+        lines = ["| Port | Direction | Use | Function |", "|---|---|---|---|"]
+        for name, direction in netlist_ports(netlist, cell):
+            function = FUNCTIONS.get(cell, {}).get(name)
+            if function is None:
+                function = self.supply_range(cell, name) if name in USES else ""
+            lines.append(f"| {name} | {direction.lower()} | {USES.get(name, 'signal')} | {function} |")
+        return lines
+
+    def device_table(self, cell):
+        try:
+            found = devices(cell, load_sizing(self.root / self.config["sizing"]))
+        except SizingError as error:
+            raise DatasheetError(str(error)) from None
+        lines = ["| Device | Group | Model | W (um) | L (um) | m | Drain | Gate | Source |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+        for device in found:
+            lines.append(f"| {device.name} | {device.group} | {device.model} | {device.w:g} | {device.l:g} | "
+                         f"{device.m} | {device.drain} | {device.gate} | {device.source} |")
+        return lines
+
+    def limit_text(self, row):
+        parts = []
+        if row.minimum is not None:
+            parts.append(f"≥ {row.minimum:g}")
+        if row.maximum is not None:
+            parts.append(f"≤ {row.maximum:g}")
+        return " and ".join(parts)
+
+    def worst_table(self, cell):
+        lines = ["| Row | Meaning | Limit | Worst | Unit | Where | Runs outside | Status |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for row in corners.rows_of(self.rows, cell):
+            value, where = self.worst[row.name]
+            outside, total = self.misses(row)
+            name = f"{row.name} (stretch)" if row.stretch else row.name
+            lines.append(f"| {name} | {row.about} | {self.limit_text(row)} | {number(value)} | {row.unit} | "
+                         f"{where} | {outside} of {total} | {self.status(row)} |")
+        return lines
+
+    def corner_table(self, cell):
+        lines = ["| Row | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+        for row in corners.rows_of(self.rows, cell):
+            if not row.conditions:
+                continue
+            try:
+                found = [corner_worst(row, self.values[row.name], corner) for corner in CORNERS]
+            except corners.FigureError as error:
+                raise DatasheetError(str(error)) from None
+            lines.append(f"| {row.name} | {row.unit} | " + " | ".join(number(value) for value in found) + " |")
+        return lines
+
+    # Output
+
+    def write(self, progress=print):
+        from . import plots
+
+        folder = self.root / "doc" / "datasheets"
+        pictures = folder / self.variant
+        pictures.mkdir(parents=True, exist_ok=True)
+        written = plots.draw_all(self, pictures, progress)
+        path = folder / f"{self.variant}.md"
+        path.write_text(self.text(written))
+        progress(f"siksize views: wrote {path.relative_to(self.root)}")
+        return written + [path]
+
+    def text(self, pictures):
+        run = self.run
+        pictures = {path.stem: f"{self.variant}/{path.name}" for path in pictures}
+        changed = " with changes to tracked files" if run["changed"] else ""
+        lines = [
+            f"<!-- Generated by siksize views {self.variant} from build/signoff/{self.variant}/report.json and "
+            f"spec/values.csv; edits are overwritten -->",
+            f"# {self.variant} datasheet",
+            "",
+            f"The {self.variant} variant contains a clocked sense latch, which decides which of two sensor branches "
+            f"carries more current, and a level shifter, which takes its decision from the 1.8 V core domain to the "
+            f"5 V I/O domain. Both are drawn on the SKY130 PDK and signed off after extraction over five process "
+            f"corners, two temperatures, two supplies and, where the limits ask for it, 40 mismatch samples.",
+            "",
+            f"Every figure on this page comes from one sign-off run: `signoff run signoff/{self.variant}.toml` "
+            f"(signoff {run['version']}), finished {run['finished']}, on commit {run['commit']}{changed}, whose "
+            f"inputs equal that commit's files. Its verdict was SIGNOFF {run['verdict']}.",
+            "",
+        ]
+        if run["verdict"] != "PASS":
+            lines += [f"The verdict is not PASS, so the variant is not signed off. The open items are listed in "
+                      f"`signoff/pending`.", ""]
+        lines += self.cell_section("sense_latch", "Sense latch", pictures)
+        lines += self.cell_section("level_shifter", "Level shifter", pictures)
+        return "\n".join(lines).rstrip() + "\n"
+
+    def cell_section(self, cell, title, pictures):
+        area = self.report["figures"].get(f"{cell}.area_um2")
+        wiring = self.report["figures"].get(f"{cell}.wiring_fF")
+        lines = [f"## {title}", ""]
+        if isinstance(area, (int, float)) and isinstance(wiring, (int, float)):
+            lines += [f"The layout covers {area:.1f} um2 and carries {wiring:.1f} fF of extracted wiring "
+                      f"capacitance. Its LEF abstract and behavioural Verilog model are "
+                      f"`views/{self.variant}/{cell}.lef` and `views/{self.variant}/{cell}.v`.", ""]
+        lines += ["### Ports", "", *self.port_table(cell), "", "### Devices", "", *self.device_table(cell), "",
+                  "### Specification", "",
+                  "Each row's worst value over every corner, condition and sample after extraction, against its "
+                  "limit. A stretch row is a goal, not a limit.", "", *self.worst_table(cell), "",
+                  "### Over the corners", "",
+                  "The worst value of each row at each process corner, over both temperatures, the supplies and "
+                  "the samples.", "", *self.corner_table(cell), ""]
+        for stem, caption in plots_of(cell):
+            if stem in pictures:
+                lines += [f"![{caption}]({pictures[stem]})", "", f"*{caption}*", ""]
+        return lines
+
+
+def plots_of(cell):
+    if cell == "sense_latch":
+        return [("latch_decision", "Decision at the slowest condition of latch_resolve, after extraction"),
+                ("latch_corners", "Resolve time and supply current over the corners and temperatures"),
+                ("latch_offset", "Input offset of the sense latch on the schematic (Predictions study)")]
+    return [("shifter_delays", "Level shifter delays over the corners and VDDIO")]

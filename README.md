@@ -6,18 +6,18 @@ siksize sizes, draws and signs off sensor read-out latches and their 1.8 V to 5 
 
 On a fresh machine, two commands do all of the set-up:
 
-    make          # create the venv, draw encoder-5v and sign it off
+    make          # create the venv, draw encoder-5v, write its LEF and Verilog, sign it off and write its datasheet
     make check    # the same, with the tests run before sign-off
 
 `make check` passes only when the drawing, the tests and sign-off all succeed. Use `VARIANT=NAME` to work on another variant.
 
-The machine must have the following on `PATH`: ngspice, magic, netgen, klayout, xschem, python3.11 and `signoff`, the project's sign-off tool. The SKY130 PDK must be installed under `$PDK_ROOT` (e.g. `/opt/pdk`, which contains `sky130A`).
+The machine must have the following on `PATH`: ngspice, magic, netgen, klayout, xschem, iverilog, git, python3.11 and `signoff`, the project's sign-off tool. `.ci/run` installs make, rsync, git and iverilog from Debian's packages where they are missing. The SKY130 PDK must be installed under `$PDK_ROOT` (e.g. `/opt/pdk`, which contains `sky130A`).
 
 ## Sign-off
 
 `siksize signoff encoder-5v` runs `signoff run signoff/encoder-5v.toml` and returns its output and exit status unchanged. Only a last line of `SIGNOFF PASS` means the variant is signed off. `SIGNOFF OPEN` also exits 0, but it means that checks failed and every failure is listed in `signoff/pending`. Run `make pending` to see that list.
 
-The faults check of sign-off applies each patch in `tests/faults/` to a copy of the project, rebuilds only the cell that the patch touches (for example `.venv/bin/python -m siksize draw encoder-5v --cell sense_latch`) and checks that the check or row named in its `[[fault]]` entry then fails. Each patch begins with a note that it is a deliberate test bug. The build runs siksize as a module, so that the copy imports its own patched package instead of the one that the venv was installed from. The `best_corner_sizing` fault re-sizes the level shifter in its copy with an eight-trial search and no Verify before it redraws it, so it needs the gm/ID tables in the cache, which the tests build, or it builds them first.
+The faults check of sign-off applies the patch of each `[[fault]]` entry to a copy of the project, rebuilds only the cell that the patch touches (for example `.venv/bin/python -m siksize draw encoder-5v --cell sense_latch`) and checks that the check or row named in its `[[fault]]` entry then fails. Each patch begins with a note that it is a deliberate test bug. The build runs siksize as a module, so that the copy imports its own patched package instead of the one that the venv was installed from. The `best_corner_sizing` fault re-sizes the level shifter in its copy with an eight-trial search and no Verify before it redraws it, so it needs the gm/ID tables in the cache, which the tests build, or it builds them first.
 
 ## Commands
 
@@ -28,20 +28,21 @@ The faults check of sign-off applies each patch in `tests/faults/` to a copy of 
 | `siksize size VARIANT [--cell CELL] [--trials N] [--no-verify] [--workers N]` | searches the device sizes of the variant's cells from their hand start, verifies the best through sign-off, and writes `designs/VARIANT/sizing.toml` and `predictions.csv` | yes |
 | `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | yes |
 | `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
-| `siksize views VARIANT` | writes the LEF, Verilog and datasheet | not yet |
-
-A command that is not written yet prints one line and exits with status 2.
+| `siksize views VARIANT --only lef,verilog [--cell CELL]` | writes the LEF abstract and behavioural Verilog model of each cell into `build/VARIANT/views/`, for sign-off to judge | yes |
+| `siksize views VARIANT` | after sign-off: writes `doc/datasheets/VARIANT.md` and its plots from the run, the signed-off delays into `views/VARIANT/timing.toml`, and copies the judged LEF and Verilog into `views/VARIANT/` | yes |
 
 ## Make targets
 
 | target | does |
 | --- | --- |
-| `all` (default) | `build`, then `signoff` |
+| `all` (default) | `build`, `views`, `signoff` and `datasheet` |
 | `venv` | creates `.venv` and installs siksize with its test tools |
 | `build` | `siksize draw $(VARIANT)` |
+| `views` | `siksize views $(VARIANT) --only lef,verilog` |
 | `signoff` | `siksize signoff $(VARIANT)` |
+| `datasheet` | `siksize views $(VARIANT)` |
 | `test` | runs pytest on `tests/` |
-| `check` | `venv`, `build`, `test` and `signoff`, stopping at the first failure |
+| `check` | `venv`, `build`, `views`, `test`, `signoff` and `datasheet`, stopping at the first failure |
 | `pending` | prints `signoff/pending` |
 | `lock` | copies the locked sign-off files into the project |
 | `clean` | removes `build/` |
@@ -61,6 +62,8 @@ A command that is not written yet prints one line and exits with status 2.
 | `doc/size.md` | `siksize size --check`: the rows, conditions, hand equations and runs behind the predictions |
 | `doc/search.md` | `siksize size`: the search, its trials, Verify through sign-off, the guard bands and the search's cost |
 | `doc/run-cost.md` | the CPU cost of one run of each bench in siksize and in signoff |
+| `doc/views.md` | `siksize views`: the LEF, the Verilog models, their committed copies and the datasheet |
+| `doc/datasheets/encoder-5v.md` | the encoder-5v datasheet, from the last whole sign-off run |
 | `doc/studies/predictions.md` | each row's predicted worst figure against ngspice at the committed sizing |
 
 ## Repository layout
@@ -70,6 +73,7 @@ A command that is not written yet prints one line and exits with status 2.
 | `siksize/` | the Python package (command line, kit facts, drawing code) |
 | `cfg/` | one configuration for each variant |
 | `designs/` | sizing and netlists of each variant |
+| `views/` | the committed LEF, Verilog and signed-off delays of each variant |
 | `benches/` | ngspice testbenches used by sign-off |
 | `signoff/` | sign-off configurations, limits and the pending list |
 | `tests/` | pytest tests of siksize |

@@ -40,6 +40,6 @@ The candidate netlists are written straight from the sizing (`siksize.netlist`) 
 
 Each printed line gives the row, its limit, the predicted worst value and where it occurred, the simulated worst value and where it occurred, and the difference in percent of the simulated value. A difference of more than 20 % is marked MISS and must stand as a `siksize:prediction:ROW` row in `signoff/pending`.
 
-`designs/encoder-5v/predictions.csv` holds the same lines (where = `worst`), then the predicted figure and the worst simulated figure of every row at every nominal condition, then the predicted and bisected offset standard deviation at each latch condition. Its first line names the command that wrote it.
+`designs/encoder-5v/predictions.csv` holds the same lines (where = `worst`), then the predicted figure and the worst simulated figure of every row at every nominal condition, then the predicted and bisected offset standard deviation at each latch condition. Its first line names the command that wrote it. `designs/encoder-5v/offsets.csv` holds each of the 800 bisected offsets with its condition and sample, in percent of the branch current, and the datasheet plots their distribution.
 
 The Predictions study gives the figures of the last run and explains each miss.
