@@ -26,7 +26,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The LEF and Verilog views were to be written after the sign-off that compares them, and the datasheet before the report it reads.
      - high
      - ``siksize views NAME --only lef,verilog`` runs before sign-off from the GDS and netlists alone. The datasheet runs after sign-off and fails without ``report.json``.
-     - Not covered yet, because ``siksize views`` is not written (``siksize:command:views``).
+     - The lef and rebuilt checks of ``.ci/run`` on a clean clone of commit cf83ba0 (lef 6 of 6 items, rebuilt 4 of 4), which wrote the views with ``make views`` before sign-off, and ``test_datasheet_fails_without_a_report`` with the other refusals of ``tests/test_views.py``.
    * - R4
      - The power figure kept part of the sensor current, and the ideal steering source drew current through the latch, so the figure could read below zero.
      - medium

@@ -165,6 +165,7 @@ class Datasheet:
         self.folder = self.root / "build" / "signoff" / variant
         self.report = read_report(self.folder / "report.json")
         self.check_inputs()
+        self.check_settings()
         try:
             self.rows = corners.read_limits(self.root / config["limits"])
         except corners.LimitsError as error:
@@ -203,6 +204,16 @@ class Datasheet:
                 raise DatasheetError(f"{name}, an input of the sign-off run, no longer exists")
             if sha256(path) != digest:
                 raise DatasheetError(f"{name} has changed since the sign-off run; sign off again first")
+
+    def check_settings(self):
+        """Refuse a report older than the configurations, which its list of inputs leaves out."""
+        made = (self.folder / "report.json").stat().st_mtime
+        for name in (f"signoff/{self.variant}.toml", self.config["limits"], f"cfg/{self.variant}.toml"):
+            path = self.root / name
+            if not path.is_file():
+                raise DatasheetError(f"{name} does not exist")
+            if path.stat().st_mtime > made:
+                raise DatasheetError(f"{name} was changed after the sign-off run; sign off again first")
 
     def lef_status(self, cell):
         check = self.report["checks"].get("lef")
@@ -262,6 +273,17 @@ class Datasheet:
                          f"{device.m} | {device.drain} | {device.gate} | {device.source} |")
         return lines
 
+    def size(self, cell):
+        from .views import read_pins
+
+        lef = self.root / "build" / self.variant / "views" / f"{cell}.lef"
+        if not lef.is_file():
+            raise DatasheetError(f"{lef} does not exist; siksize views {self.variant} --only lef writes it")
+        _, found = read_pins(lef.read_text())
+        if "size" not in found:
+            raise DatasheetError(f"{lef} has no SIZE")
+        return found["size"]
+
     def limit_text(self, row):
         parts = []
         if row.minimum is not None:
@@ -319,7 +341,8 @@ class Datasheet:
             f"The {self.variant} variant contains a clocked sense latch, which decides which of two sensor branches "
             f"carries more current, and a level shifter, which takes its decision from the 1.8 V core domain to the "
             f"5 V I/O domain. Both are drawn on the SKY130 PDK and signed off after extraction over five process "
-            f"corners, two temperatures, two supplies and, where the limits ask for it, 40 mismatch samples.",
+            f"corners, two temperatures, two values of each supply and, where the limits ask for it, 40 mismatch "
+            f"samples.",
             "",
             f"Every figure on this page comes from one sign-off run: `signoff run signoff/{self.variant}.toml` "
             f"(signoff {run['version']}), finished {run['finished']}, on commit {run['commit']}{changed}, whose "
@@ -337,10 +360,12 @@ class Datasheet:
         area = self.report["figures"].get(f"{cell}.area_um2")
         wiring = self.report["figures"].get(f"{cell}.wiring_fF")
         lines = [f"## {title}", ""]
-        if isinstance(area, (int, float)) and isinstance(wiring, (int, float)):
-            lines += [f"The layout covers {area:.1f} um2 and carries {wiring:.1f} fF of extracted wiring "
-                      f"capacitance. Its LEF abstract and behavioural Verilog model are "
-                      f"`views/{self.variant}/{cell}.lef` and `views/{self.variant}/{cell}.v`.", ""]
+        if not isinstance(area, (int, float)) or not isinstance(wiring, (int, float)):
+            raise DatasheetError(f"report.json lacks the figures {cell}.area_um2 and {cell}.wiring_fF")
+        width, height = self.size(cell)
+        lines += [f"The layout is {width:g} um wide and {height:g} um high ({area:.1f} um2 as signoff measures it) "
+                  f"and carries {wiring:.1f} fF of extracted wiring capacitance. Its LEF abstract and behavioural "
+                  f"Verilog model are `views/{self.variant}/{cell}.lef` and `views/{self.variant}/{cell}.v`.", ""]
         lines += ["### Ports", "", *self.port_table(cell), "", "### Devices", "", *self.device_table(cell), "",
                   "### Specification", "",
                   "Each row's worst value over every corner, condition and sample after extraction, against its "

@@ -201,12 +201,12 @@ def shifter_delays(sheet, folder):
             axis.plot([index for index, _ in chosen], [value for _, value in chosen], "o-", markersize=3,
                       linewidth=1, label=label)
         axis.set_xticks(range(len(CORNERS)), CORNERS)
-        axis.set_title(f"{name}, worst over temperature and VDD (limit {row.limit:g} ns)", fontsize=8)
+        axis.set_title(f"{name.split('_')[1]} (limit {row.limit:g} ns)", fontsize=9)
         axis.set_ylim(bottom=0)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("delay (ns)")
     axes[1].legend(fontsize=7)
-    figure.suptitle("level_shifter after extraction, 100 fF load", fontsize=9)
+    figure.suptitle("level_shifter after extraction, 100 fF load, worst over temperature and VDD", fontsize=9)
     return save(figure, folder / "shifter_delays.png")
 
 
@@ -250,7 +250,7 @@ def latch_offset(sheet, folder):
             axis.axvline(sign * limit, color="red", linewidth=0.8, linestyle=style)
     axis.set_xlabel("input offset (% of the 5 uA branch current)")
     axis.set_ylabel("samples")
-    axis.set_title(f"{len(values)} bisected samples over all corners and conditions, schematic; "
-                   f"mean {mean:+.2f} %, sigma {sigma:.2f} %; dashed ±8 %, dotted ±2 %", fontsize=8)
+    axis.set_title(f"{len(values)} bisected samples on the schematic over every corner and condition\n"
+                   f"mean {mean:+.2f} %, sigma {sigma:.2f} %; dashed ±8 %, dotted ±2 %", fontsize=9)
     axis.grid(alpha=0.3)
     return save(figure, folder / "latch_offset.png")

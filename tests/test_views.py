@@ -273,13 +273,18 @@ def write_run(root, rows, values, skip=()):
 def run_root(tmp_path):
     """A scratch git checkout with the variant's files and a sign-off run of made-up values."""
     root = tmp_path / "project"
-    copy_files(root, f"cfg/{VARIANT}.toml", f"signoff/{VARIANT}.limits.toml", f"designs/{VARIANT}/sizing.toml",
-               f"designs/{VARIANT}/netlists/sense_latch.spice", f"designs/{VARIANT}/netlists/level_shifter.spice")
+    copy_files(root, f"cfg/{VARIANT}.toml", f"signoff/{VARIANT}.limits.toml", f"signoff/{VARIANT}.toml",
+               f"designs/{VARIANT}/sizing.toml", f"designs/{VARIANT}/netlists/sense_latch.spice",
+               f"designs/{VARIANT}/netlists/level_shifter.spice")
     for command in (["init", "-q"], ["add", "-A"],
                     ["-c", "user.name=siksize", "-c", "user.email=siksize@localhost", "commit", "-q", "-m", "scratch"]):
         subprocess.run(["git", "-C", str(root), *command], check=True)
     rows = corners.read_limits(root / "signoff" / f"{VARIANT}.limits.toml")
     write_run(root, rows, run_values(rows))
+    for cell, size in (("sense_latch", "10.93 BY 22.445"), ("level_shifter", "4.15 BY 13.36")):
+        lef = root / "build" / VARIANT / "views" / f"{cell}.lef"
+        lef.parent.mkdir(parents=True, exist_ok=True)
+        lef.write_text(f"MACRO {cell}\n  CLASS BLOCK ;\n  SIZE {size} ;\nEND {cell}\n")
     return root, rows
 
 
@@ -303,7 +308,16 @@ def test_datasheet_of_a_whole_run(run_root):
     for row in rows:
         assert f"| {row.name}" in text
     assert "| CLK | input | signal |" in text
+    assert "10.93 um wide and 22.445 um high" in text
     assert "| VDDIO | inout | power | supply, 4 to 5 V |" in text
+
+
+def test_datasheet_text_fails_without_the_lef(run_root):
+    root, _ = run_root
+    (root / "build" / VARIANT / "views" / "level_shifter.lef").unlink()
+    sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
+    with pytest.raises(datasheet.DatasheetError, match="level_shifter.lef does not exist"):
+        sheet.text([])
 
 
 def test_datasheet_fails_without_a_report(run_root):
@@ -393,9 +407,21 @@ def test_datasheet_fails_when_an_input_changed_after_the_run(run_root):
         datasheet.Datasheet(VARIANT, root, config_of(root))
 
 
+@pytest.mark.parametrize("name", [f"signoff/{VARIANT}.toml", f"signoff/{VARIANT}.limits.toml", f"cfg/{VARIANT}.toml"])
+def test_datasheet_fails_when_a_configuration_changed_after_the_run(run_root, name):
+    import os
+
+    root, _ = run_root
+    made = (root / "build" / "signoff" / VARIANT / "report.json").stat().st_mtime
+    os.utime(root / name, (made + 1, made + 1))
+    with pytest.raises(datasheet.DatasheetError, match="changed after the sign-off run"):
+        datasheet.Datasheet(VARIANT, root, config_of(root))
+
+
 def test_datasheet_marks_a_tree_with_changes(run_root):
     root, _ = run_root
-    (root / "cfg" / f"{VARIANT}.toml").write_text((root / "cfg" / f"{VARIANT}.toml").read_text() + "\n")
+    sizing = root / "designs" / VARIANT / "sizing.toml"
+    sizing.write_text(sizing.read_text() + "\n")
     sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
     assert sheet.run["commit"].endswith("+")
     assert "with changes to tracked files" in sheet.text([])

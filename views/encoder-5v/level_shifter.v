@@ -3,7 +3,7 @@
 
 module level_shifter #(
     // Signed-off worst delays
-    parameter real RISE_NS = 2.44,
+    parameter real RISE_NS = 2.51,
     parameter real FALL_NS = 1.99
 ) (
     input  wire A,

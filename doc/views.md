@@ -43,7 +43,7 @@ The header comment of the sense latch model states how a testbench tells it whic
 
 ## Datasheet
 
-The datasheet step reads `build/signoff/VARIANT/report.json` and `spec/values.csv` and writes `doc/datasheets/VARIANT.md` with its plots in `doc/datasheets/VARIANT/`. It refuses, with a message, a missing or unreadable report, a run that left out checks (`--only`), a values file that is missing, has another header, a line it can't read or a value that is not a finite number, a row or condition of the limits that the values lack, a worst value that differs from the report's, and any input of the run that has changed since. It then names the run, its verdict and the commit whose files equal the run's inputs, with a `+` when tracked files differ from that commit.
+The datasheet step reads `build/signoff/VARIANT/report.json` and `spec/values.csv` and writes `doc/datasheets/VARIANT.md` with its plots in `doc/datasheets/VARIANT/`. It refuses, with a message, a missing or unreadable report, a run that left out checks (`--only`), a values file that is missing, has another header, a line it can't read or a value that is not a finite number, a row or condition of the limits that the values lack, a worst value that differs from the report's, and any input of the run that has changed since. The report does not list the configurations among its inputs, so the step also refuses a report that is older than `signoff/VARIANT.toml`, the limits file or `cfg/VARIANT.toml`. It then names the run, its verdict and the commit whose files equal the run's inputs, with a `+` when tracked files differ from that commit.
 
 For each cell it gives the ports, the devices, each row's worst value against its limit with the condition where it occurred and the count of runs outside the limit, and the worst value of each row at each of the five corners.
 
