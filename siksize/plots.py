@@ -250,7 +250,9 @@ def latch_offset(sheet, folder):
             axis.axvline(sign * limit, color="red", linewidth=0.8, linestyle=style)
     axis.set_xlabel("input offset (% of the 5 uA branch current)")
     axis.set_ylabel("samples")
+    outside = {limit: sum(abs(value) > limit for value in values) for limit in (8, 2)}
     axis.set_title(f"{len(values)} bisected samples on the schematic over every corner and condition\n"
-                   f"mean {mean:+.2f} %, sigma {sigma:.2f} %; dashed ±8 %, dotted ±2 %", fontsize=9)
+                   f"mean {mean:+.2f} %, sigma {sigma:.2f} %; {outside[8]} beyond ±8 % (dashed), "
+                   f"{outside[2]} beyond ±2 % (dotted)", fontsize=9)
     axis.grid(alpha=0.3)
     return save(figure, folder / "latch_offset.png")
