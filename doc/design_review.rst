@@ -21,12 +21,12 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The fault runs, with a full sizing in the best-corner fault, take 70 to 90 minutes of CI on two cores.
      - high
      - The best-corner fault re-sizes only the level shifter with eight trials. One decision run may take at most 1.2 s of CPU. Each fault copy rebuilds only its own cell.
-     - The timed ``.ci/run`` of commit 76f22a6 under ``taskset -c 0,1``, 22 min 16 s with both cells and four faults, and the earlier run of commit acb970b, in which signoff ran two simulations at once in the spec check and one in the faults check, and a decision run took 0.64 s to 1.24 s of CPU inside signoff (CI timing). The best-corner fault is not in these runs, because ``siksize size`` is not written.
+     - The timed ``.ci/run`` of commit 66df6e4 under ``taskset -c 0,1``, 41 min 59 s with both cells, five faults (the best-corner fault among them) and the views, and of commit 8ce364b, 48 min 19 s with the same faults (CI timing). The earlier run of commit acb970b showed that signoff runs two simulations at once in the spec check and one in the faults check, and that a decision run took 0.64 s to 1.24 s of CPU inside signoff.
    * - R3
      - The LEF and Verilog views were to be written after the sign-off that compares them, and the datasheet before the report it reads.
      - high
      - ``siksize views NAME --only lef,verilog`` runs before sign-off from the GDS and netlists alone. The datasheet runs after sign-off and fails without ``report.json``.
-     - The lef and rebuilt checks of ``.ci/run`` on a clean clone of commit cf83ba0 (lef 6 of 6 items, rebuilt 4 of 4), which wrote the views with ``make views`` before sign-off, and ``test_datasheet_fails_without_a_report`` with the other refusals of ``tests/test_views.py``.
+     - The lef and rebuilt checks of ``.ci/run`` on clean clones of commits cf83ba0 and 66df6e4 (lef 6 of 6 items, rebuilt 4 of 4 in each), which wrote the views with ``make views`` before sign-off, and ``test_datasheet_fails_without_a_report`` with the other refusals of ``tests/test_views.py``.
    * - R4
      - The power figure kept part of the sensor current, and the ideal steering source drew current through the latch, so the figure could read below zero.
      - medium

@@ -1,19 +1,24 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit 8ce364b, which adds `siksize size` and the `best_corner_sizing` fault and signs the level shifter off with wire resistance. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment, and with nothing else running. The clone sat beside the shared lock folder, so the lock check ran. The run exited 0 in 48 min 19 s of wall-clock time, with 4,205 s of user and 424 s of system CPU time (`/usr/bin/time -v`). Its verdict was SIGNOFF OPEN, because the `best_corner_sizing` fault survives and stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. Every other check passed.
+CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit 66df6e4, which adds `siksize views`, the lef and rebuilt checks and the datasheet step. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The other six cores carried only light editing and short test runs. The run exited 0 in 41 min 59 s of wall-clock time (2,519 s, from the shell's clock; CPU time was not measured). Its verdict was SIGNOFF OPEN, because the `best_corner_sizing` fault survives and stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. Every other check passed, lef and rebuilt among them.
 
-A clone of commit cf8d2ab, timed the same way, exited 0 in 47 min 25 s, but the best-corner fault's build failed there in seconds, because every trial's extraction of X crashed under wire resistance (mended in commit 8ce364b). Its time therefore leaves out that fault's search.
+The previous timing, of commit 8ce364b, exited 0 in 48 min 19 s under the same conditions with nothing else running. This run is 6 min shorter although it does more, so part of the difference is the machine's own variation between runs, and the hour's margin should be read from the slower figure.
 
 ## This run
 
-| Step | 8ce364b, two cores | c6d02aa, two cores | Budget on 2 cores |
+| Step | 66df6e4, two cores | 8ce364b, two cores | Budget on 2 cores |
 |---|---|---|---|
-| Tool and PDK checks, system packages, `make venv`, `siksize draw encoder-5v` | about 1 min | about 1 min | 4 min |
-| pytest | 577 s, 465 passed and 6 listed misses | 687 s | 5 min |
-| signoff lock, pex, lvs, drc | 0 s, 4 s, 2 s, 12 s | 0 s, 2 s, 2 s, 10 s | 4 min with lef |
-| signoff spec | 1,012 s | 912 s | 14 min |
-| signoff faults | 1,247 s, five faults | 1,188 s, four faults | 24 min |
-| Total | 48 min 19 s | 47 min 32 s | under 50 min |
+| Tool and PDK checks, system packages, `make venv`, `siksize draw encoder-5v`, `siksize views encoder-5v --only lef,verilog` | under 1 min together with the datasheet step | about 1 min | 4 min |
+| pytest | 528 s, 565 passed and 6 listed misses | 577 s, 465 passed and 6 listed misses | 5 min |
+| signoff lock, lef, rebuilt, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 9 s | 0 s, not judged, not judged, 2 s, 4 s, 12 s | 4 min |
+| signoff spec | 881 s | 1,012 s | 14 min |
+| signoff faults | 1,046 s, five faults | 1,247 s, five faults | 24 min |
+| `siksize views encoder-5v` (the datasheet, with one decision run) | under 1 min together with the first steps | not run | |
+| Total | 41 min 59 s | 48 min 19 s | under 50 min |
+
+The views add little. Magic writes both abstracts in about 2 s, the Verilog models take well under a second, the lef and rebuilt checks round to 0 s, and the datasheet step reruns one decision run and draws four plots. The tests of the views add about 10 s to pytest, most of it for drawing the sense latch once for the LEF tests.
+
+## 8ce364b
 
 The spec check is 100 s longer than before, because the level shifter's 560 runs now use its netlist with wire resistance. The faults ran side by side. Read from the modification times of their copies' logs, the half-width fault took 1,240 s with its 800 decision runs one at a time, and the best-corner fault took 5 min 25 s beside it: 266 s for its eight-trial search of the level shifter on two workers (with the gm/ID tables that pytest had built in the cache), a few seconds to redraw the shifter, and 52 s for the 40 runs of `shifter_fall` on the extracted netlist. The other three faults took 5 s, 13 s and 47 s. pytest is still nearly twice its budget, mostly because the hand equation tests build the gm/ID tables of all four devices at all five corners in the empty cache. The best-corner fault therefore costs almost no wall time, because the half-width fault leaves one core free.
 
