@@ -164,6 +164,8 @@ class Datasheet:
         self.config = config
         self.folder = self.root / "build" / "signoff" / variant
         self.report = read_report(self.folder / "report.json")
+        if self.report["name"] != variant:
+            raise DatasheetError(f"report.json is of {self.report['name']!r}, not of {variant}")
         self.check_inputs()
         self.check_settings()
         try:

@@ -25,6 +25,13 @@ CLOCK_NS = 40.5
 LABELS = {"temp": "{:g} °C", "vdd": "VDD {:g} V", "vddio": "VDDIO {:g} V"}
 
 
+def row_named(sheet, name):
+    found = [row for row in sheet.rows if row.name == name]
+    if len(found) != 1:
+        raise DatasheetError(f"the limits have no row {name}, which the datasheet plots")
+    return found[0]
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, metadata=METADATA)
@@ -83,9 +90,7 @@ def read_waves(path):
 
 def rerun_slowest(sheet):
     """Run the deck of the slowest decision run again with its waveforms written; returns the folder."""
-    row = next((row for row in sheet.rows if row.name == "latch_resolve"), None)
-    if row is None:
-        raise DatasheetError("the limits have no latch_resolve row")
+    row_named(sheet, "latch_resolve")
     value, where = sheet.worst["latch_resolve"]
     source = sheet.folder / "spec" / "decision" / run_folder_name(where)
     for name in ("run.sp", "cells.spice"):
@@ -146,7 +151,7 @@ def latch_decision(sheet, folder):
 
 def series(sheet, name, keys):
     """The row's worst value at each corner for each combination of the named condition keys."""
-    row = next(row for row in sheet.rows if row.name == name)
+    row = row_named(sheet, name)
     groups = {}
     for condition in row.conditions:
         found = {"temp": condition.temp, "vdd": condition.vdd, **dict(condition.params)}

@@ -379,6 +379,24 @@ def test_datasheet_fails_on_a_garbled_report(run_root):
         datasheet.Datasheet(VARIANT, root, config_of(root))
 
 
+def test_datasheet_fails_on_the_report_of_another_design(run_root):
+    root, _ = run_root
+    path = root / "build" / "signoff" / VARIANT / "report.json"
+    report = json.loads(path.read_text())
+    report["name"] = "nokit-variant"
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="not of encoder-5v"):
+        datasheet.Datasheet(VARIANT, root, config_of(root))
+
+
+def test_plot_of_a_row_that_the_limits_lack_fails(run_root, tmp_path):
+    root, _ = run_root
+    sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
+    sheet.rows = [row for row in sheet.rows if row.name != "latch_supply"]
+    with pytest.raises(datasheet.DatasheetError, match="no row latch_supply"):
+        plots.latch_corners(sheet, tmp_path)
+
+
 def test_datasheet_fails_on_a_partial_run(run_root):
     root, _ = run_root
     path = root / "build" / "signoff" / VARIANT / "report.json"
@@ -509,3 +527,57 @@ def test_missing_or_garbled_offsets_fail(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=message):
         plots.read_offsets(path)
+
+
+FAKE_RUN = """* stand-in decision run with the nodes of the bench
+VCLK clk 0 PULSE(0 1.8 40n 1n 1n 200n 400n)
+RL left 0 1k
+IL 0 left 1m
+RR right 0 1k
+IR 0 right 0.5m
+RQ q clk 1k
+CQ q 0 1p
+RB qb 0 1k
+.control
+foreach fraction 0.08 -0.08
+  tran 0.1n 100n
+end
+echo "resolve_ns = {resolve}"
+.endc
+.end
+"""
+
+
+def slowest_run(root, sheet, resolve):
+    _, where = sheet.worst["latch_resolve"]
+    folder = root / "build" / "signoff" / VARIANT / "spec" / "decision" / plots.run_folder_name(where)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(FAKE_RUN.format(resolve=resolve))
+    (folder / "cells.spice").write_text("* no cells\n")
+    return folder
+
+
+@pytest.mark.parametrize("offset_ns", [0.0, 0.009, -0.009])
+def test_waveforms_are_drawn_when_the_rerun_repeats_the_resolve_time(run_root, tmp_path, offset_ns):
+    root, _ = run_root
+    sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
+    slowest_run(root, sheet, sheet.worst["latch_resolve"][0] + offset_ns)
+    path = plots.latch_decision(sheet, tmp_path)
+    print(f"drew {path}")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("offset_ns", [0.011, -0.011, 1.0])
+def test_waveforms_fail_when_the_rerun_resolves_at_another_time(run_root, tmp_path, offset_ns):
+    root, _ = run_root
+    sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
+    slowest_run(root, sheet, sheet.worst["latch_resolve"][0] + offset_ns)
+    with pytest.raises(datasheet.DatasheetError, match="the waveform run at .* resolved in"):
+        plots.latch_decision(sheet, tmp_path)
+
+
+def test_waveforms_fail_without_the_slowest_run(run_root, tmp_path):
+    root, _ = run_root
+    sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
+    with pytest.raises(datasheet.DatasheetError, match="run.sp does not exist"):
+        plots.latch_decision(sheet, tmp_path)
