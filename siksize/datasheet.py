@@ -37,8 +37,6 @@ FUNCTIONS = {
         "VSS": "ground, also the substrate tap",
     },
 }
-USES = {"VDD": "power", "VDDIO": "power", "VSS": "ground"}
-DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 
 
 class DatasheetError(Exception):
@@ -252,7 +250,7 @@ class Datasheet:
         return f"supply, {min(found):g} to {max(found):g} V"
 
     def port_table(self, cell):
-        from .views import netlist_ports
+        from .views import USES, netlist_ports
 
         netlist = self.root / "designs" / self.variant / "netlists" / f"{cell}.spice"
         lines = ["| Port | Direction | Use | Function |", "|---|---|---|---|"]
@@ -260,7 +258,7 @@ class Datasheet:
             function = FUNCTIONS.get(cell, {}).get(name)
             if function is None:
                 function = self.supply_range(cell, name) if name in USES else ""
-            lines.append(f"| {name} | {direction.lower()} | {USES.get(name, 'signal')} | {function} |")
+            lines.append(f"| {name} | {direction.lower()} | {USES.get(name, 'SIGNAL').lower()} | {function} |")
         return lines
 
     def device_table(self, cell):

@@ -13,6 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from . import corners  # noqa: E402
 from .spice import BENCH_SPICEINIT  # noqa: E402
 from .datasheet import CORNERS, NGSPICE_MINUTES, RESOLVE_TOLERANCE_NS, DatasheetError  # noqa: E402
 
@@ -163,27 +164,26 @@ def series(sheet, name, keys):
         points = []
         for corner in CORNERS:
             pairs = by_corner.get(corner)
-            points.append(None if not pairs else corners_worst(row, pairs))
+            points.append(None if not pairs else corners.worst(row, pairs)[0])
         lines[label] = points
     return row, lines
 
 
-def corners_worst(row, pairs):
-    from . import corners
-
-    return corners.worst(row, pairs)[0]
-
-
-def plot_series(axis, row, lines, ylabel):
+def draw_lines(axis, lines):
+    """One line for each series over the corners, leaving out the corners where it has no value."""
     for label, points in lines.items():
         chosen = [(index, value) for index, value in enumerate(points) if value is not None]
         axis.plot([index for index, _ in chosen], [value for _, value in chosen], "o-", markersize=3,
                   linewidth=1, label=label)
-    axis.axhline(row.limit, color="red", linewidth=0.8, linestyle="--")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.grid(alpha=0.3)
+
+
+def plot_series(axis, row, lines, ylabel):
+    draw_lines(axis, lines)
+    axis.axhline(row.limit, color="red", linewidth=0.8, linestyle="--")
     axis.set_ylabel(ylabel)
     axis.set_ylim(0, row.limit * 1.1)
-    axis.grid(alpha=0.3)
 
 
 def latch_corners(sheet, folder):
@@ -201,14 +201,9 @@ def shifter_delays(sheet, folder):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for axis, name in zip(axes, ("shifter_rise", "shifter_fall")):
         row, lines = series(sheet, name, ("vddio",))
-        for label, points in lines.items():
-            chosen = [(index, value) for index, value in enumerate(points) if value is not None]
-            axis.plot([index for index, _ in chosen], [value for _, value in chosen], "o-", markersize=3,
-                      linewidth=1, label=label)
-        axis.set_xticks(range(len(CORNERS)), CORNERS)
+        draw_lines(axis, lines)
         axis.set_title(f"{name.split('_')[1]} (limit {row.limit:g} ns)", fontsize=9)
         axis.set_ylim(bottom=0)
-        axis.grid(alpha=0.3)
     axes[0].set_ylabel("delay (ns)")
     axes[1].legend(fontsize=7)
     figure.suptitle("level_shifter after extraction, 100 fF load, worst over temperature and VDD", fontsize=9)

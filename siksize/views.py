@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
+from . import kit, verilog
 from .config import ConfigError, read_variant
 
 VIEWS = ("lef", "verilog", "datasheet")
@@ -40,23 +40,12 @@ def netlist_ports(path, cell):
     path = Path(path)
     if not path.is_file():
         raise ViewError(f"{path} does not exist; run siksize draw first")
-    lines = path.read_text(errors="replace").splitlines()
+    try:
+        names = verilog.schematic_ports(path, cell)
+    except verilog.VerilogError as error:
+        raise ViewError(str(error)) from None
 
-    # Join continuation lines
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
-    subckt = [line.split() for line in joined if line.lower().startswith(".subckt ")]
-    subckt = [words for words in subckt if len(words) > 1 and words[1] == cell]
-    if len(subckt) != 1 or len(subckt[0]) < 3:
-        raise ViewError(f"{path} has no .subckt {cell} with ports")
-    names = subckt[0][2:]
-
-    info = [line for line in joined if line.startswith("*.PININFO")]
+    info = [line for line in path.read_text(errors="replace").splitlines() if line.startswith("*.PININFO")]
     if len(info) != 1:
         raise ViewError(f"{path} has {len(info)} *.PININFO lines, not one, so the port directions are unknown")
     directions = {}
@@ -278,8 +267,6 @@ def write_views(variant, root, only, cells=None, progress=print):
             written.append(write_lef(root, variant, cell, built))
             progress(f"siksize views: wrote {relative(written[-1], root)}")
     if "verilog" in only or "datasheet" in only:
-        from . import verilog
-
         try:
             models = verilog.write_verilog(variant, root, built, cells)
         except verilog.VerilogError as error:

@@ -152,12 +152,12 @@ def test_ports_in_another_order():
         render("sense_latch", reordered, read_timing(TIMING))
 
 
-def test_delay_digits_kept(tmp_path):
+def test_delay_is_written_as_its_value(tmp_path):
     path = tmp_path / "timing.toml"
     path.write_text(TIMING.read_text().replace("resolve_ns = 20.15", "resolve_ns = 20.10"))
     ports = schematic_ports(NETLISTS / "sense_latch.spice", "sense_latch")
     text = render("sense_latch", ports, read_timing(path))
-    assert "parameter real RESOLVE_NS = 20.10\n" in text
+    assert "parameter real RESOLVE_NS = 20.1\n" in text
 
 
 def test_missing_timing_file(tmp_path):

@@ -169,15 +169,18 @@ def symbol_pins(cell):
     return pins, half_width, half_height
 
 
-def render(template, **values):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+def template_environment(folder):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
-    return environment.get_template(template).render(**values)
+
+
+def render(template, **values):
+    return template_environment(TEMPLATES).get_template(template).render(**values)
 
 
 def run_xschem(schematic, netlist_name, workdir, kit_name):
