@@ -27,7 +27,7 @@ A sign-off run with wire resistance on both cells (`parasitics = "rc"`) was made
 | latch_hold | 1 at all 20 conditions | 1 at all 20 conditions | none |
 | latch_decision_2pct (stretch) | 0 in 14 of 800 runs | 0 in 13 of 800 runs | |
 
-The supply row moved by more than 2 %, toward more margin, and the resolve row by 1.5 %, toward less. The latch nevertheless signs off in CI with wiring capacitance only. With resistance, its extracted netlist has 498 resistors, and one decision run took 5.1 to 5.8 s of CPU against 2.1 to 3.0 s without them (the deck at ff, −40 °C, 1.62 V, sample 1, run twice each on this machine while other runs shared it). The spec check and the half-width fault each run 800 decision runs, so wire resistance on the latch would add about half an hour to the two-core CI, which already takes most of its hour (CI timing). This is an open item that the locked pending list has no row for.
+The supply row moved by more than 2 %, toward more margin, and the resolve row by 1.5 %, toward less. The latch nevertheless signs off in CI with wiring capacitance only. With resistance, its extracted netlist has 498 resistors, and one decision run took 5.1 to 5.8 s of CPU against 2.1 to 3.0 s without them (the deck at ff, −40 °C, 1.62 V, sample 1, run twice each on this machine while other runs shared it). The spec check and the half-width fault each run 800 decision runs, so wire resistance on the latch would add about half an hour to the two-core CI, which already takes most of its hour (CI timing). The open item stands as `siksize:rc:sense_latch` in the pending list.
 
 ## Single points
 
