@@ -70,7 +70,7 @@ def lut(args):
 
 def size(args):
     # Import here so a broken sizing module cannot stop the other commands
-    from siksize import size as sizing
+    from siksize.size import flow as sizing
 
     args.argv = [args.config, *(["--check"] if args.check else []),
                  *([f"--workers {args.workers}"] if args.workers is not None else []),
@@ -82,7 +82,7 @@ def size(args):
 
 def views(args):
     # Import here so a broken view writer cannot stop the other commands
-    from siksize import views as writers
+    from siksize.views import write as writers
 
     return writers.main(args)
 

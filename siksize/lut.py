@@ -692,51 +692,6 @@ def uncovered(rows, grids=None):
     return found
 
 
-def lengths_to_cover(sizing, config=None):
-    """(where, device, length) for the kit's minimum lengths, every group of the sizing and the config's length bounds.
-
-    Bounds are read from [bounds.CELL.GROUP] tables as l = [low, high].
-    """
-    from .draw.devices import CELLS, SizingError, devices as cell_devices
-
-    lengths = [(f"kit minimum of {device}", device, limits["min_l"]) for device, limits in kit.DEVICES.items()]
-
-    # Collect the sized groups of every cell in the sizing
-    cells = [cell for cell in sizing if cell in CELLS]
-    if not cells:
-        raise LutError(f"the sizing holds none of the cells {', '.join(CELLS)}")
-    for cell in cells:
-        try:
-            found = cell_devices(cell, sizing)
-        except SizingError as error:
-            raise LutError(str(error)) from None
-        groups = {device.group: device for device in found}
-        lengths += [(f"sizing {cell}.{group}", device.model, device.l) for group, device in groups.items()]
-
-    # Collect the length bounds of the search
-    bounds = (config or {}).get("bounds", {})
-    if not isinstance(bounds, dict):
-        raise LutError("the config's bounds are not a table")
-    for cell, groups in bounds.items():
-        if cell not in CELLS or not isinstance(groups, dict):
-            raise LutError(f"bounds.{cell} names no cell; the cells are {', '.join(CELLS)}")
-        for group, bound in groups.items():
-            where = f"bounds.{cell}.{group}"
-            if group not in CELLS[cell]["groups"] or not isinstance(bound, dict):
-                raise LutError(f"{where} names no group of {cell}")
-            if "l" not in bound:
-                continue
-            pair = bound["l"]
-            if not isinstance(pair, list) or len(pair) != 2:
-                raise LutError(f"{where}.l must be [low, high], not {pair!r}")
-            low, high = (_finite(value, f"{where}.l") for value in pair)
-            if not 0 < low <= high:
-                raise LutError(f"{where}.l must be [low, high] with 0 < low <= high, not {pair!r}")
-            model = CELLS[cell]["groups"][group]
-            lengths += [(f"{where}.l low", model, low), (f"{where}.l high", model, high)]
-    return lengths
-
-
 def uncovered_lengths(lengths, grids=None):
     """Every (where, device, length) whose length lies outside the device's length axis."""
     lengths = list(lengths)

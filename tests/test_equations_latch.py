@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from siksize import equations, lut, offset, spice
+from siksize import lut, spice
+from siksize.size import equations, offset
 from siksize.corners import Condition
 from siksize.draw import devices as cells
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from siksize import equations, lut, netlist, spice
+from siksize import lut, netlist, spice
+from siksize.size import equations
 from siksize.corners import Condition, read_limits
 from siksize.draw.devices import devices, load_sizing
 

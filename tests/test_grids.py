@@ -10,6 +10,7 @@ from siksize import kit, lut
 from siksize.corners import Condition, LimitsError, Row, read_limits
 from siksize.draw.devices import load_sizing
 from siksize.lut import Grid, LutError, steps
+from siksize.size.flow import lengths_to_cover
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lut"
@@ -131,7 +132,7 @@ def test_every_length_of_the_sizing_and_the_kit_lies_inside_the_grids():
     are checked here as well.
     """
     config = tomllib.loads(CONFIG.read_text())
-    lengths = lut.lengths_to_cover(load_sizing(SIZING), config)
+    lengths = lengths_to_cover(load_sizing(SIZING), config)
     bounds = [item for item in lengths if item[0].startswith("bounds.")]
     print(f"{len(lengths)} lengths, {len(bounds)} of them from bounds in {CONFIG.name}")
     for where, device, length in lengths:
@@ -143,7 +144,7 @@ def test_every_length_of_the_sizing_and_the_kit_lies_inside_the_grids():
 
 def test_bounds_past_the_length_axes_are_reported():
     config = tomllib.loads((CASES / "bounds.toml").read_text())
-    lengths = lut.lengths_to_cover(load_sizing(SIZING), config)
+    lengths = lengths_to_cover(load_sizing(SIZING), config)
     found = lut.uncovered_lengths(lengths)
     for outside in found:
         print(f"outside: {outside}")
@@ -156,14 +157,14 @@ def test_bounds_past_the_length_axes_are_reported():
 def test_sized_length_past_the_axis_is_reported():
     sizing = copy.deepcopy(load_sizing(SIZING))
     sizing["sense_latch"]["foot"]["l"] = 20.5
-    found = lut.uncovered_lengths(lut.lengths_to_cover(sizing))
+    found = lut.uncovered_lengths(lengths_to_cover(sizing))
     print(f"outside: {described(found)}")
     assert described(found) == ["sizing sense_latch.foot: nfet_01v8 L = 20.5 um lies outside the length axis, 0.15 to 20 um"]
 
 
 def test_kit_minimum_below_the_axis_is_reported():
     grids = lut.GRIDS | {"pfet_g5v0d10v5": Grid((0.8, 1.0, 2.0), lut.THICK_GRID.vgs, lut.THICK_GRID.vds)}
-    found = lut.uncovered_lengths(lut.lengths_to_cover(load_sizing(SIZING)), grids)
+    found = lut.uncovered_lengths(lengths_to_cover(load_sizing(SIZING)), grids)
     print(f"outside: {described(found)}")
     assert {outside.where for outside in found} >= {"kit minimum of pfet_g5v0d10v5"}
     assert {outside.device for outside in found} == {"pfet_g5v0d10v5"}
@@ -179,7 +180,7 @@ def test_kit_minimum_below_the_axis_is_reported():
 ])
 def test_garbled_bounds_fail(bounds, message):
     with pytest.raises(LutError, match=message) as refusal:
-        lut.lengths_to_cover(load_sizing(SIZING), {"bounds": bounds})
+        lengths_to_cover(load_sizing(SIZING), {"bounds": bounds})
     print(f"refused: {refusal.value}")
 
 
@@ -195,8 +196,8 @@ def test_garbled_lengths_fail(lengths, message):
 
 def test_sizing_without_a_cell_fails():
     with pytest.raises(LutError, match="holds none of the cells"):
-        lut.lengths_to_cover({})
+        lengths_to_cover({})
     sizing = copy.deepcopy(load_sizing(SIZING))
     del sizing["level_shifter"]["load"]
     with pytest.raises(LutError, match=r"no \[level_shifter.load\] table"):
-        lut.lengths_to_cover(sizing)
+        lengths_to_cover(sizing)

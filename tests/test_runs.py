@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from siksize import benchmark, netlist, spice
+from siksize import netlist, spice
+from siksize.size import benchmark
 from siksize.corners import Condition, read_limits
 from siksize.draw.devices import load_sizing
 

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from siksize import corners, lut, search, size, verify
-from siksize.candidate import CandidateError, screen_deck, wire_capacitance
-from siksize.search import Candidate, SearchError
-from siksize.size import SizeError
+from siksize import corners, lut
+from siksize.size import flow, search, verify
+from siksize.size.candidate import CandidateError, screen_deck, wire_capacitance
+from siksize.size.flow import SizeError
+from siksize.size.search import Candidate, SearchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "search"
@@ -267,7 +268,7 @@ def test_search_that_runs_out_of_rounds_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(verify, "verify", never_passes)
     lines = []
     with pytest.raises(SizeError, match="ran out of its 3 rounds"):
-        size.run_search(VARIANT, scratch_project(tmp_path), workers=1, progress=lines.append, cells=["level_shifter"], trials=3,
+        flow.run_search(VARIANT, scratch_project(tmp_path), workers=1, progress=lines.append, cells=["level_shifter"], trials=3,
                         evaluate=stand_in())
     assert any("fall guard band rises" in line for line in lines)
     assert any(line.startswith("siksize size: best of level_shifter") for line in lines)
@@ -275,7 +276,7 @@ def test_search_that_runs_out_of_rounds_fails(monkeypatch, tmp_path):
 
 def test_search_without_verify_writes_the_sizing_and_keeps_the_other_cell(tmp_path):
     root = scratch_project(tmp_path)
-    status = size.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=3,
+    status = flow.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=3,
                              verify_rounds=False, evaluate=stand_in(), command_line="siksize size encoder-5v --trials 3")
     assert status == 0
     text = (root / CONFIG["sizing"]).read_text()
@@ -293,7 +294,7 @@ def test_search_that_passes_verify_writes_the_sizing(monkeypatch, tmp_path):
 
     monkeypatch.setattr(verify, "verify", passes)
     root = scratch_project(tmp_path)
-    assert size.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=3,
+    assert flow.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=3,
                            evaluate=stand_in()) == 0
     assert "round 1" in (root / CONFIG["sizing"]).read_text().splitlines()[0]
 
@@ -415,7 +416,7 @@ def test_short_pair_nfets_can_be_drawn(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_screen_takes_the_least_contention_in_either_order(order):
-    from siksize.candidate import screen_worst
+    from siksize.size.candidate import screen_worst
 
     conditions = list(dict.fromkeys(condition.nominal for condition in ROWS[4].conditions))[:2]
     pairs = list(zip(conditions, (1.2, 3.4)))[::order]
@@ -424,7 +425,7 @@ def test_screen_takes_the_least_contention_in_either_order(order):
 
 
 def test_screen_with_a_missing_figure_fails():
-    from siksize.candidate import screen_worst
+    from siksize.size.candidate import screen_worst
 
     condition = ROWS[4].conditions[0]
     with pytest.raises(corners.FigureError):
@@ -437,7 +438,7 @@ def test_missed_decision_row_raises_the_margin_factor():
     found = settings()
     before = found.margin_factor
     verdict = verify.Verdict(Path("."), {}, {"latch_decision_8pct": 0.0}, {}, missed=["latch_decision_8pct"])
-    size.raise_guards(verdict, {}, ROWS, found, quiet)
+    flow.raise_guards(verdict, {}, ROWS, found, quiet)
     assert found.margin_factor == before + found.margin_step
 
 
@@ -445,7 +446,7 @@ def test_missed_shifter_row_raises_its_guard_to_the_measured_ratio():
     found = settings()
     candidate = shifter_candidate(0, 5.0)
     verdict = verify.Verdict(Path("."), {}, {"shifter_fall": 15.5}, {}, missed=["shifter_fall"])
-    size.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, quiet)
+    flow.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, quiet)
     assert found.guards["fall"] == pytest.approx(15.5 / 5.0, abs=1e-3)
     assert found.guards["fall"] >= 15.5 / 5.0
 
@@ -454,14 +455,14 @@ def test_guard_never_falls_after_a_miss():
     found = settings()
     candidate = shifter_candidate(0, 14.0)
     verdict = verify.Verdict(Path("."), {}, {"shifter_fall": 15.1}, {}, missed=["shifter_fall"])
-    size.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, quiet)
+    flow.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, quiet)
     assert found.guards["fall"] == CONFIG["guard"]["fall"]["ratio"]
 
 
 def test_missed_row_without_a_guard_is_reported():
     lines = []
     verdict = verify.Verdict(Path("."), {}, {"latch_hold": 0.0}, {}, missed=["latch_hold"])
-    size.raise_guards(verdict, {}, ROWS, settings(), lines.append)
+    flow.raise_guards(verdict, {}, ROWS, settings(), lines.append)
     assert any("no guard band of the search bears on it" in line for line in lines)
 
 
@@ -509,7 +510,7 @@ def test_search_whose_margin_rounds_run_out_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(verify, "verify", decision_missed)
     lines = []
     with pytest.raises(SizeError, match="ran out of its 3 rounds"):
-        size.run_search(VARIANT, scratch_project(tmp_path), workers=1, progress=lines.append, cells=["sense_latch"],
+        flow.run_search(VARIANT, scratch_project(tmp_path), workers=1, progress=lines.append, cells=["sense_latch"],
                         trials=3, evaluate=latch_stand_in)
     raised = [line for line in lines if "margin factor rises to" in line]
     assert [line.split("rises to ")[1] for line in raised] == ["1.75", "2", "2.25"]
@@ -522,7 +523,7 @@ def test_wire_capacitance_sums_the_pieces_of_a_net_with_wire_resistance():
 
 
 def test_drawing_that_crashes_fails_the_trial_and_a_placer_refusal_refuses_it(monkeypatch, tmp_path):
-    from siksize.candidate import Evaluator
+    from siksize.size.candidate import Evaluator
     from siksize.draw import layout
     from siksize.draw.place import PlacementError
 
@@ -550,7 +551,7 @@ def test_missed_row_with_a_zero_schematic_figure_is_reported():
     candidate = shifter_candidate(0, 0.0)
     lines = []
     verdict = verify.Verdict(Path("."), {}, {"shifter_fall": 15.5}, {}, missed=["shifter_fall"])
-    size.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, lines.append)
+    flow.raise_guards(verdict, {"level_shifter": candidate}, ROWS, found, lines.append)
     assert found.guards["fall"] == CONFIG["guard"]["fall"]["ratio"]
     assert any("gives no ratio" in line for line in lines)
 
@@ -564,7 +565,7 @@ def test_verify_of_one_cell_draws_the_other_as_committed(monkeypatch, tmp_path):
 
     monkeypatch.setattr(verify, "verify", passes)
     root = scratch_project(tmp_path)
-    assert size.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=2,
+    assert flow.run_search(VARIANT, root, workers=1, progress=quiet, cells=["level_shifter"], trials=2,
                            evaluate=stand_in()) == 0
     committed = tomllib.loads((ROOT / CONFIG["sizing"]).read_text())
     assert set(seen) == {"sense_latch", "level_shifter"}

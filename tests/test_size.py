@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from siksize import equations, lut, size
-from siksize.size import SizeError
+from siksize import lut
+from siksize.size import equations, flow
+from siksize.size.flow import SizeError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "size"
@@ -41,7 +42,7 @@ def test_bench_that_crashes_fails_the_check(tmp_path, monkeypatch):
     monkeypatch.setattr(lut, "ensure", lambda *args, **kwargs: {})
     monkeypatch.setattr(equations, "predict", stand_in_figures)
     with pytest.raises(SizeError, match="runs failed, so no worst value is taken"):
-        size.check(VARIANT, root, workers=1)
+        flow.check(VARIANT, root, workers=1)
     assert not (root / "designs" / VARIANT / "predictions.csv").exists()
 
 
@@ -81,23 +82,23 @@ def test_table_that_cannot_be_built_fails_the_command(tmp_path):
 
 def test_unknown_variant_fails(tmp_path):
     with pytest.raises(SizeError, match="does not exist"):
-        size.check("cfg/nokit-variant.toml", tmp_path)
+        flow.check("cfg/nokit-variant.toml", tmp_path)
 
 
 @pytest.mark.parametrize("predicted, simulated, expected", [(1.2, 1.0, 20.0), (0.8, 1.0, -20.0), (2.0, 1.0, 100.0)])
 def test_difference_is_against_the_simulation(predicted, simulated, expected):
-    assert size.difference(predicted, simulated) == pytest.approx(expected)
+    assert flow.difference(predicted, simulated) == pytest.approx(expected)
 
 
 def test_difference_without_a_simulation_is_none():
-    assert size.difference(1.0, None) is None
+    assert flow.difference(1.0, None) is None
 
 
 def test_condition_outside_the_tables_stops_the_check(tmp_path, monkeypatch):
     root = project(tmp_path, CASES / "static_above_grid.limits.toml")
     monkeypatch.setattr(lut, "ensure", lambda *args, **kwargs: pytest.fail("the tables were built for a condition outside them"))
     with pytest.raises(SizeError, match="grids leave out"):
-        size.check(VARIANT, root, workers=1)
+        flow.check(VARIANT, root, workers=1)
 
 
 @pytest.mark.parametrize("simulated, verdict", [(15.0, "met"), (15.001, "missed"), (None, "missed")])
@@ -105,8 +106,8 @@ def test_printed_row_judges_the_simulated_worst_against_the_limit(simulated, ver
     from siksize.corners import read_limits
 
     row = next(row for row in read_limits(ROOT / "signoff" / f"{VARIANT}.limits.toml") if row.name == "shifter_fall")
-    line = size.Line(row, 14.0, "here", simulated, "there", "worst value", size.difference(14.0, simulated), False)
-    printed = size.table([line], None).splitlines()[-1]
+    line = flow.Line(row, 14.0, "here", simulated, "there", "worst value", flow.difference(14.0, simulated), False)
+    printed = flow.table([line], None).splitlines()[-1]
     print(printed)
     assert f"| {verdict} " in printed
 
@@ -116,16 +117,16 @@ def test_prediction_of_a_mismatch_row_adds_the_spread_of_40_samples():
 
     rows = {row.name: row for row in read_limits(ROOT / "signoff" / f"{VARIANT}.limits.toml")}
     figures = {"fall_ns": 2.0, "fall_sigma_ns": 0.1}
-    assert size.row_prediction(rows["shifter_fall"], figures) == 2.0
-    assert size.row_prediction(rows["shifter_fall_mismatch"], figures) == pytest.approx(2.0 + equations.LARGEST_OF_40 * 0.1)
+    assert flow.row_prediction(rows["shifter_fall"], figures) == 2.0
+    assert flow.row_prediction(rows["shifter_fall_mismatch"], figures) == pytest.approx(2.0 + equations.LARGEST_OF_40 * 0.1)
     with pytest.raises(SizeError, match="no rise_ns"):
-        size.row_prediction(rows["shifter_rise"], figures)
+        flow.row_prediction(rows["shifter_rise"], figures)
 
 
 def test_check_of_one_row_prints_and_writes_its_predictions(tmp_path, capsys):
     """The whole check on one static row at one condition, with the real tables, equations, bench and layouts."""
     root = project(tmp_path, CASES / "static_one_condition.limits.toml")
-    assert size.check(f"cfg/{VARIANT}.toml", root, workers=2) == 0
+    assert flow.check(f"cfg/{VARIANT}.toml", root, workers=2) == 0
     printed = capsys.readouterr().out
     print(printed)
     line = next(text for text in printed.splitlines() if text.startswith("shifter_static_low"))
@@ -146,7 +147,7 @@ def test_offsets_file_lists_each_sample_at_its_condition():
     from siksize.corners import Condition
 
     bisections = [Condition("tt", -40, 1.62, (), 1), Condition("ss", 125, 1.98, (), 2)]
-    text = size.offsets_csv("siksize size encoder-5v --check", bisections, [0.5, -1.25])
+    text = flow.offsets_csv("siksize size encoder-5v --check", bisections, [0.5, -1.25])
     print(text)
     assert text.splitlines() == ["# Written by siksize size encoder-5v --check; edits are overwritten",
                                  "where,sample,offset_pct", "tt temp=-40 vdd=1.62,1,0.5", "ss temp=125 vdd=1.98,2,-1.25"]
@@ -155,5 +156,5 @@ def test_offsets_file_lists_each_sample_at_its_condition():
 def test_offsets_file_refuses_a_count_that_differs():
     from siksize.corners import Condition
 
-    with pytest.raises(size.SizeError, match="1 offsets for 2 bisections"):
-        size.offsets_csv("siksize size", [Condition("tt", 27, 1.8, (), 1), Condition("tt", 27, 1.8, (), 2)], [0.5])
+    with pytest.raises(flow.SizeError, match="1 offsets for 2 bisections"):
+        flow.offsets_csv("siksize size", [Condition("tt", 27, 1.8, (), 1), Condition("tt", 27, 1.8, (), 2)], [0.5])

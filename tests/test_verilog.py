@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from siksize.verilog import TEMPLATES, VerilogError, read_timing, render, schematic_ports, write_verilog
+from siksize.views.verilog import TEMPLATES, VerilogError, read_timing, render, schematic_ports, write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 VARIANT = "encoder-5v"
@@ -94,7 +94,7 @@ def test_committed_model_passes(tmp_path, cell):
 def test_testbench_catches_fault(tmp_path, fault):
     cell = TEMPLATE_FAULTS[fault]
     copy = tmp_path / "copy"
-    shutil.copytree(TEMPLATES, copy / "siksize" / "templates")
+    shutil.copytree(TEMPLATES, copy / "siksize" / "views" / "templates")
 
     # Apply the planted bug to the copied templates
     patch = FAULTS / f"{fault}.patch"
@@ -102,7 +102,7 @@ def test_testbench_catches_fault(tmp_path, fault):
     result = run([program("patch"), "-p1", "--batch", "-i", str(patch)], copy)
     assert result.returncode == 0, f"{patch.name} does not apply to the templates:\n{result.stdout}{result.stderr}"
 
-    path = model(cell, tmp_path / "run", templates=copy / "siksize" / "templates")
+    path = model(cell, tmp_path / "run", templates=copy / "siksize" / "views" / "templates")
     status, output = simulate(path, cell)
     failed = any(line.startswith("FAIL: ") for line in output.splitlines())
     assert failed, f"the {cell} testbench missed the planted bug {fault}:\n{output}"

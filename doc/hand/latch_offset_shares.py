@@ -10,10 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from siksize import equations, lut, offset  # noqa: E402
+from siksize import lut  # noqa: E402
 from siksize.corners import Condition  # noqa: E402
 from siksize.draw import devices as cells  # noqa: E402
 from siksize.spice import run_all  # noqa: E402
+from siksize.size import equations, offset  # noqa: E402
 
 NETLIST = ROOT / "designs/encoder-5v/netlists/sense_latch.spice"
 SIZING = ROOT / "designs/encoder-5v/sizing.toml"

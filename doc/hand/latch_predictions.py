@@ -7,9 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from siksize import equations, lut  # noqa: E402
+from siksize import lut  # noqa: E402
 from siksize.corners import Condition  # noqa: E402
 from siksize.draw import devices as cells  # noqa: E402
+from siksize.size import equations  # noqa: E402
 
 PREDICTIONS = ROOT / "designs/encoder-5v/predictions.csv"
 SIZING = ROOT / "designs/encoder-5v/sizing.toml"

@@ -8,9 +8,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc/hand"))
 
 import shifter_figures as figures  # noqa: E402
-from siksize import equations, lut  # noqa: E402
+from siksize import lut  # noqa: E402
 from siksize.corners import Condition  # noqa: E402
 from siksize.draw.devices import devices, load_sizing  # noqa: E402
+from siksize.size import equations  # noqa: E402
 
 BUILD = ROOT / "build" / "shifter_stages"
 SLOWEST = ("ss", 125, 1.62, 4.0)

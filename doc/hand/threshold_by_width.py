@@ -7,9 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from siksize import equations, lut  # noqa: E402
+from siksize import lut  # noqa: E402
 from siksize.draw.devices import Device  # noqa: E402
 from siksize.spice import run_deck  # noqa: E402
+from siksize.size import equations  # noqa: E402
 
 NETLIST = ROOT / "designs/encoder-5v/netlists/sense_latch.spice"
 BUILD = ROOT / "build" / "threshold_by_width"

@@ -13,9 +13,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import corners  # noqa: E402
-from .spice import BENCH_SPICEINIT  # noqa: E402
-from .datasheet import CORNERS, NGSPICE_MINUTES, RESOLVE_TOLERANCE_NS, DatasheetError  # noqa: E402
+from .. import corners  # noqa: E402
+from ..spice import BENCH_SPICEINIT  # noqa: E402
+from .common import CORNERS, DatasheetError  # noqa: E402
 
 SIZE = (6.4, 3.6)
 DPI = 90
@@ -24,6 +24,10 @@ METADATA = {"Software": None}
 WAVES = ("clk", "left", "right", "q", "qb")
 CLOCK_NS = 40.5
 LABELS = {"temp": "{:g} °C", "vdd": "VDD {:g} V", "vddio": "VDDIO {:g} V"}
+
+# The printed resolve time of the waveform run may differ from the run's by this much
+RESOLVE_TOLERANCE_NS = 0.01
+NGSPICE_MINUTES = 5
 
 
 def row_named(sheet, name):

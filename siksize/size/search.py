@@ -6,8 +6,8 @@ import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, kit, lut
-from .draw.devices import CELLS
+from .. import corners, kit, lut
+from ..draw.devices import CELLS
 
 # Groups whose two devices are placed as common-centroid rows, searched by k with m = 2k
 MATCHED = {"sense_latch": ("pair_nfet", "pair_pfet", "precharge")}

@@ -4,27 +4,21 @@ import csv
 import io
 import math
 import os
-import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners, equations, kit, lut, netlist, offset, search, spice
-from .config import ConfigError, read_variant
-from .draw.devices import SizingError, devices, load_sizing
+from .. import corners, kit, lut, netlist, spice
+from ..config import ConfigError, read_variant
+from ..draw.devices import CELLS, SizingError, devices, load_sizing
+from . import equations, offset, search, verify
+from .benches import BENCHES, OFFSET_DECK, slug
+from .candidate import Evaluator
 
 # A prediction that misses ngspice by more than this is listed in signoff/pending
 MISS_PCT = 20.0
 
-# Benches of each cell, and the deck that finds a latch sample's input offset
-BENCHES = {
-    "decision": "benches/sense_latch_decision.sp",
-    "power": "benches/sense_latch_power.sp",
-    "delay": "benches/level_shifter_delay.sp",
-    "static": "benches/level_shifter_static.sp",
-}
-OFFSET_DECK = "benches/sense_latch_offset.sp"
 DECISION_ROWS = {"correct_8pct": 8.0, "correct_2pct": 2.0}
 PASS_FAIL = ("correct_8pct", "correct_2pct", "held")
 
@@ -73,10 +67,6 @@ def resolve_config(name_or_path, root):
     return variant, config
 
 
-def slug(condition):
-    return re.sub(r"[^A-Za-z0-9_.=-]+", "_", condition.where).replace("=", "")
-
-
 # Predictions
 
 def row_prediction(row, figures):
@@ -103,12 +93,57 @@ def predict_all(rows, sized, tables):
     return predicted
 
 
+# Tables
+
+def lengths_to_cover(sizing, config=None):
+    """(where, device, length) for the kit's minimum lengths, every group of the sizing and the config's length bounds.
+
+    Bounds are read from [bounds.CELL.GROUP] tables as l = [low, high].
+    """
+    lengths = [(f"kit minimum of {device}", device, limits["min_l"]) for device, limits in kit.DEVICES.items()]
+
+    # Collect the sized groups of every cell in the sizing
+    cells = [cell for cell in sizing if cell in CELLS]
+    if not cells:
+        raise lut.LutError(f"the sizing holds none of the cells {', '.join(CELLS)}")
+    for cell in cells:
+        try:
+            found = devices(cell, sizing)
+        except SizingError as error:
+            raise lut.LutError(str(error)) from None
+        groups = {device.group: device for device in found}
+        lengths += [(f"sizing {cell}.{group}", device.model, device.l) for group, device in groups.items()]
+
+    # Collect the length bounds of the search
+    bounds = (config or {}).get("bounds", {})
+    if not isinstance(bounds, dict):
+        raise lut.LutError("the config's bounds are not a table")
+    for cell, groups in bounds.items():
+        if cell not in CELLS or not isinstance(groups, dict):
+            raise lut.LutError(f"bounds.{cell} names no cell; the cells are {', '.join(CELLS)}")
+        for group, bound in groups.items():
+            where = f"bounds.{cell}.{group}"
+            if group not in CELLS[cell]["groups"] or not isinstance(bound, dict):
+                raise lut.LutError(f"{where} names no group of {cell}")
+            if "l" not in bound:
+                continue
+            pair = bound["l"]
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise lut.LutError(f"{where}.l must be [low, high], not {pair!r}")
+            low, high = (lut._finite(value, f"{where}.l") for value in pair)
+            if not 0 < low <= high:
+                raise lut.LutError(f"{where}.l must be [low, high] with 0 < low <= high, not {pair!r}")
+            model = CELLS[cell]["groups"][group]
+            lengths += [(f"{where}.l low", model, low), (f"{where}.l high", model, high)]
+    return lengths
+
+
 def build_tables(rows, sized, sizing, config, workers, progress):
     """The gm/ID tables of the cells' devices at the rows' corners, once the grids hold every condition and length."""
     types = sorted({device.model for found in sized.values() for device in found})
     processes = sorted({condition.process for row in rows for condition in row.conditions}, key=kit.CORNERS.index)
     try:
-        outside = lut.uncovered(rows, lut.GRIDS) + lut.uncovered_lengths(lut.lengths_to_cover(sizing, config), lut.GRIDS)
+        outside = lut.uncovered(rows, lut.GRIDS) + lut.uncovered_lengths(lengths_to_cover(sizing, config), lut.GRIDS)
     except lut.LutError as error:
         raise SizeError(f"the tables' coverage can't be checked: {error}") from None
     if outside:
@@ -151,7 +186,7 @@ def offset_runs(rows, root, folder, netlists):
 
 def drawn_area(cell, found, folder):
     """The bounding box that the layout writer draws for the cell, in um2."""
-    from .draw import layout
+    from ..draw import layout
 
     if cell not in layout.DRAWERS:
         raise SizeError(f"the layout writer cannot draw {cell}")
@@ -395,9 +430,7 @@ def merged_sizing(sizings, committed):
 
 
 def write_sizing(path, header, sizings, committed):
-    from .verify import sizing_text
-
-    path.write_text(sizing_text(header, merged_sizing(sizings, committed)))
+    path.write_text(verify.sizing_text(header, merged_sizing(sizings, committed)))
     return path
 
 
@@ -457,9 +490,6 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
 
     Returns the exit status: 0 once a candidate of every cell is written, 1 when the rounds run out.
     """
-    from . import verify as verifying
-    from .candidate import Evaluator
-
     root = Path(root or Path.cwd()).resolve()
     started = time.monotonic()
     variant, config = resolve_config(name_or_path, root)
@@ -524,10 +554,10 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
         # Verify the best candidates through sign-off
         try:
             # A cell that is not searched is drawn and signed off as committed
-            verdict = verifying.verify(root, variant, rows, merged_sizing(sizings, committed), header,
-                                       root / "build" / "size" / variant / f"verify-{round_number + 1}", workers, tables,
-                                       progress)
-        except (verifying.VerifyError, offset.OffsetError, spice.SpiceError, equations.EquationError) as error:
+            verdict = verify.verify(root, variant, rows, merged_sizing(sizings, committed), header,
+                                    root / "build" / "size" / variant / f"verify-{round_number + 1}", workers, tables,
+                                    progress)
+        except (verify.VerifyError, offset.OffsetError, spice.SpiceError, equations.EquationError) as error:
             raise SizeError(f"Verify failed: {error}") from None
         for row in rows:
             if row.name in verdict.figures:

@@ -10,16 +10,12 @@ import subprocess
 from collections import defaultdict
 from pathlib import Path
 
-from . import corners
-from .draw.devices import SizingError, devices, load_sizing
+from .. import corners
+from ..draw.devices import SizingError, devices, load_sizing
+from .common import CORNERS, USES, DatasheetError, netlist_ports, read_pins
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 REPORT_KEYS = ("version", "name", "verdict", "figures", "checks", "inputs")
-
-# The printed resolve time of the waveform run may differ from the run's by this much
-RESOLVE_TOLERANCE_NS = 0.01
-NGSPICE_MINUTES = 5
 
 # Port functions; supplies get their ranges from the limits
 FUNCTIONS = {
@@ -37,10 +33,6 @@ FUNCTIONS = {
         "VSS": "ground, also the substrate tap",
     },
 }
-
-
-class DatasheetError(Exception):
-    pass
 
 
 def number(value, digits=4):
@@ -250,8 +242,6 @@ class Datasheet:
         return f"supply, {min(found):g} to {max(found):g} V"
 
     def port_table(self, cell):
-        from .views import USES, netlist_ports
-
         netlist = self.root / "designs" / self.variant / "netlists" / f"{cell}.spice"
         lines = ["| Port | Direction | Use | Function |", "|---|---|---|---|"]
         for name, direction in netlist_ports(netlist, cell):
@@ -274,8 +264,6 @@ class Datasheet:
         return lines
 
     def size(self, cell):
-        from .views import read_pins
-
         lef = self.root / "build" / self.variant / "views" / f"{cell}.lef"
         if not lef.is_file():
             raise DatasheetError(f"{lef} does not exist; siksize views {self.variant} --only lef writes it")

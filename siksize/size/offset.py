@@ -3,9 +3,9 @@
 import math
 from pathlib import Path
 
-from . import spice
+from .. import spice
 
-DECK = Path(__file__).resolve().parents[1] / "benches" / "sense_latch_offset.sp"
+DECK = Path(__file__).resolve().parents[2] / "benches" / "sense_latch_offset.sp"
 FIGURES = ("offset_pct", "bracketed", "undecided", "steps")
 
 

@@ -7,8 +7,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, equations, offset, spice
-from .size import OFFSET_DECK
+from .. import corners, spice
+from . import equations, offset
+from .benches import OFFSET_DECK
 
 CHECKS = "drc,lvs,pex,spec"
 SIGNOFF_MINUTES = 60
@@ -120,7 +121,7 @@ def run_signoff(project, variant, workers, log):
 
 def worst_offset(project, variant, rows, sizing, tables, workers, folder):
     """Bisect the offset of every sample on the extracted latch, at the condition with the largest predicted sigma."""
-    from .draw.devices import devices
+    from ..draw.devices import devices
 
     extracted = project / "build" / "signoff" / variant / "netlists" / "sense_latch.spice"
     if not extracted.is_file():
@@ -141,8 +142,8 @@ def worst_offset(project, variant, rows, sizing, tables, workers, folder):
 
 def verify(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
     """Draw the candidates in a scratch copy, sign them off there and read the verdict."""
-    from .draw.layout import draw_layouts
-    from .draw.schematic import draw_schematics
+    from ..draw.layout import draw_layouts
+    from ..draw.schematic import draw_schematics
 
     started = time.monotonic()
     root, folder = Path(root), Path(folder)

@@ -13,11 +13,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import netlist, spice
-from .corners import Condition, read_limits
-from .draw.devices import load_sizing
+from .. import netlist, spice
+from ..corners import Condition, read_limits
+from ..draw.devices import load_sizing
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 VARIANT = "encoder-5v"
 CONFIG = f"signoff/{VARIANT}.toml"
 LIMITS = f"signoff/{VARIANT}.limits.toml"
@@ -384,7 +384,7 @@ def table(results, samples):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m siksize.benchmark",
+    parser = argparse.ArgumentParser(prog="python -m siksize.size.benchmark",
                                      description="CPU per bench run of siksize and of signoff sim, and their figures")
     parser.add_argument("--samples", type=int, default=8, help="mismatch samples per bench (at least 2)")
     parser.add_argument("--cores", type=int, default=SIGNOFF_CORES, help="signoff's -j")

@@ -3,8 +3,8 @@
 import bisect
 import math
 
-from . import kit
-from .lut import LutError
+from .. import kit
+from ..lut import LutError
 
 
 class EquationError(Exception):

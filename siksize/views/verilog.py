@@ -7,8 +7,8 @@ from pathlib import Path
 
 import jinja2
 
-from .config import ConfigError, read_variant
-from .draw.schematic import template_environment
+from ..config import ConfigError, read_variant
+from ..draw.schematic import template_environment
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 RUN_KEYS = ("signoff", "verdict", "commit")

@@ -6,10 +6,11 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import corners, equations, lut, netlist, spice
-from .draw.devices import SizingError, devices
+from .. import corners, lut, netlist, spice
+from ..draw.devices import SizingError, devices
+from . import equations
+from .benches import BENCHES, slug
 from .search import Candidate, binding_rows
-from .size import BENCHES, slug
 
 DECISION_DECK = BENCHES["decision"]
 SCREEN_FIGURES = ("correct_8pct", "resolve_ns")
@@ -128,8 +129,8 @@ class Evaluator:
             return candidate
 
         # Draw it first, so that a refused drawing costs no simulation
-        from .draw import layout
-        from .draw.place import PlacementError
+        from ..draw import layout
+        from ..draw.place import PlacementError
 
         gds = here / "gds" / f"{cell}.gds"
         try:

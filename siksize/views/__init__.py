@@ -1,0 +1,1 @@
+"""LEF, Verilog and datasheet"""

@@ -71,6 +71,8 @@ The faults check of sign-off applies the patch of each `[[fault]]` entry to a co
 | folder | contains |
 | --- | --- |
 | `siksize/` | the Python package (command line, kit facts, drawing code) |
+| `siksize/size/` | the sizing flow: hand equations, the check, the search, candidates, Verify, the offset bisection and the run-cost benchmark |
+| `siksize/views/` | the LEF writer, the behavioural Verilog and its templates, the datasheet and its plots |
 | `cfg/` | one configuration for each variant |
 | `designs/` | sizing and netlists of each variant |
 | `views/` | the committed LEF, Verilog and signed-off delays of each variant |

@@ -32,7 +32,7 @@ Every device has one unit (m = 1). This is the hand-equation start in `designs/e
 
 The drawn cell shrinks from 74.6 um² to 55.4 um² (4.15 × 13.36 um). The search minimizes the drawn area plus a weighted static current, and it stopped where its contention screen binds. Every delay and static row stays far inside its limit (see the table below), so the screen is the only constraint near its bound. The search shortened and widened the loads and narrowed the output pfet, and the stronger loads work against the pull-downs. At the trip point, with the pull-down weakened and the load strengthened by 3 sigma of their thresholds, the contention ratio at the weakest condition (fs, −40 °C, 1.62 V, 5.0 V) falls from 3.32 at the hand start to 1.60, just above the search's floor of 1.5.
 
-At that condition the ratio at VDDIO/2 of the Contention section is no longer above 1. `siksize.equations.contention` gives 0.87 without a threshold shift and 0.82 with the 3 sigma shift, against 1.84 and 1.72 at the hand start. The pulled node therefore stops near its balance level (3.1 V in the equations) until the opposite load lifts the other node, as described in Fault shifter_pulldown_min_width, and the edge completes because the ratio at the trip point stays above 1. The equations put that stall at 0.07 ns without the wiring of X. Their ratio was 15 % above an op run at the hand start (see Narrow devices), and no op run of the searched pair was made. The equations miss the schematic delays most at this condition (rise −20.8 %, fall −26.5 %), and extraction lengthens the fall most here (level shifter results).
+At that condition the ratio at VDDIO/2 of the Contention section is no longer above 1. `siksize.size.equations.contention` gives 0.87 without a threshold shift and 0.82 with the 3 sigma shift, against 1.84 and 1.72 at the hand start. The pulled node therefore stops near its balance level (3.1 V in the equations) until the opposite load lifts the other node, as described in Fault shifter_pulldown_min_width, and the edge completes because the ratio at the trip point stays above 1. The equations put that stall at 0.07 ns without the wiring of X. Their ratio was 15 % above an op run at the hand start (see Narrow devices), and no op run of the searched pair was made. The equations miss the schematic delays most at this condition (rise −20.8 %, fall −26.5 %), and extraction lengthens the fall most here (level shifter results).
 
 The check that `siksize size cfg/encoder-5v.toml` ran after Verify predicted every row of the searched sizing with the hand equations, simulated it on the schematic, and wrote both to `designs/encoder-5v/predictions.csv`. Its schematic runs print signoff's figures, nominal at the 40 conditions and with 40 samples at each of the twelve conditions of the mismatch rows.
 
@@ -265,7 +265,7 @@ By the hand figures the fault fails by nothing, and it is expected to survive. T
 
 On the schematic, every shifter row is 3.4 to 13 times inside its limit at both the hand start and the searched sizing (see Schematic results and Searched sizing). The spread between a delay row's best and worst conditions is far smaller than that margin. At the searched sizing, the rise spans 1.07 to 2.04 ns and the fall 0.75 to 1.23 ns on the schematic. A delay row is missed only where the contention is lost, as in Fault shifter_pulldown_min_width. The static rows leak through the off 1.8 V pfets, whose widths the search's bounds stop at 1.68 um. That is 10 % wider than the searched MPT, which leaks 0.298 uA, so no candidate is expected to reach 1 uA.
 
-The contention decides the fault. With the 3 sigma shift, `siksize.equations.contention` gives a trip ratio 3.9 to 4.2 times higher at the best condition (ff, 125 °C, 1.98 V, 4.0 V) than at the worst (fs, −40 °C, 1.62 V, 5.0 V) at the 40 conditions of each of these sizings:
+The contention decides the fault. With the 3 sigma shift, `siksize.size.equations.contention` gives a trip ratio 3.9 to 4.2 times higher at the best condition (ff, 125 °C, 1.98 V, 4.0 V) than at the worst (fs, −40 °C, 1.62 V, 5.0 V) at the 40 conditions of each of these sizings:
 
 | Sizing | Best condition | Worst condition |
 |---|---|---|
@@ -307,7 +307,7 @@ The mismatch rows were run at the slowest condition only, not at all twelve of t
 
 ## Hand equations
 
-`siksize.equations.shifter(devices, condition, tables)` predicts every shifter row at one condition from the gm/ID tables alone, without ngspice, so that `siksize size` can predict a candidate. You reach it through `siksize.equations.predict("level_shifter", devices, condition, tables)`, which returns these figures:
+`siksize.size.equations.shifter(devices, condition, tables)` predicts every shifter row at one condition from the gm/ID tables alone, without ngspice, so that `siksize size` can predict a candidate. You reach it through `siksize.size.equations.predict("level_shifter", devices, condition, tables)`, which returns these figures:
 
 | Key | Unit | Prediction |
 |---|---|---|
@@ -334,7 +334,7 @@ A contended stage whose pull-down loses at VDDIO/2 gets the stall of the Fault s
 
 ### Contention
 
-`siksize.equations.contention(devices, condition, tables, x_cap_f=None, sigma_shift=0.0)` gives the contention for the search's constraint. It weakens MDX and strengthens MLX by `sigma_shift` standard deviations of their thresholds, using the kit's coefficients from the Mismatch section. It returns `ratio` at VDDIO/2, `trip_ratio` with the load at VSD = |Vtp|, and `stall_ns`, the stall of the fall with X at `x_cap_f` farads. The ratio itself does not depend on the capacitance of X. The capacitance enters only through the stall, which is zero while the pull-down wins at VDDIO/2.
+`siksize.size.equations.contention(devices, condition, tables, x_cap_f=None, sigma_shift=0.0)` gives the contention for the search's constraint. It weakens MDX and strengthens MLX by `sigma_shift` standard deviations of their thresholds, using the kit's coefficients from the Mismatch section. It returns `ratio` at VDDIO/2, `trip_ratio` with the load at VSD = |Vtp|, and `stall_ns`, the stall of the fall with X at `x_cap_f` farads. The ratio itself does not depend on the capacitance of X. The capacitance enters only through the stall, which is zero while the pull-down wins at VDDIO/2.
 
 ### Stages against the schematic
 

@@ -62,7 +62,7 @@ The look-up never extrapolates, so every bias, temperature and length that the s
 |---|---|
 | `uncovered(rows, grids=GRIDS)` | every condition of the limits rows whose temperature lies outside −40 to 125 °C, or whose supply lies above the VGS or VDS axis of a device that sees it |
 | `uncovered_lengths(lengths, grids=GRIDS)` | every `(where, device, length)` outside the device's length axis |
-| `lengths_to_cover(sizing, config=None)` | the kit's minimum lengths, the length of every group of the sizing and both ends of each `[bounds.CELL.GROUP] l = [low, high]` of the configuration |
+| `siksize.size.flow.lengths_to_cover(sizing, config=None)` | the kit's minimum lengths, the length of every group of the sizing and both ends of each `[bounds.CELL.GROUP] l = [low, high]` of the configuration |
 
 Both checks return a list of `Outside(device, where, reason)`, which is empty when everything is covered. Samples of one condition are reported once. `RAILS` lists the supplies that each device can see. The 1.8 V devices are held against VDD, and the 5 V devices against VDD and VDDIO. A value on the last node of an axis is covered, because the look-up takes the edges. An empty input, a supply, temperature or length that is not a number, a bound that is not two rising positive numbers, or a bound that names an unknown cell or group raises `LutError`.
 

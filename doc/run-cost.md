@@ -13,7 +13,7 @@ The condition of each bench is the first condition of the first row of that benc
 ## Running the benchmark
 
 ```
-.venv/bin/python -m siksize.benchmark [--samples N] [--cores J] [--benches decision,power,delay,static] [--folder DIR]
+.venv/bin/python -m siksize.size.benchmark [--samples N] [--cores J] [--benches decision,power,delay,static] [--folder DIR]
 ```
 
 | Option | Default | Meaning |

@@ -249,7 +249,7 @@ The misses follow the foot current, as the offset bound says, and the pfet pair'
 
 ## Hand equations
 
-`siksize.equations.latch` predicts the figures of the sense latch at one condition from the gm/ID tables alone. Every figure is finite at the 20 conditions of the specification and at tt, 27 °C, 1.8 V. The tables are drawn at VSB = 0 and 5 um wide, so three corrections are applied to each device:
+`siksize.size.equations.latch` predicts the figures of the sense latch at one condition from the gm/ID tables alone. Every figure is finite at the 20 conditions of the specification and at tt, 27 °C, 1.8 V. The tables are drawn at VSB = 0 and 5 um wide, so three corrections are applied to each device:
 
 - a body effect on the pair nfets, fitted to op runs (γ = 0.43 V^½, 2φF = 0.7 V),
 - an effective width loss of 0.065 um on every nfet_01v8, which matches a 0.42/4 um device within 1 % at tt, 27 °C,
@@ -278,7 +278,7 @@ Both sets are taken at tt. The kit's corner shifts also differ between bins, so 
 | `hold_ua`, `hold_ratio`, `held` | the pair pfet with its gate at 0 V and 10 % of VDD across it, over the 5.06 uA sensor half |
 | `foot_ua` | the foot current with both nodes at VDD |
 
-`siksize.equations.area` multiplies the summed gate areas W·L·m by each cell's overhead factor. The factors are 16.70 for the sense latch and 15.80 for the level shifter, measured as the bounding box of `build/encoder-5v/gds/CELL.gds` from `siksize draw encoder-5v` (245.32 and 74.56 um²) over the gate areas of the committed sizing.
+`siksize.size.equations.area` multiplies the summed gate areas W·L·m by each cell's overhead factor. The factors are 16.70 for the sense latch and 15.80 for the level shifter, measured as the bounding box of `build/encoder-5v/gds/CELL.gds` from `siksize draw encoder-5v` (245.32 and 74.56 um²) over the gate areas of the committed sizing.
 
 ### Supply current over the conditions
 

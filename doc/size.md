@@ -26,7 +26,7 @@ The worst value of a row is the largest value for a row with a maximum and the s
 
 ## Predictions
 
-The hand equations in `siksize/equations.py` work from the gm/ID tables of `siksize lut` alone. Any table that is missing or was built with another grid is built first. Each prediction is a function of the sizing and one condition, so a row's predicted worst value is taken over the same conditions as its simulated one. The sense latch hand calculation (section Hand equations) and the level shifter hand calculation (section Hand equations) describe the equations.
+The hand equations in `siksize/size/equations.py` work from the gm/ID tables of `siksize lut` alone. Any table that is missing or was built with another grid is built first. Each prediction is a function of the sizing and one condition, so a row's predicted worst value is taken over the same conditions as its simulated one. The sense latch hand calculation (section Hand equations) and the level shifter hand calculation (section Hand equations) describe the equations.
 
 A row with mismatch samples is predicted as its nominal figure plus 2.25 times the predicted standard deviation of the figure, the expected largest of 40 Gaussian draws. A decision row is a pass or fail figure. Its prediction is 1 when the input exceeds 2.43 times the predicted standard deviation of the input offset, which is the expected largest magnitude of 40 draws, and its comparison is made on the standard deviation itself. For each of the 20 latch conditions the command finds the input offset of all 40 samples by bisection on dI (`benches/sense_latch_offset.sp`, one ngspice session for each sample, with the branch noise off) and compares the standard deviation of those offsets with the predicted one. The hold row is compared as pass or fail.
 

@@ -1,6 +1,6 @@
 # Predictions study
 
-This study compares the hand equations of `siksize/equations.py` with ngspice at the committed sizing of encoder-5v, row by row and condition by condition. It tells you which predictions a search can rely on, and by how much the others are off.
+This study compares the hand equations of `siksize/size/equations.py` with ngspice at the committed sizing of encoder-5v, row by row and condition by condition. It tells you which predictions a search can rely on, and by how much the others are off.
 
 Every figure below comes from one run of
 
