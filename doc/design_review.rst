@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, and R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed.
+Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, and R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Each finding against the plan of siksize is kept here with its failing case, its
    * - R2
      - The fault runs, with a full sizing in the best-corner fault, take 70 to 90 minutes of CI on two cores.
      - high
-     - The best-corner fault re-sizes only the level shifter with eight trials. One decision run may take at most 1.2 s of CPU. Each fault copy rebuilds only its own cell.
+     - The best-corner fault re-sizes only the level shifter, first with eight trials and, since R17, with the configuration's 24. One decision run may take at most 1.2 s of CPU. Each fault copy rebuilds only its own cell.
      - The timed ``.ci/run`` of commit 66df6e4 under ``taskset -c 0,1``, 41 min 59 s with both cells, five faults (the best-corner fault among them) and the views, and of commit 8ce364b, 48 min 19 s with the same faults (CI timing). The earlier run of commit acb970b showed that signoff runs two simulations at once in the spec check and one in the faults check, and that a decision run took 0.64 s to 1.24 s of CPU inside signoff.
    * - R3
      - The LEF and Verilog views were to be written after the sign-off that compares them, and the datasheet before the report it reads.
@@ -93,6 +93,16 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - medium
      - A matched group is searched by its number of common-centroid row pairs k, with m = 2k, and the pair nfets' 0.84 um floor is a bound. Each candidate is drawn before it is simulated, and a refused drawing is a completed trial that violates every constraint.
      - ``test_hand_start_and_every_bound_can_be_drawn``, ``test_refused_trial_counts_as_violating_every_constraint``, ``test_crashed_and_refused_trials_fail_alone_and_are_reported`` and ``test_bounds_refuse_what_the_kit_or_tables_do_not_cover`` in ``tests/test_search.py``. Pair nfets shorter than 2 um can't be drawn, so the bound starts at 2 um and the case stands as ``siksize:miss:latch_short_pair_twist``.
+   * - R17
+     - The best-corner fault's build searched the level shifter with eight trials, all inside the sampler's ten random start-up trials, so the patched search never reached the small pull-downs where judging at the best condition matters, and the fault survived (trial 2 chosen, worst-condition contention ratio 2.40).
+     - high
+     - The build sets no count of its own and runs the search as the configuration sets it (24 trials, 10 at random), without Verify. The search's guided trials reach a shifter whose contention holds only at its best condition.
+     - ``test_best_corner_build_sets_no_count_of_its_own``, ``test_best_corner_search_runs_the_configured_counts`` and ``test_build_with_its_own_trial_count_is_refused`` in ``tests/test_fault_entries.py``, and the faults check of the two-core ``.ci/run`` on a clean clone of commit fe5464a (CI timing). A scratch application on commit ba4f280 chose trial 21, with contention ratios of 3.48 at the best condition and 0.87 at the worst, and ``shifter_fall`` failed at 2 of 40 conditions after extraction (level shifter hand calculation, section Fault best_corner_sizing).
+   * - R19
+     - The best-corner fault with the user's search had no line in the fault budget beside the half-width fault, and ten random start-up trials in a search of about 20 leave barely more guided trials than the eight that let the fault survive.
+     - high
+     - The fault reuses the gm/ID tables that pytest builds. The configuration states the reason for its 24 trials and 10 random ones (14 guided, and both searches of the shifter took their winner from guided trial 21), and names a start-up near half the trials as too few guided trials. The search is timed beside the half-width fault.
+     - The two-core ``.ci/run`` on a clean clone of commit fe5464a, with the fault's search time beside the half-width fault's (CI timing), and ``test_sampler_draws_the_configured_start_up_at_random``.
 
 Cases of the second round
 -------------------------

@@ -17,7 +17,7 @@ The machine must have the following on `PATH`: ngspice, magic, netgen, klayout, 
 
 `siksize signoff encoder-5v` runs `signoff run signoff/encoder-5v.toml` and returns its output and exit status unchanged. Only a last line of `SIGNOFF PASS` means the variant is signed off. `SIGNOFF OPEN` also exits 0, but it means that checks failed and every failure is listed in `signoff/pending`. Run `make pending` to see that list.
 
-The faults check of sign-off applies the patch of each `[[fault]]` entry to a copy of the project, rebuilds only the cell that the patch touches (for example `.venv/bin/python -m siksize draw encoder-5v --cell sense_latch`) and checks that the check or row named in its `[[fault]]` entry then fails. Each patch begins with a note that it is a deliberate test bug. The build runs siksize as a module, so that the copy imports its own patched package instead of the one that the venv was installed from. The `best_corner_sizing` fault re-sizes the level shifter in its copy with an eight-trial search and no Verify before it redraws it, so it needs the gm/ID tables in the cache, which the tests build, or it builds them first.
+The faults check of sign-off applies the patch of each `[[fault]]` entry to a copy of the project, rebuilds only the cell that the patch touches (for example `.venv/bin/python -m siksize draw encoder-5v --cell sense_latch`) and checks that the check or row named in its `[[fault]]` entry then fails. Each patch begins with a note that it is a deliberate test bug. The build runs siksize as a module, so that the copy imports its own patched package instead of the one that the venv was installed from. The `best_corner_sizing` fault re-sizes the level shifter in its copy with the trial and start-up counts of `cfg/encoder-5v.toml` and no Verify before it redraws it, so it needs the gm/ID tables in the cache, which the tests build, or it builds them first.
 
 ## Commands
 

@@ -257,11 +257,11 @@ The sign-off run on commit 76f22a6 applied the fault to the layout and caught it
 
 ## Fault best_corner_sizing
 
-The fault's patch makes the worst-value function return the best condition of a row, which is the least value of a row with a maximum and the largest of a row with a minimum. The search's screens take their worst through the same function, so the contention screen also judges its best condition. The fault's build re-sizes only the level shifter from the hand start with eight trials and no Verify, and then redraws it. It is meant to be caught by `shifter_fall`.
+The fault's patch makes the worst-value function return the best condition of a row, which is the least value of a row with a maximum and the largest of a row with a minimum. The search's screens take their worst through the same function, so the contention screen also judges its best condition. The fault's build re-sizes only the level shifter from the hand start with the trial and start-up counts of `cfg/encoder-5v.toml` (24 trials, the first 10 drawn at random) and no Verify, and then redraws it. It is meant to be caught by `shifter_fall`.
 
 ### Prediction
 
-By the hand figures the fault fails by nothing, and it is expected to survive. To be caught, the search must choose a candidate that meets every row and the contention floor at their best conditions and misses a row at its worst. The eight trials are the hand start and seven random ones, because the sampler draws its first 10 trials at random.
+To be caught, the search must choose a candidate that meets every row and the contention floor at their best conditions and misses a row at its worst.
 
 On the schematic, every shifter row is 3.4 to 13 times inside its limit at both the hand start and the searched sizing (see Schematic results and Searched sizing). The spread between a delay row's best and worst conditions is far smaller than that margin. At the searched sizing, the rise spans 1.07 to 2.04 ns and the fall 0.75 to 1.23 ns on the schematic. A delay row is missed only where the contention is lost, as in Fault shifter_pulldown_min_width. The static rows leak through the off 1.8 V pfets, whose widths the search's bounds stop at 1.68 um. That is 10 % wider than the searched MPT, which leaks 0.298 uA, so no candidate is expected to reach 1 uA.
 
@@ -271,23 +271,53 @@ The contention decides the fault. With the 3 sigma shift, `siksize.size.equation
 |---|---|---|
 | hand start | 13.90 | 3.32 |
 | searched | 6.25 | 1.60 |
-| trial 2 of the fault's search | 9.29 | 2.40 |
+| trial 2 of the eight-trial search | 9.29 | 2.40 |
+| trial 21 of the configured search | 3.48 | 0.87 |
 
-A candidate that the patched screen passes, with at least 1.5 at its best condition, loses its contention at the worst condition only if its best ratio lies between 1.5 and about 4. Weaker candidates are refused even by the patched screen. The 0.42 um pull-downs of Fault shifter_pulldown_min_width, with the searched loads, give at most 0.98. The hand start lies far above the band, and a random trial lands in it only by chance.
+A candidate that the patched screen passes, with at least 1.5 at its best condition, loses its contention at the worst condition only if its best ratio lies between 1.5 and about 4. Weaker candidates are refused even by the patched screen. The 0.42 um pull-downs of Fault shifter_pulldown_min_width, with the searched loads, give at most 0.98. The hand start lies far above the band, and a random trial lands in it only by chance. The search's guided trials, however, drive the area down until the only binding constraint is the contention screen, as the search that re-sized encoder-5v did when it stopped at a ratio of 1.60 against the floor of 1.5. Under the patch that screen binds at a best-condition ratio of 1.5, where the worst-condition ratio is near 0.4, so a search that reaches its own constraint boundary chooses a shifter that stalls at its hardest condition.
 
-### First application
+The hand figure of the fault's margin is the worst-condition ratio of the chosen candidate against 1, the ratio at which the pulled node stops above VDDIO/2. Trial 21 falls 13 % short of it (0.87), and the second-worst condition (ss, −40 °C, 1.62 V, 5.0 V) 8 % (0.92). The third-worst condition (fs, −40 °C, 1.62 V, 4.0 V) keeps 1.01, and every other condition 1.03 or more.
 
-The whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250 applied the fault. Its search took 177 s on two workers. The hand start (trial 0) drew 74.6 um², trial 1 61.4 um² and trial 2 60.8 um², and no later trial beat it. The search chose trial 2:
+### Application with the configured search
+
+The fault's build was run once in a scratch clone of commit ba4f280 with the patch applied (`python -m siksize size encoder-5v --cell level_shifter --no-verify --workers 2`, then `siksize draw encoder-5v --cell level_shifter`). The search took 15 min 31 s of wall time and 1,021 s of user CPU on this 8-core machine, which other jobs shared. Trial 0 was the hand start (74.6 um²). The random trials 1 to 9 reached 60.8 um² at trial 2, as in the eight-trial search. Trials 10 to 23 were guided, and the search chose trial 21 (51.7 um², 4.25 by 12.16 um) with a contention constraint of −1.317, a best-condition ratio of 3.48:
 
 | Group | W/L (um) |
 |---|---|
-| pulldown | 3.31/0.6 |
-| load | 0.51/0.57 |
-| output_nfet, output_pfet | 0.48/0.5, 1.13/0.5 |
-| complement_nfet, complement_pfet | 0.81/0.15, 0.75/0.15 |
-| true_nfet, true_pfet | 0.72/0.15, 1.51/0.15 |
+| pulldown | 1.32/0.58 |
+| load | 0.60/0.62 |
+| output_nfet, output_pfet | 0.74/0.5, 0.79/0.5 |
+| complement_nfet, complement_pfet | 0.79/0.15, 0.94/0.15 |
+| true_nfet, true_pfet | 0.73/0.15, 1.58/0.15 |
 
-The build log gives its contention constraint as −5.193, which is a trip ratio of 9.29 at the best condition against the floor of 1.5. At the worst condition the ratio is still 2.40, so the candidate holds its contention everywhere. The redrawn cell is 4.21 × 14.44 um (60.8 um²). After extraction its fall was at most 2.51 ns (ss, 125 °C, 1.62 V, 4.0 V) against 15 ns, so `shifter_fall` passed at all 40 conditions and the fault survived, as the prediction expects. The prediction was written after this first application, so it is not blind. The run's verdict is `SIGNOFF OPEN`, and the fault stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`.
+The contention ratios in the table above come from `siksize.size.equations.contention` on this sizing with the 3.00 fF of X wiring that `signoff extract` gave for the trial's drawing, computed with the unpatched worst-value function. `signoff sim signoff/encoder-5v.toml delay --samples 0` on the redrawn cell, extracted with wire resistance, then gave these misses, and every other delay was at most 14.57 ns:
+
+| Condition | Rise | Fall | Skew |
+|---|---|---|---|
+| fs, −40 °C, 1.62 V, 5.0 V | 90.98 ns | 100 ns (no edge) | 9.02 ns |
+| ss, −40 °C, 1.62 V, 5.0 V | 61.54 ns | 63.48 ns | 1.94 ns |
+| fs, −40 °C, 1.62 V, 4.0 V | 15.58 ns | 14.57 ns | 1.01 ns |
+
+So `shifter_fall` fails at the two conditions where the hand equations put the ratio below 1, and `shifter_rise` at those two and one more. The fault entry keeps `shifter_fall`, which it named before this application.
+
+### Verify against the fault
+
+The patched search was also run once with Verify, outside CI, in a second scratch clone of commit ba4f280 with the patch applied (`python -m siksize size encoder-5v --cell level_shifter --workers 6`, 15 min 35 s of wall time and 3,712 s of user CPU). Its first round chose trial 21 again, because the seed and the trials are the same. Verify drew it and ran `signoff run signoff/encoder-5v.toml --only drc,lvs,pex,spec`, whose worst values are signoff's own and not the patched ones. That run missed six rows:
+
+| Row | Extracted worst | Where |
+|---|---|---|
+| shifter_rise | 90.98 ns | fs, −40 °C, 1.62 V, 5.0 V |
+| shifter_fall | 100 ns (no edge) | fs, −40 °C, 1.62 V, 5.0 V |
+| shifter_skew | 9.02 ns | fs, −40 °C, 1.62 V, 5.0 V |
+| shifter_rise_mismatch | 100 ns, 100 of 480 runs past 15 ns | ss, −40 °C, 1.62 V, 5.0 V, sample 5 |
+| shifter_fall_mismatch | 100 ns, 104 of 480 runs past 15 ns | ss, −40 °C, 1.62 V, 5.0 V, sample 5 |
+| shifter_skew_mismatch | 71.27 ns, 71 of 480 runs past 6 ns | fs, −40 °C, 1.62 V, 5.0 V, sample 39 |
+
+Verify therefore rejected the candidate. It then raised each missed row's guard band to the ratio of the extracted figure over the schematic one, and the patched function gave it the schematic figure of the best condition. The guard bands became 81.6 for the rise, 105.6 for the fall and 346,619 for the skew, whose best-condition schematic figure is 0.2 ps. Under those guard bands none of the 40 trials of the three rounds was feasible, so the search stopped with status 1 after its third round and wrote no sizing. Verify alone thus keeps the bug's shifter out of `designs/encoder-5v/sizing.toml`, but its messages blame parasitics, and only the fault's own check names the row that the bug breaks.
+
+### Earlier application with eight trials
+
+Before this change, the fault's build set its own count of eight trials. With a start-up of 10, those were the hand start and seven random trials. The whole sign-off run on commit dc12250 and the CI run on commit 8ce364b both chose trial 2 (pull-downs 3.31/0.6 um, loads 0.51/0.57 um, 60.8 um²), whose ratio is still 2.40 at the worst condition. After extraction its fall was at most 2.51 ns, so `shifter_fall` passed at all 40 conditions and the fault survived.
 
 ## Schematic results
 

@@ -1,6 +1,6 @@
 # Level shifter results
 
-These are the figures of the searched level shifter after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250. The sizing is the one that `siksize size cfg/encoder-5v.toml` chose with seed 15 and 24 trials of each cell, and it passed Verify in the first round (Sizing search, section Result for encoder-5v). The run's verdict was `SIGNOFF OPEN`. Every shifter row met its limit and every other check passed, but the `best_corner_sizing` fault survives (see Best-corner sizing fault), and it stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. From commit cf8d2ab on, the shifter signs off with wire resistance as well, and the section Wire resistance gives those figures.
+These are the figures of the searched level shifter after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250. The sizing is the one that `siksize size cfg/encoder-5v.toml` chose with seed 15 and 24 trials of each cell, and it passed Verify in the first round (Sizing search, section Result for encoder-5v). The run's verdict was `SIGNOFF OPEN`. Every shifter row met its limit and every other check passed, but the `best_corner_sizing` fault survived its eight-trial search and stood as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. With the configuration's counts it is caught (see Best-corner sizing fault). From commit cf8d2ab on, the shifter signs off with wire resistance as well, and the section Wire resistance gives those figures.
 
 `signoff` extracts the GDS with Magic (wiring capacitance only, its default) and runs the delay and static testbenches on that netlist at the five process corners, −40 and 125 °C, VDD of 1.62 and 1.98 V and VDDIO of 4.0 and 5.0 V. The three mismatch rows add 40 fixed-seed samples at ss, sf and fs, −40 and 125 °C, VDD 1.62 V and both VDDIO values. The schematic column is the worst simulated figure of each row in `designs/encoder-5v/predictions.csv`, which the check after Verify wrote. Its runs are siksize's runs of the same testbenches on the schematic netlist, which print signoff's figures, at the 40 nominal conditions and with 40 samples at each of the twelve mismatch conditions.
 
@@ -65,17 +65,9 @@ The figures are read from the fault's own run logs under `build/signoff/encoder-
 
 ## Best-corner sizing fault
 
-The `best_corner_sizing` fault makes the worst-value function take the best condition of every row. Its build re-sizes only the level shifter from the hand start with eight trials and no Verify, then redraws it. The search chose trial 2 (60.8 um², 4.21 by 14.44 um) with these sizes:
+The `best_corner_sizing` fault makes the worst-value function take the best condition of every row. Its build re-sizes only the level shifter from the hand start with the configuration's 24 trials, the first 10 at random, and no Verify, then redraws it. In a scratch application on commit ba4f280 the search chose trial 21, a guided trial (51.7 um², pull-downs 1.32/0.58 um, loads 0.60/0.62 um). Its contention ratio at the trip point with a 3 sigma shift is 3.48 at its best condition but 0.87 at its worst (fs, −40 °C, 1.62 V, 5.0 V). After extraction with wire resistance its fall never arrives there (100 ns), and takes 63.48 ns at ss, −40 °C, 1.62 V, 5.0 V, so `shifter_fall` fails at 2 of 40 conditions and the fault is caught (level shifter hand calculation, section Fault best_corner_sizing).
 
-| Group | W/L (um) |
-|---|---|
-| pulldown | 3.31/0.6 |
-| load | 0.51/0.57 |
-| output_nfet, output_pfet | 0.48/0.5, 1.13/0.5 |
-| complement_nfet, complement_pfet | 0.81/0.15, 0.75/0.15 |
-| true_nfet, true_pfet | 0.72/0.15, 1.51/0.15 |
-
-Its least contention ratio at the trip point with a 3 sigma shift is 2.40 at the worst condition (fs, −40 °C, 1.62 V, 5.0 V), above the search's floor of 1.5. After extraction its fall was at most 2.51 ns (ss, 125 °C, 1.62 V, 4.0 V) against 15 ns, so `shifter_fall` passed at all 40 conditions and the fault survives. To be caught, the search must choose a candidate that meets every row and the contention floor at their best conditions and misses a row at its worst. The shifter rows keep 3 to 13 times their margin at the hand start and at the searched sizing, and a delay row is missed only where the contention is lost. Such a candidate therefore lies in a narrow band of contention ratios (level shifter hand calculation, section Fault best_corner_sizing), which the hand start and seven random trials did not reach.
+Until commit fe5464a the build set its own count of eight trials, all of them inside the sampler's 10 random start-up trials. In the run on commit dc12250 that search chose trial 2 (60.8 um², pull-downs 3.31/0.6 um, loads 0.51/0.57 um), whose contention ratio is still 2.40 at the worst condition. After extraction its fall was at most 2.51 ns (ss, 125 °C, 1.62 V, 4.0 V) against 15 ns, so `shifter_fall` passed at all 40 conditions and the fault survived.
 
 ## Simulation cost
 

@@ -3,7 +3,7 @@
 `siksize size` picks the device sizes of every cell of a variant, draws the best candidates and signs them off before it writes them. You run it when the limits, the benches or the layout writer change, and commit what it writes.
 
     siksize size cfg/encoder-5v.toml
-    siksize size encoder-5v --cell level_shifter --trials 8 --no-verify
+    siksize size encoder-5v --cell level_shifter --no-verify
 
 The command reads the search settings, the guard bands and the bounds of every device group from `cfg/encoder-5v.toml`, the limits from `signoff/encoder-5v.limits.toml` and the hand-equation start from `designs/encoder-5v/hand-start.toml`. Once Verify has passed, it writes `designs/encoder-5v/sizing.toml`, whose first line names the command, the seed and the trial count. It then runs `siksize size --check` on that sizing, which writes `designs/encoder-5v/predictions.csv` (see the document on predictions at the committed sizing). With `--cell` the other cells keep their committed sizing, and with `--no-verify` the best candidate is written after one round without Verify and without the check.
 
@@ -21,6 +21,8 @@ The command reads the search settings, the guard bands and the bounds of every d
 | `margin_factor`, `margin_step` | the factor on the predicted latch offset, and the step by which a missed decision row raises it |
 | `contention_floor`, `contention_sigma` | the least contention ratio of the shifter at its trip point, and the threshold shift in sigma that works against it |
 | `supply_um2_per_ua`, `margin_um2_per_sigma` | the weights of the supply current and of the 2 % margin in the objective |
+
+The area objective reaches its constraint boundary only in the guided trials, because the random start-up trials land there only by chance. encoder-5v runs 24 trials with 10 at random, which leaves 14 guided ones. Both the search that re-sized encoder-5v and the `best_corner_sizing` fault's search took their winner from trial 21, a guided trial. If you lower `trials`, keep `startup_trials` well below half of it. The fault's earlier build of 8 trials lay wholly inside the start-up, never left the random draws, and let the fault survive (level shifter hand calculation, section Fault best_corner_sizing).
 
 Each device group has a bound `[bounds.CELL.GROUP]` with `w = [low, high]` and `l = [low, high]` in um, searched in steps of 0.01 um, and either a fixed unit count `m` or, for the matched pairs and the precharge pfets, `k = [low, high]`, the number of common-centroid row pairs, with m = 2k. A bound with equal ends is not searched. The bounds are refused when a width or a length leaves the kit's range, when a length leaves the lengths of the gm/ID tables, when a pair nfet is narrower than 0.84 um (the half-width fault needs a width it can halve), or when a group or key is missing.
 

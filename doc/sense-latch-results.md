@@ -1,6 +1,6 @@
 # Sense latch results
 
-These are the figures of the sense latch after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250, whose verdict was `SIGNOFF OPEN` because the level shifter's `best_corner_sizing` fault survives (level shifter results, section Best-corner sizing fault). The search of `siksize size cfg/encoder-5v.toml` kept the latch's hand start exactly (Sizing search, section Result for encoder-5v), which is the sizing of commit 4757ec0 with the 0.42/4 um foot. The layout is mirror-symmetric with cross-quads, and the power testbench checks `held`. Every figure after extraction in the table below, the wiring capacitance and the LVS counts are the same as in the run on commit 4757ec0, to the digits given. In the schematic column, the check that the search ran after Verify gave the resolve and supply rows again as 17.15 ns and 1.203 uA (`designs/encoder-5v/predictions.csv`), and the other schematic figures were not run again. `signoff` extracts the GDS with Magic (wiring capacitance only, its default), and runs every bench on that netlist at the five process corners, −40 and 125 °C and 1.62 and 1.98 V, with 40 fixed mismatch samples at each condition for the decision rows.
+These are the figures of the sense latch after extraction, from the whole sign-off run `signoff run signoff/encoder-5v.toml` on commit dc12250, whose verdict was `SIGNOFF OPEN` because the level shifter's `best_corner_sizing` fault survived its eight-trial search in that run. Its search now takes the configuration's counts and the fault is caught (level shifter results, section Best-corner sizing fault). The search of `siksize size cfg/encoder-5v.toml` kept the latch's hand start exactly (Sizing search, section Result for encoder-5v), which is the sizing of commit 4757ec0 with the 0.42/4 um foot. The layout is mirror-symmetric with cross-quads, and the power testbench checks `held`. Every figure after extraction in the table below, the wiring capacitance and the LVS counts are the same as in the run on commit 4757ec0, to the digits given. In the schematic column, the check that the search ran after Verify gave the resolve and supply rows again as 17.15 ns and 1.203 uA (`designs/encoder-5v/predictions.csv`), and the other schematic figures were not run again. `signoff` extracts the GDS with Magic (wiring capacitance only, its default), and runs every bench on that netlist at the five process corners, −40 and 125 °C and 1.62 and 1.98 V, with 40 fixed mismatch samples at each condition for the decision rows.
 
 | Row | Limit | After extraction | Where | Schematic |
 |---|---|---|---|---|
