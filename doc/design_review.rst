@@ -97,12 +97,12 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - The best-corner fault's build searched the level shifter with eight trials, all inside the sampler's ten random start-up trials, so the patched search never reached the small pull-downs where judging at the best condition matters, and the fault survived (trial 2 chosen, worst-condition contention ratio 2.40).
      - high
      - The build sets no count of its own and runs the search as the configuration sets it (24 trials, 10 at random), without Verify. The search's guided trials reach a shifter whose contention holds only at its best condition.
-     - ``test_best_corner_build_sets_no_count_of_its_own``, ``test_best_corner_search_runs_the_configured_counts`` and ``test_build_with_its_own_trial_count_is_refused`` in ``tests/test_fault_entries.py``, and the faults check of the two-core ``.ci/run`` on a clean clone of commit fe5464a (CI timing). A scratch application on commit ba4f280 chose trial 21, with contention ratios of 3.48 at the best condition and 0.87 at the worst, and ``shifter_fall`` failed at 2 of 40 conditions after extraction (level shifter hand calculation, section Fault best_corner_sizing).
+     - ``test_best_corner_build_sets_no_count_of_its_own``, ``test_best_corner_search_runs_the_configured_counts`` and ``test_build_with_its_own_trial_count_is_refused`` in ``tests/test_fault_entries.py``, and the faults check of the two-core ``.ci/run`` on a clean clone of commit fe5464a, whose search chose trial 21 and whose ``shifter_fall`` row failed at 2 of 40 conditions (100 ns at fs, −40 °C, 1.62 V, 5.0 V), with the verdict SIGNOFF PASS (CI timing). A scratch application on commit ba4f280 chose trial 21, with contention ratios of 3.48 at the best condition and 0.87 at the worst, and ``shifter_fall`` failed at 2 of 40 conditions after extraction (level shifter hand calculation, section Fault best_corner_sizing).
    * - R19
      - The best-corner fault with the user's search had no line in the fault budget beside the half-width fault, and ten random start-up trials in a search of about 20 leave barely more guided trials than the eight that let the fault survive.
      - high
      - The fault reuses the gm/ID tables that pytest builds. The configuration states the reason for its 24 trials and 10 random ones (14 guided, and both searches of the shifter took their winner from guided trial 21), and names a start-up near half the trials as too few guided trials. The search is timed beside the half-width fault.
-     - The two-core ``.ci/run`` on a clean clone of commit fe5464a, with the fault's search time beside the half-width fault's (CI timing), and ``test_sampler_draws_the_configured_start_up_at_random``.
+     - The two-core ``.ci/run`` on a clean clone of commit fe5464a, 49 min 56 s in all: the best-corner fault took 839 s (784 s of search on two workers) on the second core, whose line of faults ended 415 s before the half-width fault's 1,328 s (CI timing). ``test_sampler_draws_the_configured_start_up_at_random`` holds the sampler to the configured start-up.
 
 Cases of the second round
 -------------------------

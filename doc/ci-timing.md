@@ -1,22 +1,35 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit 66df6e4, which adds `siksize views`, the lef and rebuilt checks and the datasheet step. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The other six cores carried only light editing and short test runs. The run exited 0 in 41 min 59 s of wall-clock time (2,519 s, from the shell's clock; CPU time was not measured). Its verdict was SIGNOFF OPEN, because the `best_corner_sizing` fault survives and stands as `encoder-5v:faults:best_corner_sizing` in `signoff/pending`. Every other check passed, lef and rebuilt among them.
-
-The previous timing, of commit 8ce364b, exited 0 in 48 min 19 s under the same conditions with nothing else running. This run is 6 min shorter although it does more, so part of the difference is the machine's own variation between runs, and the hour's margin should be read from the slower figure.
+CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit fe5464a, in which the `best_corner_sizing` fault searches the level shifter with the configuration's 24 trials and the sizing flow and the views live in their own packages. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The other six cores carried only file edits. Each line of the output was stamped with the time at which it arrived, and the step times below are read from those stamps. The run exited 0 in 49 min 56 s of wall-clock time (2,996 s), with 4,760 s of user and 473 s of system CPU time. Its verdict was SIGNOFF PASS, and every fault was caught.
 
 ## This run
 
-| Step | 66df6e4, two cores | 8ce364b, two cores | Budget on 2 cores |
+| Step | fe5464a, two cores | 66df6e4, two cores | Budget on 2 cores |
 |---|---|---|---|
-| Tool and PDK checks, system packages, `make venv`, `siksize draw encoder-5v`, `siksize views encoder-5v --only lef,verilog` | under 1 min together with the datasheet step | about 1 min | 4 min |
-| pytest | 528 s, 565 passed and 6 listed misses | 577 s, 465 passed and 6 listed misses | 5 min |
-| signoff lock, lef, rebuilt, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 9 s | 0 s, not judged, not judged, 2 s, 4 s, 12 s | 4 min |
-| signoff spec | 881 s | 1,012 s | 14 min |
-| signoff faults | 1,046 s, five faults | 1,247 s, five faults | 24 min |
-| `siksize views encoder-5v` (the datasheet, with one decision run) | under 1 min together with the first steps | not run | |
-| Total | 41 min 59 s | 48 min 19 s | under 50 min |
+| Tool and PDK checks, system packages, `make venv` | 72 s | under 1 min together with the draw, the views and the datasheet | 3 min with the next line |
+| `siksize draw encoder-5v`, `siksize views encoder-5v --only lef,verilog` | 5 s | | |
+| pytest | 603 s, 597 passed and 6 listed misses | 528 s, 565 passed and 6 listed misses | 5 min |
+| signoff lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 10 s | 0 s, 0 s, 0 s, 2 s, 4 s, 9 s | 3 min |
+| signoff spec | 975 s | 881 s | 9 min for the latch rows and 2 min for the shifter rows of one variant |
+| signoff faults | 1,331 s, five faults | 1,046 s, five faults | 16 min for the half-width fault, with the others beside it |
+| `siksize views encoder-5v` (the datasheet, with one decision run) | 7 s | | |
+| Total | 49 min 56 s | 41 min 59 s | under 55 min |
 
-The views add little. Magic writes both abstracts in about 2 s, the Verilog models take well under a second, the lef and rebuilt checks round to 0 s, and the datasheet step reruns one decision run and draws four plots. The tests of the views add about 10 s to pytest, most of it for drawing the sense latch once for the LEF tests.
+The budgets are those of the architecture's section Runs and budgets. Three steps are over them. pytest is 5 min over, as in every earlier run, because the hand equation tests build the gm/ID tables of all four devices at all five corners in the empty cache. The spec check is 4 min over and the faults check 6 min over, and both are set by the decision deck, whose 800 runs the spec check spreads over both cores and the half-width fault runs one at a time. The run leaves 10 minutes of the hour. The next change that adds runs must first bring the decision run's CPU time down, and no sample, corner or condition is cut to make room.
+
+### Faults
+
+The times come from the modification times of each fault copy's patch, build and run logs.
+
+| Fault | Start | Build | Check run on the copy | Total | Outcome |
+|---|---|---|---|---|---|
+| latch_nfet_half_width | 0 s | 2 s | spec row latch_decision_8pct, 800 runs, 1,326 s | 1,328 s | caught |
+| latch_output_open | 0 s | 2 s | lvs, 3 s | 5 s | caught |
+| poly_spacing_cut | 6 s | 2 s | drc, 12 s | 14 s | caught |
+| shifter_pulldown_min_width | 21 s | 2 s | spec row shifter_fall, 40 runs, 49 s | 51 s | caught |
+| best_corner_sizing | 74 s | 790 s (search 784 s on two workers, then the redraw) | spec row shifter_fall, 40 runs, 49 s | 839 s | caught, the fall misses at 2 of 40 conditions |
+
+The half-width fault held one core for the whole check. The other faults ran one after another on the second core, and the best-corner fault's search shared it with the half-width fault's runs. That line ended at 913 s, 415 s before the half-width fault, inside the 18 min that the budget gives it. The half-width fault sets the check's length, and the check took 285 s longer than on commit 66df6e4. The half-width fault's runs were not timed one by one, so the cause is not measured. A likely one is that the search runs two simulations at once (`--workers 2`) beside the half-width fault's one, so three simulations shared two cores for the 13 minutes of the search, where the eight-trial search of the earlier build (266 s on commit 8ce364b) shared them for under 5 minutes. The configured search may therefore cost about 5 minutes of wall time through the half-width fault, although its own line ends first.
 
 ## 8ce364b
 

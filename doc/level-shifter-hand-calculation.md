@@ -298,7 +298,7 @@ The contention ratios in the table above come from `siksize.size.equations.conte
 | ss, −40 °C, 1.62 V, 5.0 V | 61.54 ns | 63.48 ns | 1.94 ns |
 | fs, −40 °C, 1.62 V, 4.0 V | 15.58 ns | 14.57 ns | 1.01 ns |
 
-So `shifter_fall` fails at the two conditions where the hand equations put the ratio below 1, and `shifter_rise` at those two and one more. The fault entry keeps `shifter_fall`, which it named before this application.
+So `shifter_fall` fails at the two conditions where the hand equations put the ratio below 1, and `shifter_rise` at those two and one more. The fault entry keeps `shifter_fall`, which it named before this application. The faults check of the two-core CI run on a clean clone of commit fe5464a applied the fault with its own build and the same outcome: the search chose trial 21 in 784 s, and `shifter_fall` failed with 100 ns at fs, −40 °C, 1.62 V, 5.0 V and 2 of 40 values outside the limit (CI timing).
 
 ### Verify against the fault
 

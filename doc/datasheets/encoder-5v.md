@@ -3,9 +3,7 @@
 
 The encoder-5v variant contains a clocked sense latch, which decides which of two sensor branches carries more current, and a level shifter, which takes its decision from the 1.8 V core domain to the 5 V I/O domain. Both are drawn on the SKY130 PDK and signed off after extraction over five process corners, two temperatures, two values of each supply and, where the limits ask for it, 40 mismatch samples.
 
-Every figure on this page comes from one sign-off run: `signoff run signoff/encoder-5v.toml` (signoff 1.6c), finished 2026-12-21 13:14 UTC. Its inputs and configurations equal the files of commit 9432359, and its verdict was SIGNOFF OPEN.
-
-The verdict is not PASS, so the variant is not signed off. The open items are listed in `signoff/pending`.
+Every figure on this page comes from one sign-off run: `signoff run signoff/encoder-5v.toml` (signoff 1.6c), finished 2026-12-21 17:42 UTC. Its inputs and configurations equal the files of commit fe5464a, and its verdict was SIGNOFF PASS.
 
 ## Sense latch
 
