@@ -642,7 +642,7 @@ class Outside:
         return f"{self.where}: {self.device} {self.reason}"
 
 
-def _finite(value, where):
+def finite(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise LutError(f"{where} is {value!r}, not a number")
     return float(value)
@@ -673,14 +673,14 @@ def uncovered(rows, grids=None):
             where = f"{row.name} at {nominal.where}"
 
             # Check the temperature against the common temperature axis
-            temp = _finite(condition.temp, f"{where}: temp")
+            temp = finite(condition.temp, f"{where}: temp")
             if not coldest <= temp <= hottest:
                 found.append(Outside("every table", where, f"temp = {temp:g} C lies outside {coldest:g} to {hottest:g} C"))
 
             # Check each supply against the bias axes of the devices that see it
-            supplies = {"vdd": _finite(condition.vdd, f"{where}: vdd")}
+            supplies = {"vdd": finite(condition.vdd, f"{where}: vdd")}
             if condition.vddio is not None:
-                supplies["vddio"] = _finite(condition.vddio, f"{where}: vddio")
+                supplies["vddio"] = finite(condition.vddio, f"{where}: vddio")
             for device, grid in grids.items():
                 for rail in RAILS[device]:
                     if rail not in supplies:
@@ -700,7 +700,7 @@ def uncovered_lengths(lengths, grids=None):
     found = []
     for where, device, length in lengths:
         grid = grid_of(device, grids)
-        length = _finite(length, f"{where}: length")
+        length = finite(length, f"{where}: length")
         shortest, longest = grid.lengths[0], grid.lengths[-1]
         if not shortest - 1e-9 <= length <= longest + 1e-9:
             found.append(Outside(device, where, f"L = {length:g} um lies outside the length axis, {shortest:g} to {longest:g} um"))

@@ -130,7 +130,7 @@ def lengths_to_cover(sizing, config=None):
             pair = bound["l"]
             if not isinstance(pair, list) or len(pair) != 2:
                 raise lut.LutError(f"{where}.l must be [low, high], not {pair!r}")
-            low, high = (lut._finite(value, f"{where}.l") for value in pair)
+            low, high = (lut.finite(value, f"{where}.l") for value in pair)
             if not 0 < low <= high:
                 raise lut.LutError(f"{where}.l must be [low, high] with 0 < low <= high, not {pair!r}")
             model = CELLS[cell]["groups"][group]
