@@ -6,7 +6,7 @@ VARIANT ?= encoder-5v
 BASE_PYTHON ?= python3.11
 STAMP = $(VENV)/.siksize-installed
 
-.PHONY: all venv lock build views signoff datasheet test check pending clean
+.PHONY: all venv lock build views signoff datasheet test noise-check check pending clean
 
 # Run the steps of all and check in the order written, even under -j
 .NOTPARALLEL:
@@ -44,7 +44,11 @@ datasheet: venv
 test: venv
 	$(PYTHON) -m pytest -q tests/
 
-check: venv build views test signoff datasheet
+# Compare the noise that ngspice realises with the committed branch noise include
+noise-check: venv
+	$(VENV)/bin/siksize noise $(VARIANT) --check
+
+check: venv build views test noise-check signoff datasheet
 
 pending:
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending does not exist"; fi

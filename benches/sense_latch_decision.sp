@@ -3,10 +3,10 @@ Sense latch decision testbench
 * supplies and clock
 .param vdd=1.8
 .param ibranch=5u
-.param dfrac=0.08
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VCLK CLK 0 PULSE(0 {vdd} 40n 1n 1n 200n 400n)
+* The operating point is the precharge state, so the clock rises after a short precharge
+VCLK CLK 0 PULSE(0 {vdd} 3.1n 1n 1n 200n 400n)
 
 * device under test
 Xdut CLK LEFT RIGHT Q QB VDD VSS sense_latch
@@ -16,25 +16,38 @@ CQB QB VSS 10f
 * sensor halves with their gate bias from a supply of their own
 .include sensor_model.sp
 
-* branch noise, starting 3 ns before the clock edge
+* branch noise, white in held steps and flicker drawn once per cycle
+* trrandom type 2 is Gaussian with PARAM1 as its sigma (type 1 is uniform). A trrandom current source draws
+* only at time points that fall on its step boundaries. With no delay it sets each boundary as a breakpoint,
+* so the delay must stay 0.
 .include ../designs/encoder-5v/noise.sp
-INL LEFT VSS dc 0 trrandom(1 0.3n 37n {inoise_sigma} 0)
-INR RIGHT VSS dc 0 trrandom(1 0.3n 37n {inoise_sigma} 0)
+INL LEFT VSS dc 0 trrandom(2 {noise_step} 0 {inoise_sigma} 0)
+INR RIGHT VSS dc 0 trrandom(2 {noise_step} 0 {inoise_sigma} 0)
+IFL LEFT VSS dc 0 trrandom(2 1u 0 {iflicker_sigma} 0)
+IFR RIGHT VSS dc 0 trrandom(2 1u 0 {iflicker_sigma} 0)
 
-* steering source, so that I(left) - I(right) = dfrac * ibranch
-ISTEER LEFT RIGHT {dfrac*ibranch/2}
+* steering source per unit fraction, altered to fraction * ibranch / 2 in each evaluation, so that
+* I(left) - I(right) = fraction * ibranch
+ISTEER LEFT RIGHT {ibranch/2}
+
+.option klu
 
 .control
-let tclk = 40.5e-9
+let tclk = 3.6e-9
 let window = 60e-9
 let results = vector(4)
 let resolved = vector(4)
 let evaluation = 0
+let unit = @isteer[dc]
 foreach fraction 0.08 -0.08 0.02 -0.02
-  alterparam dfrac = $fraction
-  reset
-  * a 0.3 ns step ceiling keeps the noise steps resolved without stepping the whole precharge finely
-  tran 0.1n 100n 0 0.3n
+  * Alter the steering source without a reset, so the sample's mismatch is kept and each evaluation draws
+  * noise of its own. Each transient starts from an operating point of its own, which carries the noise
+  * sources' last draws as a precharged latch carries its noise.
+  let steer = $fraction * unit
+  alter isteer dc = $&steer
+  * The 0.3 ns step ceiling sets the resolution of the resolve time
+  save v(q) v(qb) v(vdd)
+  tran 0.1n 63.1n 0 0.3n
   * final sides of both outputs at the end of the evaluation
   let half = vecmax(v(vdd)) / 2
   let last = length(time) - 1

@@ -3,10 +3,10 @@ Sense latch input offset by bisection
 * supplies and clock
 .param vdd=1.8
 .param ibranch=5u
-.param dfrac=0
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VCLK CLK 0 PULSE(0 {vdd} 40n 1n 1n 200n 400n)
+* The operating point is the precharge state, so the clock rises after a short precharge
+VCLK CLK 0 PULSE(0 {vdd} 3.1n 1n 1n 200n 400n)
 
 * device under test
 Xdut CLK LEFT RIGHT Q QB VDD VSS sense_latch
@@ -16,11 +16,14 @@ CQB QB VSS 10f
 * sensor halves with their gate bias from a supply of their own
 .include sensor_model.sp
 
-* steering source, so that I(left) - I(right) = dfrac * ibranch
-ISTEER LEFT RIGHT {dfrac*ibranch/2}
+* steering source per unit fraction, altered to fraction * ibranch / 2 in each evaluation, so that
+* I(left) - I(right) = fraction * ibranch
+ISTEER LEFT RIGHT {ibranch/2}
 
 * The branch noise sources of the decision bench are left out, so the turning point is the offset of
 * the sample's mismatch alone.
+
+.option klu
 
 .control
 let bracket = 0.2
@@ -33,10 +36,13 @@ let steps = 0
 let bracketed = 1
 let undecided = 0
 let finished = 0
+let unit = @isteer[dc]
 while finished = 0
-  alterparam dfrac = $&fraction
-  reset
-  tran 0.1n 100n 0 0.3n
+  * Alter the steering source without a reset, which keeps the sample's mismatch
+  let steer = fraction * unit
+  alter isteer dc = $&steer
+  save v(q) v(qb) v(vdd)
+  tran 0.1n 63.1n 0 0.3n
   let steps = steps + 1
 
   * classify the decision by the outputs at the end of the evaluation

@@ -14,10 +14,12 @@ CQB QB VSS 10f
 * sensor halves with their gate bias from a supply of their own
 .include sensor_model.sp
 
-* branch noise with a coarse step, so that the latch decides in every cycle
+* branch noise of the decision bench's density in a coarse step, so that the latch decides in every cycle
 .include ../designs/encoder-5v/noise.sp
-INL LEFT VSS dc 0 trrandom(1 5n 0 {inoise_sigma} 0)
-INR RIGHT VSS dc 0 trrandom(1 5n 0 {inoise_sigma} 0)
+INL LEFT VSS dc 0 trrandom(2 5n 0 {inoise_sigma*sqrt(noise_step/5e-9)} 0)
+INR RIGHT VSS dc 0 trrandom(2 5n 0 {inoise_sigma*sqrt(noise_step/5e-9)} 0)
+IFL LEFT VSS dc 0 trrandom(2 1u 0 {iflicker_sigma} 0)
+IFR RIGHT VSS dc 0 trrandom(2 1u 0 {iflicker_sigma} 0)
 
 * The steering source stays at zero here. An ideal source pulling on a node held at 0 V
 * draws its current from VSS through the latch and would corrupt the figure.

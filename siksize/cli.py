@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import os
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,7 @@ from siksize import __version__
 COMMANDS = {
     "lut": "gm/ID tables for devices at every corner",
     "size": "sizes a variant's cells from its configuration",
+    "noise": "branch noise include of the decision bench, from .noise on the sensor model",
     "draw": "schematics, netlists and layouts of a variant",
     "signoff": "runs signoff run signoff/NAME.toml",
     "views": "LEF, Verilog and datasheet",
@@ -80,6 +82,25 @@ def size(args):
     return sizing.main(args)
 
 
+def noise(args):
+    if args.workers is not None and args.workers < 1:
+        return fail("noise", f"--workers must be at least 1, not {args.workers}")
+
+    # Import here so a broken noise module cannot stop the other commands
+    if args.check:
+        if args.out is not None:
+            return fail("noise", "--out writes the include and the table, which --check does not")
+        try:
+            from siksize.noise import static
+        except ImportError as error:
+            return fail("noise", f"the static check can't be loaded: {one_line(error)}", code=1)
+        workers = args.workers or len(os.sched_getaffinity(0))
+        return static.check(Path.cwd(), args.variant, workers=workers, progress=lambda line: print(line, flush=True))
+    from siksize.noise import writer
+
+    return writer.main(args)
+
+
 def views(args):
     # Import here so a broken view writer cannot stop the other commands
     from siksize.views import write as writers
@@ -137,6 +158,15 @@ def parser():
             command.add_argument("--no-verify", action="store_true",
                                  help="write the best candidate without Verify and without further rounds")
             command.set_defaults(run=size)
+        elif name == "noise":
+            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.add_argument("--workers", type=int, metavar="N",
+                                 help="ngspice runs at once (default: one for each core this process may use)")
+            command.add_argument("--out", metavar="FOLDER",
+                                 help="write the include and the table into this folder instead of the configured paths")
+            command.add_argument("--check", action="store_true",
+                                 help="check the realised noise of the written include against .noise instead")
+            command.set_defaults(run=noise)
         elif name == "signoff":
             command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")
             command.set_defaults(run=signoff)

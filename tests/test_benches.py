@@ -275,7 +275,7 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new", [
     ("let point = vecmax(wrong * vector(length(time)))", "let point = vecmax(wrong * vector(length(time))"),
-    ("  tran 0.1n 100n 0 0.3n", "  tarn 0.1n 100n 0 0.3n"),
+    ("  tran 0.1n 63.1n 0 0.3n", "  tarn 0.1n 63.1n 0 0.3n"),
     ("let resolve_8 = 1e9 * vecmax(resolved[0,1])", "let resolve_8 = 1e9 * vecmax(resolve[0,1])"),
 ])
 def test_garbled_decision_deck_fails(old, new, tmp_path):

@@ -12,7 +12,7 @@ PACKAGE = ROOT / "siksize"
 # Layers from the top down, each named by its module or package under siksize; the last is siksize/__init__.py.
 # A module may import modules of its own layer and of the layers below it. lut sits above spice because it runs
 # its sweeps through spice's pool.
-LAYERS = ("__main__", "cli", "size", "views", "netlist", "draw", "corners", "lut", "spice", "kit", "config", "siksize")
+LAYERS = ("__main__", "cli", "size", "noise", "views", "netlist", "draw", "corners", "lut", "spice", "kit", "config", "siksize")
 
 
 class ImportGraphError(Exception):

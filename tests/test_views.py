@@ -494,7 +494,7 @@ def test_plots_of_the_figures_are_small_pngs(run_root, tmp_path):
 DECK = """* run
 .control
 foreach fraction 0.08 -0.08
-  tran 0.1n 100n 0 0.3n
+  tran 0.1n 63.1n 0 0.3n
 end
 .endc
 .end
@@ -507,7 +507,7 @@ def test_waveform_deck_writes_the_nodes_after_the_transient():
     assert lines[6] == "wrdata waves_$fraction v(clk) v(left) v(right) v(q) v(qb)"
 
 
-@pytest.mark.parametrize("deck", [DECK.replace("  tran 0.1n 100n 0 0.3n\n", ""),
+@pytest.mark.parametrize("deck", [DECK.replace("  tran 0.1n 63.1n 0 0.3n\n", ""),
                                   DECK.replace("  tran", "  tran 1n 2n\n  tran"),
                                   DECK.replace(".control\n", "")])
 def test_waveform_deck_refuses_another_deck(deck):
@@ -531,7 +531,7 @@ def test_missing_or_garbled_offsets_fail(tmp_path, text, message):
 
 
 FAKE_RUN = """* stand-in decision run with the nodes of the bench
-VCLK clk 0 PULSE(0 1.8 40n 1n 1n 200n 400n)
+VCLK clk 0 PULSE(0 1.8 3.1n 1n 1n 200n 400n)
 RL left 0 1k
 IL 0 left 1m
 RR right 0 1k
@@ -540,8 +540,9 @@ RQ q clk 1k
 CQ q 0 1p
 RB qb 0 1k
 .control
+let tclk = 3.6e-9
 foreach fraction 0.08 -0.08
-  tran 0.1n 100n
+  tran 0.1n 63.1n
 end
 echo "resolve_ns = {resolve}"
 .endc

@@ -1,10 +1,14 @@
 """Hand equations"""
 
 import bisect
+import functools
 import math
+from pathlib import Path
 
 from .. import kit
 from ..lut import LutError
+from ..noise.include import NoiseError, read_include
+from ..spice import INCLUDE
 
 
 class EquationError(Exception):
@@ -23,6 +27,19 @@ def table(tables, device, condition):
         raise EquationError(f"no table of {device} at {condition.process}; build it with siksize lut") from None
 
 
+@functools.cache
+def bench_noise():
+    """The branch noise that the decision bench includes."""
+    try:
+        for line in DECISION_DECK.read_text(errors="replace").splitlines():
+            match = INCLUDE.match(line.strip())
+            if match and Path(match[3]).name == "noise.sp":
+                return read_include(DECISION_DECK.parent / match[3])
+    except (OSError, NoiseError) as error:
+        raise EquationError(f"the decision bench's noise can't be read: {error}") from None
+    raise EquationError(f"{DECISION_DECK} includes no noise.sp")
+
+
 def group(devices, name):
     """The first device of a group, which carries the group's size."""
     for device in devices:
@@ -38,8 +55,9 @@ SENSOR_W, SENSOR_L = 10.0, 20.0
 WIRING_F = 10e-15
 OUTPUT_LOAD_F = 10e-15
 CLOCK_HZ = 1e6
-NOISE_STEP_S = 0.3e-9
-NOISE_SIGMA_A = 25e-9
+DECISION_DECK = Path(__file__).resolve().parents[2] / "benches" / "sense_latch_decision.sp"
+# The power bench draws the same density in 5 ns steps
+POWER_NOISE_STEP_S = 5e-9
 # A sensor half at full drain voltage, which the pair pfet must hold
 SENSOR_HALF_A = 5.06e-6
 
@@ -405,8 +423,9 @@ def latch(devices, condition, tables):
     resolve_s = clock_s + fall_s + regenerate_s + return_s + output_s
 
     # Branch noise averaged over the decision window, on both branches
+    density = bench_noise()["inoise_density"]
     window_s = fall_s + regenerate_s
-    noise_a = math.sqrt(2) * NOISE_SIGMA_A * math.sqrt(NOISE_STEP_S / window_s)
+    noise_a = math.sqrt(density / window_s)
     sigma_a = math.sqrt(offset_a ** 2 + noise_a ** 2)
 
     # Charge per cycle
@@ -423,7 +442,7 @@ def latch(devices, condition, tables):
     feed_a = current(pfet, temp, pair_p, vdd - hover, vdd - hover)
     hover_gm = quantity_at(pfet, "gm_id", temp, pair_p, vdd - hover, vdd - hover) * feed_a
     hover_gm += pair_gm(nfet, temp, pair_n, hover_foot_a / 2, max(hover / 2, low_vds))
-    noise_v = math.sqrt(2) * NOISE_SIGMA_A * fall_s / node_f
+    noise_v = math.sqrt(2) * math.sqrt(density / (2 * POWER_NOISE_STEP_S)) * fall_s / node_f
     hover_s = node_f / hover_gm * math.log(max(vdd / 2 / noise_v, 1.0))
 
     # Crowbar of both output inverters while the nodes fall to the hover level and sit there

@@ -22,7 +22,6 @@ DPI = 90
 # PNG metadata without the library's version, so a rerun on another install writes the same file
 METADATA = {"Software": None}
 WAVES = ("clk", "left", "right", "q", "qb")
-CLOCK_NS = 40.5
 LABELS = {"temp": "{:g} °C", "vdd": "VDD {:g} V", "vddio": "VDDIO {:g} V"}
 
 # The printed resolve time of the waveform run may differ from the run's by this much
@@ -71,6 +70,11 @@ def waveform_deck(text):
     if len(starts) != 1 or len(transients) != 1 or transients[0] < starts[0]:
         raise DatasheetError("the decision deck has not exactly one .control section with one tran line")
     vectors = " ".join(f"v({name})" for name in WAVES)
+
+    # Save the plotted nodes too where the deck saves only the nodes that it measures
+    for index in range(starts[0], transients[0]):
+        if lines[index].strip().lower().startswith("save "):
+            lines[index] = f"{lines[index].rstrip()} {vectors}"
     lines.insert(transients[0] + 1, f"wrdata waves_$fraction {vectors}")
     lines.insert(starts[0] + 1, "set wr_singlescale")
     lines.insert(starts[0] + 2, "set wr_vecnames")
@@ -133,16 +137,34 @@ def rerun_slowest(sheet):
     return folder, where, value
 
 
+def deck_times_ns(text):
+    """The clock edge and the end of the evaluation of a decision deck, in ns."""
+    edge = re.findall(r"^\s*let tclk = (\S+)\s*$", text, re.MULTILINE)
+    ends = re.findall(r"^\s*tran \S+ (\S+)", text, re.MULTILINE)
+    if len(edge) != 1 or len(ends) != 1:
+        raise DatasheetError("the decision deck has not exactly one 'let tclk' and one tran line")
+    try:
+        return 1e9 * float(edge[0]), 1e9 * spice_number(ends[0])
+    except ValueError:
+        raise DatasheetError(f"the decision deck's clock edge {edge[0]!r} or end {ends[0]!r} is not a number") from None
+
+
+def spice_number(text):
+    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}.get(text[-1:].lower(), 1.0)
+    return float(text[:-1] if scale != 1.0 else text) * scale
+
+
 def latch_decision(sheet, folder):
     run, where, resolve = rerun_slowest(sheet)
+    clock_ns, end_ns = deck_times_ns((run / "run.sp").read_text())
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for axis, fraction, sign in zip(axes, ("0.08", "-0.08"), ("+", "−")):
         time, waves = read_waves(run / f"waves_{fraction}")
         nanoseconds = [value * 1e9 for value in time]
         for name, style in (("clk", ":"), ("left", "--"), ("right", "--"), ("q", "-"), ("qb", "-")):
             axis.plot(nanoseconds, waves[name], style, linewidth=1.2, label=name.upper())
-        axis.axvline(CLOCK_NS + resolve, color="grey", linewidth=0.8)
-        axis.set_xlim(35, 100)
+        axis.axvline(clock_ns + resolve, color="grey", linewidth=0.8)
+        axis.set_xlim(0, end_ns)
         axis.set_title(f"dI = {sign}8 %", fontsize=9)
         axis.set_xlabel("time (ns)")
         axis.grid(alpha=0.3)

@@ -3,11 +3,17 @@
 * hold the sensor drains at VDD
 VLEFT VDD LEFT 0
 VRIGHT VDD RIGHT 0
-.param qend={dfrac > 0 ? vdd : 0}
-.param qbend={dfrac > 0 ? 0 : vdd}
+
+* sense the steering as a fraction of the branch current
+BFRAC FRAC VSS V = (i(VLEFT) - i(VRIGHT)) / {ibranch}
+* The branch noise of one 1 ns step moves FRAC by about 0.008, too close to the 0.02 of the small
+* evaluations, so the side is chosen on FRAC smoothed over 5 ns.
+RSMOOTH FRAC SENSE 5k
+CSMOOTH SENSE VSS 1p
+
 * drive the outputs from the start
-VQ QDRIVE VSS {qend}
-VQB QBDRIVE VSS {qbend}
+BQ QDRIVE VSS V = v(SENSE) > 0 ? {vdd} : 0
+BQB QBDRIVE VSS V = v(SENSE) > 0 ? 0 : {vdd}
 RQ QDRIVE Q 100
 RQB QBDRIVE QB 100
 .ends

@@ -3,12 +3,23 @@
 * hold the sensor drains at VDD
 VLEFT VDD LEFT 0
 VRIGHT VDD RIGHT 0
-.param edge=46.5n
-.param qend={dfrac > 0 ? vdd : 0.12*vdd}
-.param qbend={dfrac > 0 ? 0.12*vdd : vdd}
+
+* sense the steering as a fraction of the branch current
+BFRAC FRAC VSS V = (i(VLEFT) - i(VRIGHT)) / {ibranch}
+* The branch noise of one 1 ns step moves FRAC by about 0.008, too close to the 0.02 of the small
+* evaluations, so the side is chosen on FRAC smoothed over 5 ns.
+RSMOOTH FRAC SENSE 5k
+CSMOOTH SENSE VSS 1p
+
+* step 6 ns after the clock crossing at 3.6 ns
+.param edge=9.6n
+VAT AT VSS PWL(0 0 {edge - 0.05n} 0 {edge + 0.05n} 1)
+
 * drive the outputs
-VQ QDRIVE VSS PWL(0 0 {edge - 0.05n} 0 {edge + 0.05n} {qend})
-VQB QBDRIVE VSS PWL(0 0 {edge - 0.05n} 0 {edge + 0.05n} {qbend})
+.param winner={vdd}
+.param loser={0.12*vdd}
+BQ QDRIVE VSS V = v(AT) * (v(SENSE) > 0 ? {winner} : {loser})
+BQB QBDRIVE VSS V = v(AT) * (v(SENSE) > 0 ? {loser} : {winner})
 RQ QDRIVE Q 100
 RQB QBDRIVE QB 100
 .ends

@@ -3,11 +3,13 @@
 * hold the sensor drains at VDD
 VLEFT VDD LEFT 0
 VRIGHT VDD RIGHT 0
-.param qend={dfrac > turn ? vdd : 0}
-.param qbend={dfrac > turn ? 0 : vdd}
-* drive the outputs after the clock edge
-VQ QDRIVE VSS PWL(0 0 45n 0 45.1n {qend})
-VQB QBDRIVE VSS PWL(0 0 45n 0 45.1n {qbend})
+
+* sense the steering as a fraction of the branch current
+BFRAC FRAC VSS V = (i(VLEFT) - i(VRIGHT)) / {ibranch}
+
+* drive the winning output with the clock
+BQ QDRIVE VSS V = (v(FRAC) > {turn}) ? v(CLK) : 0
+BQB QBDRIVE VSS V = (v(FRAC) > {turn}) ? 0 : v(CLK)
 RQ QDRIVE Q 100
 RQB QBDRIVE QB 100
 .ends

@@ -1,0 +1,1 @@
+"""Branch noise of the sensor model"""

@@ -26,6 +26,7 @@ The faults check of sign-off applies the patch of each `[[fault]]` entry to a co
 | `siksize lut DEVICE... [--corner C] [--workers N]` | gm/ID tables for the devices at every corner, in the cache folder | yes |
 | `siksize size VARIANT --check [--workers N]` | predicts every row of the limits at the committed sizing from the hand equations, simulates the same rows on the schematic, prints both and writes `designs/VARIANT/predictions.csv` | yes |
 | `siksize size VARIANT [--cell CELL] [--trials N] [--no-verify] [--workers N]` | searches the device sizes of the variant's cells from their hand start, verifies the best through sign-off, and writes `designs/VARIANT/sizing.toml` and `predictions.csv` | yes |
+| `siksize noise VARIANT [--workers N] [--out FOLDER] [--check]` | runs `.noise` on the sensor model at every condition of the decision rows and writes the branch noise include `designs/VARIANT/noise.sp` and the table `noise.csv`, or into FOLDER; `--check` checks the realised noise instead | yes |
 | `siksize draw VARIANT [--cell CELL]` | writes schematics, netlists and layouts of a variant, or of the named cells only | yes |
 | `siksize signoff VARIANT` | runs the sign-off tool on `signoff/VARIANT.toml` | yes |
 | `siksize views VARIANT --only lef,verilog [--cell CELL]` | writes the LEF abstract and behavioural Verilog model of each cell into `build/VARIANT/views/`, for sign-off to judge | yes |
