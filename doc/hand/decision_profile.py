@@ -50,6 +50,14 @@ def stopped_deck(text, stop_s):
     return TRAN.sub(lambda match: f"{match[1]}{stop_s:.6g}{match[3]}\n  rusage all", text)
 
 
+def per_deck(found, text):
+    """The statistics summed over the deck's transients. ngspice counts on from one transient to the next unless a
+    reset makes a new circuit, so without a reset the last transient's figures are already the sum."""
+    if re.search(r"^\s*reset\s*$", text, re.MULTILINE):
+        return {key: sum(item[key] for item in found) for key in STATISTICS}
+    return dict(found[-1])
+
+
 def run(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
@@ -75,7 +83,7 @@ def profile(deck, netlist, folder, process, temp, vdd, sample):
     totals = {}
     for phase, stop in stops.items():
         found = run(stopped_deck(text, stop), Path(folder) / phase)
-        totals[phase] = {key: sum(item[key] for item in found) for key in STATISTICS}
+        totals[phase] = per_deck(found, text)
     phases, before = {}, dict.fromkeys(STATISTICS, 0.0)
     for phase in stops:
         phases[phase] = {key: totals[phase][key] - before[key] for key in STATISTICS}
