@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, and R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed.
+Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed, and R18 and R22 to R26 from the noise study.
 
 .. list-table::
    :header-rows: 1
@@ -98,11 +98,41 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - high
      - The build sets no count of its own and runs the search as the configuration sets it (24 trials, 10 at random), without Verify. The search's guided trials reach a shifter whose contention holds only at its best condition.
      - ``test_best_corner_build_sets_no_count_of_its_own``, ``test_best_corner_search_runs_the_configured_counts`` and ``test_build_with_its_own_trial_count_is_refused`` in ``tests/test_fault_entries.py``, and the faults check of the two-core ``.ci/run`` on a clean clone of commit fe5464a, whose search chose trial 21 and whose ``shifter_fall`` row failed at 2 of 40 conditions (100 ns at fs, −40 °C, 1.62 V, 5.0 V), with the verdict SIGNOFF PASS (CI timing). A scratch application on commit ba4f280 chose trial 21, with contention ratios of 3.48 at the best condition and 0.87 at the worst, and ``shifter_fall`` failed at 2 of 40 conditions after extraction (level shifter hand calculation, section Fault best_corner_sizing).
+   * - R18
+     - A single transient with four precharge-and-evaluate cycles was proposed to bring the decision run with wire resistance from 2.2 to 2.6 s of CPU to 1.2 s. It removes only three operating points, and it carries the sensor's shared gate, about 3.3 pF against a diode gm of 32 to 40 uS, from one evaluation into the next, about 9 mV high after 40 ns, which moves the next resolve time by about 5 %.
+     - high
+     - Each evaluation keeps a transient and an operating point of its own. The deck was profiled phase by phase first: the 40 ns precharge took 40 % of the time points and a third of the transient CPU although the operating point already is the precharge state. The precharge is cut to 3.1 ns, the solver is KLU, only the measured nodes are saved, and ``alter`` replaces ``alterparam`` and ``reset``.
+     - The comparison of stage A (``tests/cases/sense_latch_decision_stage_a.sp``) with the deck of commit 6c520c8 on 40 samples at four conditions of the latch extracted with wire resistance, which printed identical figures in all 160 runs (noise study, section Effect on the decisions), ``test_stage_a_gives_the_old_decks_figures`` and ``test_committed_deck_has_the_structure_of_stage_a`` in ``tests/test_decision_deck.py``, and the cost of one run with and without wire resistance in Bench run cost, section Decision run.
    * - R19
      - The best-corner fault with the user's search had no line in the fault budget beside the half-width fault, and ten random start-up trials in a search of about 20 leave barely more guided trials than the eight that let the fault survive.
      - high
      - The fault reuses the gm/ID tables that pytest builds. The configuration states the reason for its 24 trials and 10 random ones (14 guided, and both searches of the shifter took their winner from guided trial 21), and names a start-up near half the trials as too few guided trials. The search is timed beside the half-width fault.
      - The two-core ``.ci/run`` on a clean clone of commit fe5464a, 49 min 56 s in all: the best-corner fault took 839 s (784 s of search on two workers) on the second core, whose line of faults ended 415 s before the half-width fault's 1,328 s (CI timing). ``test_sampler_draws_the_configured_start_up_at_random`` holds the sampler to the configured start-up.
+   * - R22
+     - Halving the noise step was to be shown to change no decision. For a step well below the latch's integration time T, the branch current averaged over T has the variance S/(2T) whatever the step, so a test of decisions can't judge the step, and at 2 % it fails at random on fresh draws.
+     - medium
+     - The step is chosen from T, the shortest decision window of the hand equations (5.2 ns), as T/5 = 1 ns. The static check measures the variance of the noise charge over T for that step and for half of it against S·T/2.
+     - ``siksize noise encoder-5v --check`` in ``make check`` (charge variance ratios 0.936 and 0.920 at 1 ns, 0.948 and 0.977 at 0.5 ns, noise study, section Static check), and the band and planted-density cases of ``tests/test_noise_static.py``.
+   * - R23
+     - The decision bench's noise sources used ``trrandom`` type 1, which ngspice 45 draws uniformly between ±PARAM1, so they realised a third of the intended power and no Gaussian tails.
+     - high
+     - The decision and power benches use type 2, the Gaussian with PARAM1 as its sigma. The static check reads the decision bench's source lines and fails on another type, delay or sigma.
+     - The static check, whose figures fell to 0.33 of the include with type 1 sources, and ``test_decision_deck_with_other_sources_fails`` and ``test_decision_deck_with_uniform_noise_fails_before_any_run`` in ``tests/test_noise_static.py``.
+   * - R24
+     - A ``trrandom`` current source draws only at a time point on one of its step boundaries, and only a delay of 0 makes the boundaries breakpoints. The decision bench's delay of 37 ns put no boundary on the time grid except, by rounding, the clock edge at 40 ns. Each branch drew once there and held the value, and each ``reset`` restarted the sequence, so all four evaluations of every sign-off run so far saw the same static current and no noise during the evaluation.
+     - high
+     - The white and per-cycle sources have no delay. The static check measures the noise that ngspice realises through 0 V probes, so a source that holds or never draws fails it.
+     - The static check and ``tests/test_noise_static.py``. The stage A deck reproduces the old behaviour on purpose, with one held draw and the one breakpoint that the old sources set (noise study, section What the check found in the earlier decks).
+   * - R25
+     - The first branch noise took the white density of a sensor half as 4kT·γ·gm with γ = 2/3. ``.noise`` gives 3.2 times that at tt, 27 °C, 1.8 V, with the kit's own noise model, so the first size was 1.9 times low in sigma.
+     - medium
+     - The branch noise is sized from ``.noise`` at every condition of the decision rows, and the hand equations read the density from the include. The hand figure stays as a test.
+     - ``test_white_density_matches_the_tables_channel_noise`` (the tables' channel noise within 2 % of ``.noise``), and ``test_white_density_matches_the_hand_figure``, which fails and is listed as ``siksize:miss:white_noise_hand_figure``.
+   * - R26
+     - A resolve time is the first time point after the last crossing, so it resolves to one step of the 0.3 ns ceiling, 4 to 7 % of the 4.4 to 8 ns resolve times at 1.98 V. Some samples at 1.98 V also have a losing output that peaks near VDD/2 before it falls, and a small change of the noise moves their resolve time by about 2 ns. A faster deck can therefore meet the 2 % acceptance test only where it keeps the old time steps and draws.
+     - medium
+     - The deck change was accepted on stage A, which keeps the old time steps and draws and printed identical figures. The new noise moved single resolve times at 1.98 V by up to 43 % and each condition's worst value by 1.4 % or less, and it is reported as a change of the noise and not of the deck.
+     - The comparison runs in the noise study, section Effect on the decisions, and the ``trnoise`` repeat run, in which two fresh ``trnoise`` draws moved single 8 % resolve times at sf, −40 °C, 1.98 V by up to 32 %.
 
 Cases of the second round
 -------------------------

@@ -27,31 +27,37 @@ def timed_run(deck, netlist, folder, process, temp, vdd, sample):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Time decision runs one after another")
+    parser = argparse.ArgumentParser(description="Time decision runs of several decks, one run after another")
     parser.add_argument("netlist")
     parser.add_argument("--deck", action="append", required=True, help="NAME=DECK")
     parser.add_argument("--at", action="append", required=True, help="process,temp,vdd")
-    parser.add_argument("--samples", type=int, default=5)
+    parser.add_argument("--samples", type=int, default=4)
     parser.add_argument("--folder", default=str(ROOT / "build" / "decision_cost"))
     arguments = parser.parse_args(argv)
+    decks = dict(text.partition("=")[::2] for text in arguments.deck)
 
-    print("| Deck | Condition | Runs | Median CPU (s) | Largest CPU (s) |")
-    print("|---|---|---|---|---|")
-    for text in arguments.deck:
-        name, _, deck = text.partition("=")
+    # Take the decks in turn on each sample, so that a change in the machine's speed reaches all of them alike
+    times = {name: [] for name in decks}
+    for sample in range(1, arguments.samples + 1):
         for at in arguments.at:
             process, temp, vdd = at.split(",")
-            times = []
-            for sample in range(1, arguments.samples + 1):
+            for name, deck in decks.items():
                 folder = Path(arguments.folder) / name / f"{process}_{temp}_{vdd}_sample_{sample}"
                 try:
                     _, cpu = timed_run(Path(deck), Path(arguments.netlist), folder, process, float(temp),
                                        float(vdd), sample)
                 except spice.SpiceError as error:
                     sys.exit(f"decision_cost: {error}")
-                times.append(cpu)
-            print(f"| {name} | {process}, {temp} C, {vdd} V | {len(times)} | {statistics.median(times):.2f} | "
-                  f"{max(times):.2f} |", flush=True)
+                times[name].append(cpu)
+        print(f"sample {sample} of {arguments.samples} done", flush=True)
+
+    print("| Deck | Runs | Median CPU (s) | Fastest (s) | Slowest (s) | Median against the first deck |")
+    print("|---|---|---|---|---|---|")
+    first = next(iter(decks))
+    for name, found in times.items():
+        ratio = statistics.median(a / b for a, b in zip(found, times[first]))
+        print(f"| {name} | {len(found)} | {statistics.median(found):.2f} | {min(found):.2f} | {max(found):.2f} | "
+              f"{ratio:.2f} |")
     return 0
 
 

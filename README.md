@@ -7,9 +7,9 @@ siksize sizes, draws and signs off sensor read-out latches and their 1.8 V to 5 
 On a fresh machine, two commands do all of the set-up:
 
     make          # create the venv, draw encoder-5v, write its LEF and Verilog, sign it off and write its datasheet
-    make check    # the same, with the tests run before sign-off
+    make check    # the same, with the tests and the static noise check run before sign-off
 
-`make check` passes only when the drawing, the tests and sign-off all succeed. Use `VARIANT=NAME` to work on another variant.
+`make check` passes only when the drawing, the tests, the static noise check and sign-off all succeed. Use `VARIANT=NAME` to work on another variant.
 
 The machine must have the following on `PATH`: ngspice, magic, netgen, klayout, xschem, iverilog, git, python3.11 and `signoff`, the project's sign-off tool. `.ci/run` installs make, rsync, git and iverilog from Debian's packages where they are missing. The SKY130 PDK must be installed under `$PDK_ROOT` (e.g. `/opt/pdk`, which contains `sky130A`).
 
@@ -43,7 +43,8 @@ The faults check of sign-off applies the patch of each `[[fault]]` entry to a co
 | `signoff` | `siksize signoff $(VARIANT)` |
 | `datasheet` | `siksize views $(VARIANT)` |
 | `test` | runs pytest on `tests/` |
-| `check` | `venv`, `build`, `views`, `test`, `signoff` and `datasheet`, stopping at the first failure |
+| `noise-check` | `siksize noise $(VARIANT) --check`, the static check of the branch noise |
+| `check` | `venv`, `build`, `views`, `test`, `noise-check`, `signoff` and `datasheet`, stopping at the first failure |
 | `pending` | prints `signoff/pending` |
 | `lock` | copies the locked sign-off files into the project |
 | `clean` | removes `build/` |

@@ -14,15 +14,17 @@ ngspice has no Hall effect, so both decks include the sensor model of the specif
 | Wiring | 10 fF from each of LEFT and RIGHT to VSS |
 | Output load | 10 fF on each of Q and QB |
 | Steering | `ISTEER` of dI/2 from LEFT to RIGHT, so that I(left) − I(right) = dI |
-| Branch noise | a `trrandom` Gaussian current source from each of LEFT and RIGHT to VSS |
+| Branch noise | on each of LEFT and RIGHT, a white `trrandom` Gaussian current source held for `noise_step` and a second one drawn once per clock cycle |
 
 The sensor halves carry the kit's mismatch in every Monte Carlo sample, like every other device, so the decision figures include the sensor's own offset.
 
-The branch noise has a first size from the thermal noise of one sensor half, 4kT·γ·gm with γ = 2/3 and gm = 33.9 uS at tt and 27 °C, sampled every 0.3 ns. That gives σ = 25 nA, which `designs/encoder-5v/noise.sp` holds. The size from `.noise`, with the per-cycle flicker term, is still open (`siksize:study:noise` in `signoff/pending`). `trrandom` is used because it repeats under a fixed seed and `trnoise` does not.
+The branch noise sizes come from `.noise` on the sensor model. `siksize noise encoder-5v` runs `benches/sensor_noise.sp` at every condition of the decision rows and writes `designs/encoder-5v/noise.sp`, which both latch decks include. It holds the white density of one branch, its sigma for a 1 ns step, and the flicker noise of one branch integrated over the read-out band as the sigma of a draw per cycle. `siksize noise encoder-5v --check` runs `benches/sensor_noise_static.sp` and compares the noise that ngspice realises with the include. The noise study (`doc/studies/noise.md`) gives the figures. `trrandom` is used because it repeats under a fixed seed and `trnoise` does not.
+
+Two properties of ngspice 45 decide how the sources are written. `trrandom` type 1 is uniform between ±PARAM1, so only type 2 gives a Gaussian with PARAM1 as its sigma. A `trrandom` current source draws a new value only at a time point that falls on a step boundary, and only a delay of 0 makes it set those boundaries as breakpoints. With any other delay it may never draw at all.
 
 ## Decision bench
 
-`benches/sense_latch_decision.sp` runs four evaluations in one ngspice session, with dI at +8 %, −8 %, +2 % and −2 % of the 5 uA branch current. `alterparam` and `reset` are placed between them, so that the sample's mismatch is kept and the models load once. Each transient has 40 ns of precharge and 60 ns of evaluation, with 1 ns clock edges. CLK crosses VDD/2 at 40.5 ns. The noise sources start at 37 ns and step every 0.3 ns.
+`benches/sense_latch_decision.sp` runs four evaluations in one ngspice session, with dI at +8 %, −8 %, +2 % and −2 % of the 5 uA branch current. `alter` sets the steering source between them without a `reset`, so that the sample's mismatch is kept, the models load once, and each evaluation draws noise of its own. Each transient starts from its own operating point, which is the precharge state, so 3.1 ns of precharge are enough before the 1 ns clock edge. CLK crosses VDD/2 at 3.6 ns, and the evaluation runs for 59.5 ns after it, to 63.1 ns. The noise sources run from 0 ns. The deck uses the KLU solver and saves only Q, QB and VDD.
 
 | Figure | Meaning |
 |---|---|
@@ -33,11 +35,11 @@ The branch noise has a first size from the thermal noise of one sensor half, 4kT
 
 Q is expected high for a positive dI, because the left node then falls first. A resolve time runs from CLK crossing VDD/2 to the first time point after which both outputs stay on their final sides of VDD/2 until the end of the evaluation. Taking the first point after the last wrong one makes the figure an upper bound, by at most one time step. An evaluation that ends with both outputs on the same side of VDD/2 prints 60 ns, which fails the 50 ns row. A latch whose outputs already sat on their final sides before the clock edge, because it never precharged, prints a negative resolve time. `signoff` refuses a figure that meets a lone maximum only by being negative, so that case fails too.
 
-The transient uses a 0.3 ns step ceiling. Without it, ngspice takes the 0.05 ns print step as its ceiling through the whole precharge, and one schematic run cost 1.34 s of CPU instead of 0.76 s, with resolve times within 0.3 ns of each other. On the extracted netlist one run takes about 1 s of CPU with the model load, against a budget of 1.2 s (CI timing, section Decision run).
+The transient uses a 0.3 ns step ceiling, which also sets the resolution of the resolve time. A resolve time of 5 ns at 1.98 V is therefore known to about 6 %, and any change of the time steps, such as the noise's breakpoints, moves it by up to one step. The cost of one run is given in Bench run cost, section Decision run.
 
 ## Power bench
 
-`benches/sense_latch_power.sp` clocks the cell at 1 MHz with a 50 % duty cycle for five cycles. The steering source is at zero, because an ideal source that pulls on a node held at 0 V draws its current from VSS through the latch. The branch noise stays on with a 5 ns step, so that the latch decides in every cycle instead of hanging at its balance point.
+`benches/sense_latch_power.sp` clocks the cell at 1 MHz with a 50 % duty cycle for five cycles. The steering source is at zero, because an ideal source that pulls on a node held at 0 V draws its current from VSS through the latch. The branch noise stays on with the density of the decision bench in 5 ns steps, so that the latch decides in every cycle instead of hanging at its balance point, and the per-cycle draw changes at every clock cycle.
 
 `supply_ua` is the mean current from VDD over the last four cycles minus the mean drain currents of both sensor halves over the same time, read at `VML` and `VMR`.
 

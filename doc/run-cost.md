@@ -40,6 +40,42 @@ The table below was printed by `.venv/bin/python -m siksize.benchmark` (8 sample
 
 Both model sets printed exactly the same figures as signoff for every sample of every bench, and signoff's decks run again printed the same figures as in signoff's own runs. The column for siksize with signoff's files and the column for signoff's decks alone measure the same simulation in two ways, and they agree within 12 %.
 
+## Decision run
+
+One decision run must cost at most 1.2 s of CPU with the sense latch extracted with wire resistance. The deck of commit 6c520c8 was profiled first with `python doc/hand/decision_profile.py DECK NETLIST`, which runs the deck three times with its transients stopped at the clock edge, 25 ns after it and at the end, and reads ngspice's statistics after each transient. The netlist with resistance is a Magic extraction of the committed layout by `signoff extract` with `parasitics = "rc"` (498 resistors, 139 capacitors), and the one without is signoff's extraction with wiring capacitance only. Both profiles below are at ss, −40 °C, 1.62 V, sample 1, summed over the four transients, on one core.
+
+| Deck | Netlist | Phase | Time points | Rejected | Newton iterations | CPU (s) |
+|---|---|---|---|---|---|---|
+| commit 6c520c8 | with resistance | precharge, 0 to 40 ns | 572 | 0 | 1,136 | 0.41 |
+| | | decision, to 65 ns | 372 | 0 | 1,197 | 0.42 |
+| | | hold, to 100 ns | 468 | 0 | 1,125 | 0.43 |
+| stage A | with resistance | precharge, 0 to 3.1 ns | 88 | 0 | 168 | 0.03 |
+| | | decision, to 28.1 ns | 364 | 0 | 1,181 | 0.20 |
+| | | hold, to 63.1 ns | 468 | 0 | 1,125 | 0.19 |
+| committed | with resistance | precharge | 124 | 0 | 248 | 0.05 |
+| | | decision | 640 | 0 | 1,958 | 0.35 |
+| | | hold | 840 | 0 | 1,899 | 0.51 |
+| committed | capacitance only | precharge | 124 | 0 | 249 | 0.02 |
+| | | decision | 640 | 0 | 1,963 | 0.18 |
+| | | hold | 840 | 0 | 1,897 | 0.18 |
+
+No step was rejected in any phase. The old deck spent 40 % of its time points and a third of its transient CPU in a precharge whose operating point already is the precharge state, and its sparse solver took about 0.9 ms per time point with resistance. Stage A, `tests/cases/sense_latch_decision_stage_a.sp`, cuts the precharge to 3.1 ns, uses KLU and saves only the measured nodes, and it cuts the transient CPU to a third with the same time steps and figures (noise study, section Effect on the decisions). The committed deck then adds the branch noise from `.noise`. Each of its 1 ns steps is a breakpoint, after which ngspice restarts with short steps, so the noise raises the time points from 226 to 401 per transient. `alter` in place of `alterparam` and `reset` saves the three circuit rebuilds that the old deck made.
+
+The cost was then timed with
+
+    python doc/hand/decision_cost.py NETLIST --deck old=tests/cases/sense_latch_decision_6c520c8.sp --deck committed=benches/sense_latch_decision.sp --at ss,-40,1.62 --at ff,-40,1.98 --at sf,-40,1.98 --at fs,125,1.62 --at tt,125,1.98 --samples 4
+
+pinned to one core with `taskset -c 6`, on commit e4ce017. It runs both decks in turn on each of 20 samples, one ngspice at a time, with the models and the init file that signoff uses for its runs, and reads the CPU of each ngspice from `getrusage`.
+
+| Netlist | Deck | Median CPU (s) | Fastest (s) | Slowest (s) | Median against the old deck |
+|---|---|---|---|---|---|
+| with resistance | commit 6c520c8 | 1.83 | 1.64 | 2.47 | 1.00 |
+| with resistance | committed | 1.17 | 1.09 | 1.64 | 0.64 |
+| capacitance only | commit 6c520c8 | 0.81 | 0.77 | 1.06 | 1.00 |
+| capacitance only | committed | 0.72 | 0.66 | 1.16 | 0.87 |
+
+The committed deck meets the 1.2 s budget with wire resistance at the median, with 3 % to spare. About 0.2 to 0.35 s of each run is the load of signoff's model files, which the deck can't change. The speed of this machine moves by up to 40 % within minutes, so a single timing says little. Ten rounds of the slowest sample alone (ss, −40 °C, 1.62 V, sample 1) gave a median of 1.25 s for the committed deck against 1.81 s for the old one, and the fastest rounds 1.10 s against 1.62 s. The two-core CI gives the cost of a run inside signoff (CI timing, section Decision run).
+
 ## What the results mean
 
 siksize's runs must cost no more than signoff's, and they do, for every bench and both model sets, against the `signoff sim` figure. The transistor files save 0.2 to 0.4 s per run, which is the load time of the model files that they leave out. An earlier run of the same benchmark on the working tree before that commit gave 0.65, 1.73, 0.44 and 0.45 s with the transistor files, so the figures carry a spread of about 25 % on this shared machine, most of all on the power bench.

@@ -19,7 +19,7 @@ Each pair device has two units, so that the layout can place each pair as a cros
 
 ## Sensor operating point
 
-At tt and 27 °C one sensor half (10/20 um) biased by its diode sits at VGS = 0.812 V and carries 5.09 uA with gm = 33.9 uS (gm from a second diode fed 1 % more current). Its white current noise density is 4kT·γ·gm = 3.74e-25 A²/Hz with γ = 2/3. Sampled every 0.3 ns, a white source of that density has σ = √(S / 2Δt) = 25 nA, which is the first size of the branch noise in `designs/encoder-5v/noise.sp`.
+At tt and 27 °C one sensor half (10/20 um) biased by its diode sits at VGS = 0.812 V and carries 5.09 uA with gm = 33.9 uS (gm from a second diode fed 1 % more current). Its white current noise density is 4kT·γ·gm = 3.74e-25 A²/Hz with γ = 2/3, which gave the first size of the branch noise. `.noise` on the sensor model gives 1.208e-24 A²/Hz at the same point, 3.2 times more, and the branch noise is now sized from `.noise` (noise study).
 
 ## Mismatch
 
@@ -267,7 +267,7 @@ Both sets are taken at tt. The kit's corner shifts also differ between bins, so 
 | Key | Prediction |
 |---|---|
 | `offset_sigma_pct` | root sum of the sensor halves, the pair nfets, the pair pfets and the precharge pfets |
-| `noise_sigma_pct` | the 25 nA branch noise of both branches averaged over the common fall and the regeneration |
+| `noise_sigma_pct` | the branch noise of both branches, at the density of `designs/encoder-5v/noise.sp`, averaged over the common fall and the regeneration |
 | `sigma_pct` | root sum of the two |
 | `margin_8pct_sigma`, `margin_2pct_sigma` | the input over `sigma_pct` |
 | `correct_8pct`, `correct_2pct` | 1 when the margin exceeds 2.43, the expected largest magnitude of 40 standard normal draws |
@@ -314,7 +314,7 @@ The leakage at 125 °C comes almost entirely from the 0.84/0.15 um pfets, which 
 
 The figures are at 125 °C and 1.98 V. The 0.42/0.15 um precharge pfets (two units) leak less than the table, 30.9 against 114 nA at ff. During the precharge each output pfet has its gate about 18 mV below VDD, because the precharge pfet carries the sensor current, and leaks 0.18 uA at ff, 125 °C, 1.98 V.
 
-The equations now find the hover level from the pair pfets and the foot current, take the regeneration from the power bench's branch noise (√2 × 25 nA charged over the common fall) at C/(gm_n + gm_p) of the hover level, and add the output inverters' current along the fall and at the hover level. The pair crowbar uses the foot current at the hover level, and the precharge pfet that is off during the evaluation is added to the off currents. `python doc/hand/latch_predictions.py` prints the comparison, with the simulated figures read from `designs/encoder-5v/predictions.csv` of commit c496e1f.
+The equations now find the hover level from the pair pfets and the foot current, take the regeneration from the power bench's branch noise (both branches' 5 ns draws charged over the common fall, 25 nA each when these equations were written and the density of the noise include since the noise study) at C/(gm_n + gm_p) of the hover level, and add the output inverters' current along the fall and at the hover level. The pair crowbar uses the foot current at the hover level, and the precharge pfet that is off during the evaluation is added to the off currents. `python doc/hand/latch_predictions.py` prints the comparison, with the simulated figures read from `designs/encoder-5v/predictions.csv` of commit c496e1f.
 
 | Condition | Predicted (uA) | Simulated (uA) | Difference |
 |---|---|---|---|
