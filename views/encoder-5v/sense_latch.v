@@ -5,7 +5,7 @@
 
 module sense_latch #(
     // Signed-off worst resolve time
-    parameter real RESOLVE_NS = 20.15
+    parameter real RESOLVE_NS = 20.4
 ) (
     input  wire CLK,
     inout  wire LEFT,

@@ -1,21 +1,22 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit fe5464a, in which the `best_corner_sizing` fault searches the level shifter with the configuration's 24 trials and the sizing flow and the views live in their own packages. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The other six cores carried only file edits. Each line of the output was stamped with the time at which it arrived, and the step times below are read from those stamps. The run exited 0 in 49 min 56 s of wall-clock time (2,996 s), with 4,760 s of user and 473 s of system CPU time. Its verdict was SIGNOFF PASS, and every fault was caught.
+CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit 019cfed, in which the sense latch is extracted with wire resistance, the decision bench is the restructured deck of the noise study, and `make check` runs the static noise check before sign-off. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The other six cores carried only file edits. The output was not stamped line by line this time, so the step times below come from the durations that pytest and signoff print and from the modification times of the files that each step writes. The run exited 0 in 49 min 29 s of wall-clock time (2,969 s), with 4,579 s of user and 388 s of system CPU time. Its verdict was SIGNOFF PASS, and every fault was caught.
 
 ## This run
 
-| Step | fe5464a, two cores | 66df6e4, two cores | Budget on 2 cores |
+| Step | 019cfed, two cores | fe5464a, two cores | Budget on 2 cores |
 |---|---|---|---|
-| Tool and PDK checks, system packages, `make venv` | 72 s | under 1 min together with the draw, the views and the datasheet | 3 min with the next line |
-| `siksize draw encoder-5v`, `siksize views encoder-5v --only lef,verilog` | 5 s | | |
-| pytest | 603 s, 597 passed and 6 listed misses | 528 s, 565 passed and 6 listed misses | 5 min |
-| signoff lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 10 s | 0 s, 0 s, 0 s, 2 s, 4 s, 9 s | 3 min |
-| signoff spec | 975 s | 881 s | 9 min for the latch rows and 2 min for the shifter rows of one variant |
-| signoff faults | 1,331 s, five faults | 1,046 s, five faults | 16 min for the half-width fault, with the others beside it |
-| `siksize views encoder-5v` (the datasheet, with one decision run) | 7 s | | |
-| Total | 49 min 56 s | 41 min 59 s | under 55 min |
+| Tool and PDK checks, system packages, `make venv` | 49 s | 72 s | 3 min with the next line |
+| `siksize draw encoder-5v`, `siksize views encoder-5v --only lef,verilog` | about 3 s | 5 s | |
+| pytest | 505 s, 713 passed and 7 listed misses | 603 s, 597 passed and 6 listed misses | 5 min |
+| `siksize noise encoder-5v --check` | about 6 s, with 7.1 s of CPU in its two runs | | |
+| signoff lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 10 s | 0 s, 0 s, 0 s, 2 s, 4 s, 10 s | 3 min |
+| signoff spec | 1,037 s | 975 s | 9 min for the latch rows and 2 min for the shifter rows of one variant |
+| signoff faults | 1,359 s, five faults | 1,331 s, five faults | 16 min for the half-width fault, with the others beside it |
+| `siksize views encoder-5v` (the datasheet, with one decision run) | 8 s | 7 s | |
+| Total | 49 min 29 s | 49 min 56 s | under 55 min |
 
-The budgets are those of the architecture's section Runs and budgets. Three steps are over them. pytest is 5 min over, as in every earlier run, because the hand equation tests build the gm/ID tables of all four devices at all five corners in the empty cache. The spec check is 4 min over and the faults check 6 min over, and both are set by the decision deck, whose 800 runs the spec check spreads over both cores and the half-width fault runs one at a time. The run leaves 10 minutes of the hour. The next change that adds runs must first bring the decision run's CPU time down, and no sample, corner or condition is cut to make room.
+The budgets are those of the architecture's section Runs and budgets. Three steps are over them, as in the run on commit fe5464a. pytest is 3.4 min over, because the hand equation tests build the gm/ID tables of all four devices at all five corners in the empty cache. The spec check is 6 min over and the faults check 7 min over. In the spec check the 800 decision runs took 694 s, the 20 power runs 97 s and the 560 shifter runs 250 s. The power bench now runs on the latch with wire resistance and its 5 ns noise steps, so one power run costs about 10 s of CPU. The run leaves 10.5 minutes of the hour, so wire resistance on the latch took no time from it against the run on commit fe5464a.
 
 ### Faults
 
@@ -23,13 +24,13 @@ The times come from the modification times of each fault copy's patch, build and
 
 | Fault | Start | Build | Check run on the copy | Total | Outcome |
 |---|---|---|---|---|---|
-| latch_nfet_half_width | 0 s | 2 s | spec row latch_decision_8pct, 800 runs, 1,326 s | 1,328 s | caught |
-| latch_output_open | 0 s | 2 s | lvs, 3 s | 5 s | caught |
-| poly_spacing_cut | 6 s | 2 s | drc, 12 s | 14 s | caught |
-| shifter_pulldown_min_width | 21 s | 2 s | spec row shifter_fall, 40 runs, 49 s | 51 s | caught |
-| best_corner_sizing | 74 s | 790 s (search 784 s on two workers, then the redraw) | spec row shifter_fall, 40 runs, 49 s | 839 s | caught, the fall misses at 2 of 40 conditions |
+| latch_nfet_half_width | 0 s | 2 s | spec row latch_decision_8pct, 800 runs, 1,355 s | 1,357 s | caught, 379 of 800 runs fail, all at 1.98 V |
+| latch_output_open | 0 s | 2 s | lvs, 2 s | 4 s | caught |
+| poly_spacing_cut | 4 s | 2 s | drc, 8 s | 10 s | caught |
+| shifter_pulldown_min_width | 15 s | 1 s | spec row shifter_fall, 40 runs, 34 s | 35 s | caught |
+| best_corner_sizing | 51 s | 586 s (the configured search, which chose trial 21 again, then the redraw) | spec row shifter_fall, 40 runs, 41 s | 627 s | caught, the fall misses at 2 of 40 conditions |
 
-The half-width fault held one core for the whole check. The other faults ran one after another on the second core, and the best-corner fault's search shared it with the half-width fault's runs. That line ended at 913 s, 415 s before the half-width fault, inside the 18 min that the budget gives it. The half-width fault sets the check's length, and the check took 285 s longer than on commit 66df6e4. The half-width fault's runs were not timed one by one, so the cause is not measured. A likely one is that the search runs two simulations at once (`--workers 2`) beside the half-width fault's one, so three simulations shared two cores for the 13 minutes of the search, where the eight-trial search of the earlier build (266 s on commit 8ce364b) shared them for under 5 minutes. The configured search may therefore cost about 5 minutes of wall time through the half-width fault, although its own line ends first.
+The half-width fault held one core for the whole check, and the other faults ran one after another on the second core. That line ended at 678 s, 679 s before the half-width fault. The half-width fault's runs took 1.79 s each while the best-corner search shared the cores and 1.61 s each after it, so one decision run on the latch with wire resistance costs about 1.6 s inside signoff on this machine, against the 1.17 s median of the same deck timed on its own (Bench run cost, section Decision run). The earlier deck on the latch with wiring capacitance only took 1.66 s a run in the same check on commit fe5464a.
 
 ## 8ce364b
 

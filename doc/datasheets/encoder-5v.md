@@ -3,7 +3,7 @@
 
 The encoder-5v variant contains a clocked sense latch, which decides which of two sensor branches carries more current, and a level shifter, which takes its decision from the 1.8 V core domain to the 5 V I/O domain. Both are drawn on the SKY130 PDK and signed off after extraction over five process corners, two temperatures, two values of each supply and, where the limits ask for it, 40 mismatch samples.
 
-Every figure on this page comes from one sign-off run: `signoff run signoff/encoder-5v.toml` (signoff 1.6c), finished 2026-12-21 17:42 UTC. Its inputs and configurations equal the files of commit fe5464a, and its verdict was SIGNOFF PASS.
+Every figure on this page comes from one sign-off run: `signoff run signoff/encoder-5v.toml` (signoff 1.6c), finished 2026-12-21 21:10 UTC. Its inputs and configurations equal the files of commit 019cfed, and its verdict was SIGNOFF PASS.
 
 ## Sense latch
 
@@ -48,10 +48,10 @@ Each row's worst value over every corner, condition and sample after extraction,
 | Row | Meaning | Limit | Worst | Unit | Where | Runs outside | Status |
 |---|---|---|---|---|---|---|---|
 | latch_decision_8pct | correct decision in both polarities, dI = 8 % of a 5 uA branch current | ≥ 1 | 1 | pass | tt temp=-40 vdd=1.62 sample 1 | 0 of 800 | met |
-| latch_resolve | clock edge to resolved output, dI = 8 % | ≤ 50 | 20.14 | ns | ss temp=-40 vdd=1.62 sample 29 | 0 of 800 | met |
-| latch_supply | mean supply current at a 1 MHz clock, sensor current excluded | ≤ 5 | 1.53 | uA | ff temp=125 vdd=1.98 | 0 of 20 | met |
+| latch_resolve | clock edge to resolved output, dI = 8 % | ≤ 50 | 20.4 | ns | ss temp=-40 vdd=1.62 sample 29 | 0 of 800 | met |
+| latch_supply | mean supply current at a 1 MHz clock, sensor current excluded | ≤ 5 | 1.355 | uA | ff temp=125 vdd=1.98 | 0 of 20 | met |
 | latch_hold | one output above 90 % and the other below 10 % of VDD just before every falling clock edge at 1 MHz | ≥ 1 | 1 | pass | tt temp=-40 vdd=1.62 | 0 of 20 | met |
-| latch_decision_2pct (stretch) | correct decision in both polarities, dI = 2 % of a 5 uA branch current | ≥ 1 | 0 | pass | tt temp=-40 vdd=1.98 sample 2 | 14 of 800 | missed (stretch) |
+| latch_decision_2pct (stretch) | correct decision in both polarities, dI = 2 % of a 5 uA branch current | ≥ 1 | 0 | pass | tt temp=-40 vdd=1.62 sample 34 | 26 of 800 | missed (stretch) |
 | latch_area (stretch) | sense latch layout area | ≤ 150 | 245.3 | um2 | the bounding box of sense_latch | 1 of 1 | missed (stretch) |
 
 ### Over the corners
@@ -61,8 +61,8 @@ The worst value of each row at each process corner, over both temperatures, the 
 | Row | Unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | latch_decision_8pct | pass | 1 | 1 | 1 | 1 | 1 |
-| latch_resolve | ns | 17.4 | 20.14 | 15.52 | 19.76 | 16.43 |
-| latch_supply | uA | 0.8862 | 0.6072 | 1.53 | 0.9339 | 0.9872 |
+| latch_resolve | ns | 17.61 | 20.4 | 15.4 | 19.85 | 16.49 |
+| latch_supply | uA | 0.7808 | 0.5412 | 1.355 | 0.7734 | 0.9207 |
 | latch_hold | pass | 1 | 1 | 1 | 1 | 1 |
 | latch_decision_2pct | pass | 0 | 0 | 0 | 0 | 0 |
 

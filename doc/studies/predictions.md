@@ -68,6 +68,12 @@ At −40 °C the simulated static figure is 16 to 25 pA, while the predicted dev
 
 The area equation multiplies the summed gate areas by an overhead factor measured on the committed layout. Two tests draw other sizings with the layout writer. A sense latch with its pair pfets at 2/1 um draws 267.2 um² against 312.1 um² predicted (+17 %). A level shifter with pull-downs at 4/0.5 um and loads at 0.84/1 um draws 77.2 um² against 119.4 um² predicted (+55 %), which stays in `tests/test_equations_shifter.py` as the listed miss `siksize:miss:shifter_area_equation`. The bounding box is set by the widest row of the placement, and a larger device often fits into a row that another device already sets, so the area grows much less than the gate area. A search must take its area from the layout writer, as the plan has it, and not from this equation.
 
+## Check with the restructured decks
+
+The decision, offset and power decks changed in the noise study: a 3.1 ns precharge, KLU, `alter` between evaluations, and the branch noise from `.noise`, which the hand equations now read from `designs/encoder-5v/noise.sp`. `siksize size encoder-5v --check --workers 6` was run again on commit bffbbc9's tree (4 min 31 s, 1,380 bench runs and 800 offset bisections on the schematic, exit 0) and wrote the committed `predictions.csv` and `offsets.csv` of commit e4ce017.
+
+The same four predictions miss by more than 20 %, by the same amounts: the offset sigma of both decision rows (−33.2 %) and the shifter's two static currents (−29.8 % and −37.4 %). The latch's resolve row moved from −0.7 % to +2.5 % (16.61 ns simulated against 17.15 ns before) and its supply row from −1.0 % to −5.2 % (1.276 uA against 1.203 uA). 799 of the 800 bisected offsets are the same as before, and the last one moved by 0.039 %, less than one bisection step of 0.05 %, so the offset deck agrees with the new decision deck's timing.
+
 ## What was not run
 
 The predictions were compared with the schematic only, not with extracted netlists. The branch noise term (0.15 % at tt, 27 °C, 1.8 V) was not compared with a separate simulation. The shares of the offset equation and the threshold shifts of the narrow devices were measured once at the conditions that the hand calculations name and were not refitted here.
