@@ -15,6 +15,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 # Bench runs print their figures as signoff's runs do
 BENCH_SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
 # Figures that each project bench must print in every run
@@ -41,6 +42,17 @@ RUN_TIMEOUT_S = 600
 
 class SpiceError(Exception):
     pass
+
+
+def scaled_number(text):
+    """A SPICE number with an optional scale suffix (f, p, n, u, m); ValueError if it is none or not finite."""
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    value = float(match[1]) * SCALES.get(match[2], 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not finite")
+    return value
 
 
 def ngspice_program():

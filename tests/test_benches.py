@@ -372,3 +372,17 @@ def test_offset_sweep_counts_its_turns(stand_in, turns, offset, tmp_path):
         assert "offset_pct" not in found
     else:
         assert abs(found["offset_pct"] - offset) <= 100 * SWEEP["step"]
+
+
+# SPICE numbers with a scale suffix
+
+@pytest.mark.parametrize("text, value", [("63.1n", 63.1e-9), ("1e-9", 1e-9), ("2.5u", 2.5e-6), ("-3m", -3e-3),
+                                         ("10f", 10e-15), ("4p", 4e-12), ("7", 7.0)])
+def test_scaled_number_reads_the_suffix(text, value):
+    assert spice.scaled_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2x", "1e999", "nan", "5 n"])
+def test_scaled_number_refuses_what_is_not_one(text):
+    with pytest.raises(ValueError):
+        spice.scaled_number(text)

@@ -583,3 +583,16 @@ def test_waveforms_fail_without_the_slowest_run(run_root, tmp_path):
     sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
     with pytest.raises(datasheet.DatasheetError, match="run.sp does not exist"):
         plots.latch_decision(sheet, tmp_path)
+
+
+def test_deck_times_come_from_the_committed_decision_deck():
+    text = (ROOT / "benches" / "sense_latch_decision.sp").read_text()
+    assert plots.deck_times_ns(text) == pytest.approx((3.6, 63.1))
+
+
+@pytest.mark.parametrize("old, new", [("let tclk = 3.6e-9", "let edge = 3.6e-9"), ("tran 0.1n 63.1n", "tran 0.1n 63.1x")])
+def test_deck_times_refuse_a_deck_without_them(old, new):
+    text = (ROOT / "benches" / "sense_latch_decision.sp").read_text()
+    assert old in text
+    with pytest.raises(datasheet.DatasheetError):
+        plots.deck_times_ns(text.replace(old, new))

@@ -28,11 +28,6 @@ class ProfileError(Exception):
     pass
 
 
-def seconds(text):
-    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}.get(text[-1:].lower(), 1.0)
-    return float(text[:-1] if scale != 1.0 else text) * scale
-
-
 def statistics(log):
     """Each transient's statistics, in the order of the transients, from the output of rusage all."""
     found = {key: [float(value) for value in re.findall(rf"^{label} = (\S+)", log, re.MULTILINE)]
@@ -78,8 +73,8 @@ def profile(deck, netlist, folder, process, temp, vdd, sample):
     end = TRAN.search(text)
     if not edge or not end:
         raise ProfileError("the deck has no clock PULSE or no tran line")
-    stops = {"precharge": seconds(edge[1]), "decision": seconds(edge[1]) + DECISION_NS * 1e-9,
-             "hold": seconds(end[2])}
+    stops = {"precharge": spice.scaled_number(edge[1]), "decision": spice.scaled_number(edge[1]) + DECISION_NS * 1e-9,
+             "hold": spice.scaled_number(end[2])}
     totals = {}
     for phase, stop in stops.items():
         found = run(stopped_deck(text, stop), Path(folder) / phase)
@@ -103,7 +98,7 @@ def main(argv=None):
     try:
         stops, phases = profile(arguments.deck, arguments.netlist, Path(arguments.folder), process, float(temp),
                                 float(vdd), arguments.sample)
-    except (ProfileError, spice.SpiceError, subprocess.TimeoutExpired) as error:
+    except (ProfileError, spice.SpiceError, subprocess.TimeoutExpired, ValueError) as error:
         sys.exit(f"decision_profile: {error}")
     print(f"{Path(arguments.deck).name} on {Path(arguments.netlist).name} at {process}, {temp} C, {vdd} V, "
           f"sample {arguments.sample}, four transients summed")

@@ -4,6 +4,8 @@ import math
 import re
 from pathlib import Path
 
+from ..spice import scaled_number
+
 # Parameters of the include, each with its unit
 PARAMETERS = {
     "noise_step": "s",
@@ -12,7 +14,6 @@ PARAMETERS = {
     "iflicker_sigma": "A",
 }
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class NoiseError(Exception):
@@ -21,13 +22,10 @@ class NoiseError(Exception):
 
 def number(text, where):
     """A SPICE number with an optional scale suffix, which must be finite."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip())
-    if not match:
-        raise NoiseError(f"{where}: {text!r} is not a number")
-    value = float(match[1]) * SUFFIXES.get(match[2], 1.0)
-    if not math.isfinite(value):
-        raise NoiseError(f"{where}: {text!r} is not finite")
-    return value
+    try:
+        return scaled_number(text)
+    except ValueError as error:
+        raise NoiseError(f"{where}: {error}") from None
 
 
 def step_sigma(density, step):

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .. import corners  # noqa: E402
-from ..spice import BENCH_SPICEINIT  # noqa: E402
+from ..spice import BENCH_SPICEINIT, scaled_number  # noqa: E402
 from .common import CORNERS, DatasheetError  # noqa: E402
 
 SIZE = (6.4, 3.6)
@@ -144,14 +144,9 @@ def deck_times_ns(text):
     if len(edge) != 1 or len(ends) != 1:
         raise DatasheetError("the decision deck has not exactly one 'let tclk' and one tran line")
     try:
-        return 1e9 * float(edge[0]), 1e9 * spice_number(ends[0])
+        return 1e9 * float(edge[0]), 1e9 * scaled_number(ends[0])
     except ValueError:
         raise DatasheetError(f"the decision deck's clock edge {edge[0]!r} or end {ends[0]!r} is not a number") from None
-
-
-def spice_number(text):
-    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}.get(text[-1:].lower(), 1.0)
-    return float(text[:-1] if scale != 1.0 else text) * scale
 
 
 def latch_decision(sheet, folder):
