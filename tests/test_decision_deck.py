@@ -149,3 +149,53 @@ def test_stage_a_gives_the_old_decks_figures(tmp_path):
     for where, verdict in compare_module.compare(reference, candidate).items():
         print(f"{where}: {verdict}")
         assert verdict["passes"]
+
+
+# Phase profile of a deck
+
+def load_profile():
+    spec = importlib.util.spec_from_file_location("decision_profile", ROOT / "doc/hand/decision_profile.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+profile_module = load_profile()
+
+
+def usage(points, rejected=0, iterations=None, cpu=0.1):
+    iterations = 2 * points if iterations is None else iterations
+    return (f"Transient timepoints = {points}\nRejected timepoints = {rejected}\n"
+            f"Transient iterations = {iterations}\nTransient analysis time = {cpu}\n")
+
+
+def test_statistics_are_read_for_every_transient():
+    found = profile_module.statistics(usage(100) + usage(250, rejected=3))
+    assert [item["points"] for item in found] == [100, 250]
+    assert found[1]["rejected"] == 3
+
+
+@pytest.mark.parametrize("log", ["", usage(100).replace("Rejected timepoints = 0\n", ""), "no statistics here\n"])
+def test_missing_or_partial_statistics_fail(log):
+    with pytest.raises(profile_module.ProfileError):
+        profile_module.statistics(log)
+
+
+@pytest.mark.parametrize("counts, total", [((100, 250), 250), ((250, 100), 100)])
+def test_deck_without_reset_counts_on(counts, total):
+    found = [{"points": count, "rejected": 0, "iterations": 0, "cpu_s": 0} for count in counts]
+    assert profile_module.per_deck(found, "tran 0.1n 63.1n 0 0.3n\n")["points"] == total
+
+
+@pytest.mark.parametrize("counts", [(100, 250), (250, 100)])
+def test_deck_with_reset_is_summed(counts):
+    found = [{"points": count, "rejected": 0, "iterations": 0, "cpu_s": 0} for count in counts]
+    assert profile_module.per_deck(found, "  reset\n  tran 0.1n 100n 0 0.3n\n")["points"] == 350
+
+
+def test_stopped_deck_needs_one_tran_line():
+    text = DECISION.read_text()
+    stopped = profile_module.stopped_deck(text, 28.1e-9)
+    assert "tran 0.1n 2.81e-08 0 0.3n\n  rusage all" in stopped
+    with pytest.raises(profile_module.ProfileError):
+        profile_module.stopped_deck(text + "\ntran 0.1n 10n\n", 28.1e-9)
