@@ -46,7 +46,7 @@ For a window T much longer than the step h, the variance of the white current av
 
 Each band is 4 standard errors of its estimate wide, √(2/N) for N draws or windows, and the charge bands reach lower by h/3T. With at least 1,000 draws or windows the widest band runs from 0.818 to 1.118, so a factor of 2 in power fails every figure. Before it runs, the check reads the decision bench's source lines and fails when their type, delay or sigma differ from the static bench's.
 
-Run `siksize noise encoder-5v --check` on the committed include:
+The two-core CI run of commit 019cfed ran `siksize noise encoder-5v --check` on the committed include and printed these ratios:
 
 | Figure | Step | LEFT | RIGHT | Band |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ Run `siksize noise encoder-5v --check` on the committed include:
 | white density / S | 0.5 ns | 1.004 | 1.006 | 0.963 to 1.037 |
 | charge variance / (S·T/2) | 0.5 ns | 0.948 | 0.977 | 0.850 to 1.118 |
 
-The two ngspice runs took 8.1 s of CPU. The charge variance at 1 ns sits near the expected 0.936, and at half the step it moves toward 1 by about the 3 % that h/3T predicts. With the white sigma raised by √2 in both decks, all eight white and charge figures fail at 1.84 to 2.01 (`test_doubled_density_fails`).
+The two ngspice runs took 7.1 s of CPU there. The charge variance at 1 ns sits near the expected 0.936, and at half the step it moves toward 1 by about the 3 % that h/3T predicts. With the white sigma raised by √2 in both decks, all eight white and charge figures fail at 1.84 to 2.01 (`test_doubled_density_fails`).
 
 The static check is a project check and not a signed-off row. It judges the bench's stimulus as ngspice realises it, which does not depend on the corner, the sample or the layout, and the locked specification has no row for it. `make check` runs it before sign-off, so a failing check stops CI like a missed row.
 
