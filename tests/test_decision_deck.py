@@ -24,14 +24,14 @@ NOISE_OR_STEERING = re.compile(
     r"let unit = |let steer = |alter isteer |alterparam |reset$)", re.IGNORECASE)
 
 
-def load_compare():
-    spec = importlib.util.spec_from_file_location("decision_deck_compare", ROOT / "doc/hand/decision_deck_compare.py")
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / "hand" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-compare_module = load_compare()
+compare_module = load_script("decision_deck_compare")
 
 
 def figures(**values):
@@ -153,14 +153,7 @@ def test_stage_a_gives_the_old_decks_figures(tmp_path):
 
 # Phase profile of a deck
 
-def load_profile():
-    spec = importlib.util.spec_from_file_location("decision_profile", ROOT / "doc/hand/decision_profile.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-profile_module = load_profile()
+profile_module = load_script("decision_profile")
 
 
 def usage(points, rejected=0, iterations=None, cpu=0.1):
