@@ -379,3 +379,16 @@ def test_decision_deck_with_other_sources_fails(old, new):
     print(f"decision deck with {old.strip()!r} made {new.strip()!r}")
     with pytest.raises(static.SourceError):
         static.check_sources(text.replace(old, new), static_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    (".include ../designs/encoder-5v/noise.sp", ".include ../designs/encoder-5v/old/noise.sp"),
+    (".include ../designs/encoder-5v/noise.sp", "* no include"),
+])
+def test_decision_deck_reading_another_include_fails(old, new, tmp_path):
+    decision = (REPOSITORY / "benches" / static.DECISION_DECK).read_text()
+    assert old in decision
+    print(f"decision deck with {old!r} made {new!r}")
+    root = scratch_project(tmp_path / "project", decision_text=decision.replace(old, new))
+    assert static.check(root, VARIANT, include=write_include(tmp_path / "noise.sp")) == 1
+    assert not (root / "build").exists()

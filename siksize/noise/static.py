@@ -62,6 +62,18 @@ def noise_sources(text, where):
     return found
 
 
+def decision_include(text, folder):
+    """The noise include that the decision deck reads, resolved from the deck's folder."""
+    found = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and Path(match[3]).name == "noise.sp":
+            found.append((Path(folder) / match[3]).resolve())
+    if len(found) != 1:
+        raise SourceError(f"benches/{DECISION_DECK} has {len(found)} includes of a noise.sp, not one")
+    return found[0]
+
+
 def check_sources(decision_text, static_text):
     """Refuse a decision deck whose noise sources are not the ones that the static bench realises."""
     decision = noise_sources(decision_text, f"benches/{DECISION_DECK}")
@@ -279,17 +291,24 @@ def plan(root, variant, include):
     window_ns = section.get("window_ns")
     if isinstance(window_ns, bool) or not isinstance(window_ns, (int, float)) or not 0 < window_ns < math.inf:
         raise StaticError(f"cfg/{variant}.toml [noise] needs window_ns, a positive number")
+    if not isinstance(section.get("include"), str) or not section["include"]:
+        raise StaticError(f"cfg/{variant}.toml [noise] needs include = \"...\"")
+    configured = (root / section["include"]).resolve()
     if include is None:
-        if not isinstance(section.get("include"), str) or not section["include"]:
-            raise StaticError(f"cfg/{variant}.toml [noise] needs include = \"...\"")
-        include = root / section["include"]
+        include = configured
     include = Path(include).resolve()
     parameters = read_include(include)
     text = deck_copy(root / "benches" / DECK, include)
     decision = root / "benches" / DECISION_DECK
     if not decision.is_file():
         raise StaticError(f"{decision} does not exist")
-    check_sources(decision.read_text(errors="replace"), text)
+    decision_text = decision.read_text(errors="replace")
+    check_sources(decision_text, text)
+
+    # The decision deck must read the include that the configuration names, which siksize noise writes
+    read = decision_include(decision_text, decision.parent)
+    if read != configured:
+        raise SourceError(f"benches/{DECISION_DECK} reads {read}, but cfg/{variant}.toml [noise] names {configured}")
 
     # Lay out the chosen step and half of it at the same density
     # Each run gets a seed of its own. With one seed, the half step would draw the step's values again, scaled.
