@@ -2,7 +2,8 @@
 
 VENV ?= .venv
 PYTHON = $(VENV)/bin/python
-VARIANT ?= encoder-5v
+# Every variant in cfg/, or the one that VARIANT=NAME names
+VARIANTS = $(if $(VARIANT),$(VARIANT),$(sort $(basename $(notdir $(wildcard cfg/*.toml)))))
 BASE_PYTHON ?= python3.11
 STAMP = $(VENV)/.siksize-installed
 
@@ -25,28 +26,28 @@ $(STAMP): pyproject.toml
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# Draw the variant
+# Draw each variant
 build: venv
-	$(VENV)/bin/siksize draw $(VARIANT)
+	@set -e; for variant in $(VARIANTS); do $(VENV)/bin/siksize draw $$variant; done
 
 # Write the LEF and Verilog that sign-off judges
 views: venv
-	$(VENV)/bin/siksize views $(VARIANT) --only lef,verilog
+	@set -e; for variant in $(VARIANTS); do $(VENV)/bin/siksize views $$variant --only lef,verilog; done
 
-# Sign off the variant
+# Sign off each variant; every variant is run even when an earlier one fails
 signoff: venv
-	$(VENV)/bin/siksize signoff $(VARIANT)
+	@status=0; for variant in $(VARIANTS); do $(VENV)/bin/siksize signoff $$variant || status=1; done; exit $$status
 
 # Write the datasheet from the sign-off report, and copy the judged views into views/
 datasheet: venv
-	$(VENV)/bin/siksize views $(VARIANT)
+	@set -e; for variant in $(VARIANTS); do $(VENV)/bin/siksize views $$variant; done
 
 test: venv
 	$(PYTHON) -m pytest -q tests/
 
 # Compare the noise that ngspice realises with the committed branch noise include
 noise-check: venv
-	$(VENV)/bin/siksize noise $(VARIANT) --check
+	@set -e; for variant in $(VARIANTS); do $(VENV)/bin/siksize noise $$variant --check; done
 
 check: venv build views test noise-check signoff datasheet
 

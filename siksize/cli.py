@@ -32,12 +32,13 @@ def one_line(error):
 
 
 def draw(args):
+    from siksize.config import ConfigError, load_variant
+
     root = Path.cwd()
-    config = Path("cfg") / f"{args.variant}.toml"
-    if not (root / config).is_file():
-        known = sorted(path.stem for path in (root / "cfg").glob("*.toml"))
-        listing = ", ".join(known) if known else "none"
-        return fail("draw", f"{config} does not exist in {root} (variants: {listing})")
+    try:
+        name, _ = load_variant(args.variant, root)
+    except ConfigError as error:
+        return fail("draw", str(error))
 
     # Import the writers here so a broken one cannot stop the other commands
     written = []
@@ -49,7 +50,7 @@ def draw(args):
             module = importlib.import_module(module_name)
             written += getattr(module, function_name)(args.variant, root, cells=args.cell) or []
         except Exception as error:
-            return fail("draw", f"{args.variant}: {function_name} failed: {one_line(error)}", code=1)
+            return fail("draw", f"{name}: {function_name} failed: {one_line(error)}", code=1)
 
     # Report written files
     for path in written:
@@ -57,7 +58,7 @@ def draw(args):
         if path.is_absolute() and path.is_relative_to(root):
             path = path.relative_to(root)
         print(f"wrote {path}")
-    print(f"siksize draw: {len(written)} files for {args.variant}")
+    print(f"siksize draw: {len(written)} files for {name}")
     return 0
 
 
@@ -133,7 +134,7 @@ def parser():
     for name, summary in COMMANDS.items():
         command = commands.add_parser(name, help=summary, description=summary)
         if name == "draw":
-            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml, or the path of its configuration")
             command.add_argument("--cell", action="append", metavar="CELL",
                                  help="draw only this cell of the variant; may be given more than once")
             command.set_defaults(run=draw)
@@ -145,7 +146,7 @@ def parser():
                                  help="ngspice runs at once (default: one for each core this process may use)")
             command.set_defaults(run=lut)
         elif name == "size":
-            command.add_argument("config", help="the variant's configuration, cfg/VARIANT.toml, or its name")
+            command.add_argument("config", help="the variant's configuration, cfg/VARIANT.toml or a path elsewhere, or the variant's name")
             command.add_argument("--check", action="store_true",
                                  help="predict and simulate every row at the committed sizing, without a search")
             command.add_argument("--workers", type=int, metavar="N",
@@ -159,7 +160,7 @@ def parser():
                                  help="write the best candidate without Verify and without further rounds")
             command.set_defaults(run=size)
         elif name == "noise":
-            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml, or the path of its configuration")
             command.add_argument("--workers", type=int, metavar="N",
                                  help="ngspice runs at once (default: one for each core this process may use)")
             command.add_argument("--out", metavar="FOLDER",
@@ -168,10 +169,10 @@ def parser():
                                  help="check the realised noise of the written include against .noise instead")
             command.set_defaults(run=noise)
         elif name == "signoff":
-            command.add_argument("name", help="configuration name, as in signoff/NAME.toml (e.g. encoder-5v)")
+            command.add_argument("name", help="configuration name, as in signoff/NAME.toml")
             command.set_defaults(run=signoff)
         elif name == "views":
-            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+            command.add_argument("variant", help="variant name, as in cfg/VARIANT.toml, or the path of its configuration")
             command.add_argument("--only", metavar="VIEWS",
                                  help="lef, verilog or datasheet, with commas between them (default: all three; "
                                       "the datasheet needs a sign-off report)")

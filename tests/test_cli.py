@@ -71,7 +71,7 @@ def test_draw_without_config_fails_in_one_line(tmp_path):
 
 def test_draw_calls_both_writers(tmp_path, monkeypatch, capsys):
     (tmp_path / "cfg").mkdir()
-    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
+    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\nsizing = "s.toml"\ncells = ["sense_latch"]\n')
     calls = []
 
     # Stand in for the schematic and layout writers
@@ -101,7 +101,7 @@ def test_draw_calls_both_writers(tmp_path, monkeypatch, capsys):
 
 def test_draw_passes_the_chosen_cells(tmp_path, monkeypatch, capsys):
     (tmp_path / "cfg").mkdir()
-    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
+    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\nsizing = "s.toml"\ncells = ["sense_latch"]\n')
     chosen = []
 
     # Stand in for the writers, recording the cells each is asked for
@@ -137,7 +137,7 @@ def test_draw_of_a_cell_outside_the_variant_fails_before_writing(tmp_path):
 
 def test_draw_error_becomes_one_line(tmp_path, monkeypatch, capsys):
     (tmp_path / "cfg").mkdir()
-    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\n')
+    (tmp_path / "cfg" / "trial.toml").write_text('variant = "trial"\nsizing = "s.toml"\ncells = ["sense_latch"]\n')
 
     # Raise a multi-line error from the schematic writer
     def schematics(variant, root, cells=None):

@@ -29,7 +29,7 @@ POINTS = {
 @pytest.fixture(scope="module")
 def candidates(tmp_path_factory):
     folder = tmp_path_factory.mktemp("candidates")
-    sizing = load_sizing(REPOSITORY / benchmark.SIZING)
+    sizing = load_sizing(REPOSITORY / benchmark.sizing_of(benchmark.DEFAULT_VARIANT))
     written = {cell: netlist.write(cell, sizing, folder / f"{cell}.spice") for cell in CELLS}
     print(f"wrote candidate netlists in {folder}")
     return written
@@ -50,13 +50,13 @@ def bench_run(deck, netlist_path, folder, expect=("low_ua", "high_ua")):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_candidate_equals_xschem_netlist(candidates, cell):
-    committed = REPOSITORY / benchmark.COMMITTED.format(cell=cell)
+    committed = REPOSITORY / benchmark.committed_of(benchmark.DEFAULT_VARIANT, cell)
     print(f"comparing {candidates[cell].name} with {committed.relative_to(REPOSITORY)}")
     assert benchmark.netlist_differences(candidates[cell], committed) == []
 
 
 def test_changed_width_names_device(candidates, tmp_path):
-    committed = REPOSITORY / benchmark.COMMITTED.format(cell="level_shifter")
+    committed = REPOSITORY / benchmark.committed_of(benchmark.DEFAULT_VARIANT, "level_shifter")
     text = candidates["level_shifter"].read_text()
     line = next(line for line in text.splitlines() if line.startswith("XMDX "))
     width = re.search(r" W=(\S+) ", line)
@@ -111,7 +111,7 @@ def test_figure_differences():
 
 
 def test_bench_condition_prefers_sampled_row():
-    rows = read_limits(REPOSITORY / benchmark.LIMITS)
+    rows = read_limits(REPOSITORY / benchmark.limits_of(benchmark.DEFAULT_VARIANT))
     print("choosing the benchmark's condition of each bench")
     assert benchmark.bench_condition(rows, "decision") == Condition("tt", -40, 1.62)
     assert benchmark.bench_condition(rows, "delay").process == "ss"
@@ -138,7 +138,7 @@ def test_child_cpu_matches_child_own_count():
 def test_run_prints_signoff_figures(candidates, project, bench):
     deck, cell = benchmark.BENCHES[bench]
     row_name, point = POINTS[bench]
-    row = next(row for row in read_limits(REPOSITORY / benchmark.LIMITS) if row.name == row_name)
+    row = next(row for row in read_limits(REPOSITORY / benchmark.limits_of(benchmark.DEFAULT_VARIANT)) if row.name == row_name)
     assert point in row.conditions, f"{point.where} is not a condition of {row_name}"
     condition = benchmark.at_sample(point, SAMPLE)
 

@@ -261,7 +261,7 @@ def scratch_project(tmp_path):
 
 
 def test_search_that_runs_out_of_rounds_fails(monkeypatch, tmp_path):
-    def never_passes(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+    def never_passes(root, variant, config, rows, sizings, header, folder, workers, tables, progress=print):
         return verify.Verdict(Path(folder), {}, {"shifter_fall": 20.0}, {"shifter_fall": "20 ns"},
                               missed=["shifter_fall"])
 
@@ -289,7 +289,7 @@ def test_search_without_verify_writes_the_sizing_and_keeps_the_other_cell(tmp_pa
 
 
 def test_search_that_passes_verify_writes_the_sizing(monkeypatch, tmp_path):
-    def passes(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+    def passes(root, variant, config, rows, sizings, header, folder, workers, tables, progress=print):
         return verify.Verdict(Path(folder), {}, {}, {})
 
     monkeypatch.setattr(verify, "verify", passes)
@@ -503,7 +503,7 @@ def latch_stand_in(cell, number, params, sizing):
 
 
 def test_search_whose_margin_rounds_run_out_fails(monkeypatch, tmp_path):
-    def decision_missed(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+    def decision_missed(root, variant, config, rows, sizings, header, folder, workers, tables, progress=print):
         return verify.Verdict(Path(folder), {}, {"latch_decision_8pct": 0.0}, {"latch_decision_8pct": "0 pass"},
                               missed=["latch_decision_8pct"])
 
@@ -559,7 +559,7 @@ def test_missed_row_with_a_zero_schematic_figure_is_reported():
 def test_verify_of_one_cell_draws_the_other_as_committed(monkeypatch, tmp_path):
     seen = {}
 
-    def passes(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+    def passes(root, variant, config, rows, sizings, header, folder, workers, tables, progress=print):
         seen.update(sizings)
         return verify.Verdict(Path(folder), {}, {}, {})
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from ..config import ConfigError, chosen_cells, read_variant
+from ..config import ConfigError, chosen_cells, load_variant
 from .devices import SizingError, devices, load_sizing, ports
 from .place import Floorplan, PlacementError, Rail, Row, Unit, cell_shape
 
@@ -261,7 +261,7 @@ DRAWERS = {CELL: draw_sense_latch, SHIFTER: draw_level_shifter}
 def draw_layouts(variant: str, root: Path, cells=None) -> list[Path]:
     root = Path(root)
     try:
-        config = read_variant(variant, root)
+        variant, config = load_variant(variant, root)
         cells = chosen_cells(config, list(DRAWERS), cells, "layout")
     except ConfigError as error:
         raise LayoutError(str(error)) from None

@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from .. import kit
-from ..config import ConfigError, chosen_cells, read_variant
+from ..config import ConfigError, chosen_cells, load_variant
 from .devices import CELLS, SizingError, devices, load_sizing, ports
 
 XSCHEM_VERSION = "3.4.7"
@@ -299,7 +299,7 @@ def draw_cell(cell, found, variant, root, kit_name, sizing_name):
 def draw_schematics(variant: str, root: Path, cells=None) -> list[Path]:
     root = Path(root).resolve()
     try:
-        config = read_variant(variant, root)
+        variant, config = load_variant(variant, root)
         cells = chosen_cells(config, list(CELLS), cells, "schematic")
     except ConfigError as error:
         raise SchematicError(str(error)) from None
@@ -309,7 +309,7 @@ def draw_schematics(variant: str, root: Path, cells=None) -> list[Path]:
 
     # Check every cell's sizing before anything is written
     if not cells:
-        raise SchematicError(f"cfg/{variant}.toml names none of the drawable cells {', '.join(CELLS)}")
+        raise SchematicError(f"{variant} draws none of the drawable cells {', '.join(CELLS)}")
     sized = {cell: devices(cell, sizing) for cell in cells}
 
     written = []
@@ -323,7 +323,7 @@ def main(argv=None):
         prog="python -m siksize.draw.schematic",
         description="Writes the xschem schematics, symbols and netlists of a variant.",
     )
-    parser.add_argument("variant", help="variant name, as in cfg/VARIANT.toml (e.g. encoder-5v)")
+    parser.add_argument("variant", help="variant name, as in cfg/VARIANT.toml, or the path of its configuration")
     parser.add_argument("--root", type=Path, default=Path.cwd(), help="project folder (default: the current folder)")
     args = parser.parse_args(argv)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from siksize.config import ConfigError, read_variant
+from siksize.config import ConfigError, load_variant, own_cells, taken_cells
 from siksize.corners import Condition
 from siksize.kit import KitError
 from siksize.noise.include import NoiseError, read_include
@@ -284,7 +284,7 @@ def with_seed(text, seed):
 
 def plan(root, variant, include):
     """The include's parameters, the window and the two runs, with their folders laid out."""
-    config = read_variant(variant, root)
+    variant, config = load_variant(variant, root)
     section = config.get("noise")
     if not isinstance(section, dict):
         raise StaticError(f"cfg/{variant}.toml has no [noise] section")
@@ -336,6 +336,20 @@ def cant_run(progress, error):
 def check(root, variant, workers=2, progress=print, include=None):
     """Run the static noise bench and judge the realised noise; returns 0 on a pass, 1 on a fail, 2 when it can't run."""
     root = Path(root).resolve()
+
+    # The branch noise belongs to the decision bench of a variant that draws its own sense latch
+    try:
+        name, config = load_variant(variant, root)
+    except ConfigError as error:
+        return cant_run(progress, error)
+    if "sense_latch" not in own_cells(config):
+        source = taken_cells(config).get("sense_latch")
+        if source is None:
+            progress(f"noise check N/A: {name} has no sense latch, so no decision bench reads a branch noise include")
+        else:
+            progress(f"noise check N/A: {name} takes sense_latch from {source}, unchanged, and "
+                     f"siksize noise {source} --check checks the noise of its decision bench")
+        return 0
     try:
         include, parameters, window, runs = plan(root, variant, include)
     except SourceError as error:

@@ -199,10 +199,14 @@ def write_noise(root, variant, workers, out=None, command=None, folder=None, pro
     started = time.monotonic()
     command = command or f"siksize noise {variant}"
     try:
-        config = configuration.read_variant(variant, root)
+        variant, config = configuration.load_variant(variant, root)
         rows = corners.read_limits(root / config["limits"])
     except (configuration.ConfigError, corners.LimitsError) as error:
         raise NoiseError(str(error)) from None
+    if "sense_latch" not in configuration.own_cells(config):
+        source = configuration.taken_cells(config).get("sense_latch")
+        raise NoiseError(f"{variant} draws no sense latch of its own"
+                         + (f"; it takes sense_latch from {source}, so run siksize noise {source}" if source else ""))
     settings = read_settings(config, f"cfg/{variant}.toml")
     conditions = decision_conditions(rows)
     deck = root / DECK

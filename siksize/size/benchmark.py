@@ -18,12 +18,30 @@ from ..corners import Condition, read_limits
 from ..draw.devices import load_sizing
 
 ROOT = Path(__file__).resolve().parents[2]
-VARIANT = "encoder-5v"
-CONFIG = f"signoff/{VARIANT}.toml"
-LIMITS = f"signoff/{VARIANT}.limits.toml"
-SIZING = f"designs/{VARIANT}/sizing.toml"
-COMMITTED = f"designs/{VARIANT}/netlists/{{cell}}.spice"
-COPIED = ("signoff", "benches", "cfg", f"designs/{VARIANT}")
+# The variant whose cells are run unless --variant names another; it must draw both cells itself
+DEFAULT_VARIANT = "encoder-5v"
+
+
+def config_of(variant):
+    return f"signoff/{variant}.toml"
+
+
+def limits_of(variant):
+    return f"signoff/{variant}.limits.toml"
+
+
+def sizing_of(variant):
+    return f"designs/{variant}/sizing.toml"
+
+
+def committed_of(variant, cell):
+    return f"designs/{variant}/netlists/{cell}.spice"
+
+
+def copied_of(variant):
+    return ("signoff", "benches", "cfg", f"designs/{variant}")
+
+
 MODEL_SETS = ("transistors", "signoff")
 
 # Benches by their name in signoff's configuration
@@ -72,10 +90,10 @@ def say(line):
     print(line, flush=True)
 
 
-def scratch_project(root):
+def scratch_project(root, variant=DEFAULT_VARIANT):
     """A copy of the parts of the project that signoff sim reads, so that its runs write nothing here."""
     root = Path(root)
-    for name in COPIED:
+    for name in copied_of(variant):
         source = ROOT / name
         if not source.is_dir():
             raise BenchmarkError(f"{source} does not exist")
@@ -212,8 +230,8 @@ def folder_name(condition):
     return "_".join(words)
 
 
-def signoff_arguments(bench, condition, samples, cores, out):
-    argv = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", condition.process, "--samples", str(samples),
+def signoff_arguments(bench, condition, samples, cores, out, variant=DEFAULT_VARIANT):
+    argv = ["signoff", "sim", config_of(variant), bench, "--schematic", "--corner", condition.process, "--samples", str(samples),
             "--at", f"temp={condition.temp}", "--at", f"vdd={condition.vdd}"]
     argv += [part for name, value in condition.params for part in ("--at", f"{name}={value}")]
     return argv + ["-j", str(cores), "--out", str(out)]
@@ -247,7 +265,8 @@ def watch_ngspice(process, most, stop):
         stop.wait(0.05)
 
 
-def signoff_sim(project, bench, condition, samples, cores=SIGNOFF_CORES, timeout_s=SIGNOFF_TIMEOUT_S):
+def signoff_sim(project, bench, condition, samples, cores=SIGNOFF_CORES, timeout_s=SIGNOFF_TIMEOUT_S,
+                variant=DEFAULT_VARIANT):
     """One signoff sim of a bench on the schematic at one condition with samples 1 to samples.
 
     Returns the figures that each sample's run printed in its run.log, read with siksize's own parser, and the
@@ -260,7 +279,7 @@ def signoff_sim(project, bench, condition, samples, cores=SIGNOFF_CORES, timeout
     project = Path(project).resolve()
     deck, _ = BENCHES[bench]
     out = project / "build" / "signoff" / f"sim.{bench}"
-    argv = signoff_arguments(bench, condition, samples, cores, out)
+    argv = signoff_arguments(bench, condition, samples, cores, out, variant)
 
     # Run signoff and count its simulations at once
     before = children_cpu_s()
@@ -353,13 +372,13 @@ def siksize_runs(bench, condition, samples, models, cell_netlist, folder):
     return figures, failures, children_cpu_s() - before
 
 
-def candidate_netlists(folder):
-    """The cells' netlists written from the committed sizing, each checked against xschem's."""
-    sizing = load_sizing(ROOT / SIZING)
+def candidate_netlists(folder, variant=DEFAULT_VARIANT, benches=tuple(BENCHES)):
+    """The netlists of the benches' cells written from the committed sizing, each checked against xschem's."""
+    sizing = load_sizing(ROOT / sizing_of(variant))
     written, differences = {}, []
-    for cell in sorted({cell for _, cell in BENCHES.values()}):
+    for cell in sorted({BENCHES[bench][1] for bench in benches}):
         path = netlist.write(cell, sizing, Path(folder) / f"{cell}.spice")
-        found = netlist_differences(path, ROOT / COMMITTED.format(cell=cell))
+        found = netlist_differences(path, ROOT / committed_of(variant, cell))
         say(f"candidate {cell}: {'same devices as xschem' if not found else '; '.join(found)}")
         differences += [f"{cell}: {line}" for line in found]
         written[cell] = path
@@ -390,6 +409,8 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=SIGNOFF_CORES, help="signoff's -j")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches, with commas between them")
     parser.add_argument("--folder", help="an empty folder for the runs (default a new one under build/benchmark)")
+    parser.add_argument("--variant", default=DEFAULT_VARIANT,
+                        help=f"the variant whose drawn cells are run (default {DEFAULT_VARIANT})")
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("--samples must be at least 2, because signoff sim refuses 1")
@@ -410,9 +431,9 @@ def main(argv=None):
     say(f"benchmark in {folder}, {args.samples} samples per bench")
 
     try:
-        rows = read_limits(ROOT / LIMITS)
-        netlists, failures = candidate_netlists(folder / "netlists")
-        project = scratch_project(folder / "project")
+        rows = read_limits(ROOT / limits_of(args.variant))
+        netlists, failures = candidate_netlists(folder / "netlists", args.variant, benches)
+        project = scratch_project(folder / "project", args.variant)
         results = []
         for bench in benches:
             deck, cell = BENCHES[bench]
@@ -433,7 +454,7 @@ def main(argv=None):
 
             # Run signoff
             started = time.monotonic()
-            run = signoff_sim(project, bench, condition, args.samples, args.cores)
+            run = signoff_sim(project, bench, condition, args.samples, args.cores, variant=args.variant)
             result["signoff"] = run
             say(f"  signoff sim: {run.runs} runs, {run.cpu_s:.1f} s of CPU in {time.monotonic() - started:.1f} s, "
                 f"at most {run.most_at_once} ngspice at once, exit status {run.status}")

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import time
+import tomllib
 from pathlib import Path
 
 from .. import corners, lut, netlist, spice
@@ -106,8 +107,9 @@ def wire_capacitance(text, net):
 class Evaluator:
     """Draws, predicts and simulates a candidate of either cell."""
 
-    def __init__(self, root, variant, rows, settings, tables, folder, workers, progress=print):
+    def __init__(self, root, variant, rows, settings, tables, folder, workers, progress=print, includes=()):
         self.root = Path(root)
+        self.includes = tuple(includes)  # files under root that the benches read, such as the branch noise
         self.variant = variant
         self.rows = rows
         self.settings = settings
@@ -250,10 +252,22 @@ class Evaluator:
                                                           here / "runs" / bench / slug(condition), condition)
         candidate.results = self.run(runs, "level_shifter")
 
+    def limits(self):
+        """The files that the variant's sign-off configuration includes."""
+        path = self.root / "signoff" / f"{self.variant}.toml"
+        try:
+            found = tomllib.loads(path.read_text()).get("include", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CandidateError(f"{path} can't be read: {error}") from None
+        found = [found] if isinstance(found, str) else found
+        if not isinstance(found, list) or not all(isinstance(name, str) for name in found):
+            raise CandidateError(f"{path}: include must be a path or a list of paths")
+        return found
+
     def extract(self, gds, here, candidate_sizing):
         """The candidate's extracted netlist from signoff extract, in a project of its own in the trial folder."""
         project = here / "extract"
-        for name in (f"signoff/{self.variant}.toml", f"signoff/{self.variant}.limits.toml"):
+        for name in (f"signoff/{self.variant}.toml", *self.limits()):
             (project / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(self.root / name, project / name)
         if not (project / "benches").exists():
@@ -262,7 +276,9 @@ class Evaluator:
         # Compare the layout with the candidate's own schematic netlist
         designs = project / "designs" / self.variant
         designs.mkdir(parents=True, exist_ok=True)
-        shutil.copy(self.root / "designs" / self.variant / "noise.sp", designs / "noise.sp")
+        for name in self.includes:
+            (project / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(self.root / name, project / name)
         netlist.write(gds.stem, {gds.stem: candidate_sizing}, designs / "netlists" / f"{gds.stem}.spice")
         target = project / "build" / self.variant / "gds" / gds.name
         target.parent.mkdir(parents=True, exist_ok=True)

@@ -154,8 +154,8 @@ OFF_SHIFT_MV = {
 SENSOR_DRAIN_F = 6.5e-15
 DRAIN_F_PER_UM = 0.7e-15
 
-# Overhead of each cell's bounding box over the summed gate areas W*L*m, measured on the GDS of
-# siksize draw encoder-5v at the committed sizing (245.32 and 74.56 um2)
+# Overhead of each cell's bounding box over the summed gate areas W*L*m, measured on the GDS that
+# siksize draw wrote of the first variant's hand-start sizing (245.32 and 74.56 um2)
 OVERHEAD = {"sense_latch": 16.70, "level_shifter": 15.80}
 
 

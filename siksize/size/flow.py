@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import corners, kit, lut, netlist, spice
-from ..config import ConfigError, read_variant
+from ..config import ConfigError, load_variant, own_cells, taken_cells
 from ..draw.devices import CELLS, SizingError, devices, load_sizing
 from . import equations, offset, search, verify
 from .benches import BENCHES, OFFSET_DECK, slug
@@ -48,23 +48,24 @@ def say(line):
 
 
 def resolve_config(name_or_path, root):
-    """The variant's configuration from its path (cfg/NAME.toml) or its name."""
+    """The variant's name and configuration, from the configuration's path (read from where it points) or its name."""
     root = Path(root)
-    text = str(name_or_path)
-    path = Path(text)
-    if path.suffix == ".toml":
-        if not (root / path).is_file() and not path.is_file():
-            raise SizeError(f"the configuration {text} does not exist")
-        variant = path.stem
-    else:
-        variant = text
     try:
-        config = read_variant(variant, root)
+        variant, config = load_variant(name_or_path, root)
     except ConfigError as error:
         raise SizeError(str(error)) from None
     if not isinstance(config.get("limits"), str):
-        raise SizeError(f"cfg/{variant}.toml has no limits = \"...\" path")
+        raise SizeError(f"the configuration of {variant} ({name_or_path}) has no limits = \"...\" path")
     return variant, config
+
+
+def sized_cells(variant, config, rows):
+    """The variant's own cells, which it sizes; a taken cell is sized and signed off by the variant that draws it."""
+    for cell, source in taken_cells(config).items():
+        if corners.rows_of(rows, cell):
+            raise SizeError(f"{config['limits']} holds rows of {cell}, which {variant} takes from {source}; "
+                            f"its rows are signed off in {source}")
+    return own_cells(config)
 
 
 # Predictions
@@ -352,9 +353,10 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
     # Read the limits and the sizing
     try:
         rows = corners.read_limits(root / config["limits"])
+        own = sized_cells(variant, config, rows)
         sizing = load_sizing(root / config["sizing"])
-        cells = [cell for cell in config["cells"] if corners.rows_of(rows, cell)]
-        sized = {cell: devices(cell, sizing) for cell in config["cells"]}
+        cells = [cell for cell in own if corners.rows_of(rows, cell)]
+        sized = {cell: devices(cell, sizing) for cell in own}
     except (corners.LimitsError, SizingError) as error:
         raise SizeError(str(error)) from None
     progress(f"siksize size: {len(rows)} rows of {config['limits']} for {', '.join(cells)}")
@@ -370,7 +372,7 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
 
     # Write the candidate netlists and simulate every row
     folder = root / "build" / "size" / variant
-    netlists = {cell: netlist.write(cell, sizing, folder / "netlists" / f"{cell}.spice") for cell in config["cells"]}
+    netlists = {cell: netlist.write(cell, sizing, folder / "netlists" / f"{cell}.spice") for cell in own}
     runs = plan_runs(rows, root, folder, netlists)
     bisections = offset_runs(rows, root, folder, netlists)
     everything = list(runs.values()) + list(bisections.values())
@@ -392,7 +394,7 @@ def check(name_or_path, root=None, workers=None, progress=say, command_line=None
 
     # Draw the layouts for the area
     areas = {}
-    for cell in config["cells"]:
+    for cell in own:
         try:
             areas[cell] = drawn_area(cell, sized[cell], folder / "layout")
         except Exception as error:
@@ -498,10 +500,15 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
         settings = search.read_settings(config)
         rows = corners.read_limits(root / config["limits"])
         committed = load_sizing(root / config["sizing"])
-        cells = cells or [cell for cell in config["cells"] if corners.rows_of(rows, cell)]
-        unknown = [cell for cell in cells if cell not in config["cells"]]
+        own = sized_cells(variant, config, rows)
+        taken = [cell for cell in cells or [] if cell in taken_cells(config)]
+        if taken:
+            source = taken_cells(config)[taken[0]]
+            raise SizeError(f"{', '.join(taken)} is taken from {source}, which sizes it (siksize size {source})")
+        cells = cells or [cell for cell in own if corners.rows_of(rows, cell)]
+        unknown = [cell for cell in cells if cell not in own]
         if unknown:
-            raise SizeError(f"{', '.join(unknown)} is not a cell of {variant}; its cells are {', '.join(config['cells'])}")
+            raise SizeError(f"{', '.join(unknown)} is not a cell of {variant}; its cells are {', '.join(own)}")
         starts = {cell: search.load_start(root / settings.start, cell) for cell in cells}
         for cell in cells:
             search.params_of(settings.bounds[cell], starts[cell])
@@ -516,8 +523,9 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
     if evaluate is None:
         sized = {cell: devices(cell, {cell: starts[cell]}) for cell in cells}
         tables = build_tables([row for row in rows if row.cell in cells], sized, starts, config, workers, progress)
+        noise = config.get("noise", {}).get("include") if isinstance(config.get("noise"), dict) else None
         evaluate = Evaluator(root, variant, rows, settings, tables, root / "build" / "size" / variant / "search",
-                             workers, progress)
+                             workers, progress, includes=[noise] if noise else [])
     else:
         tables = None
 
@@ -554,7 +562,7 @@ def run_search(name_or_path, root=None, workers=None, progress=say, command_line
         # Verify the best candidates through sign-off
         try:
             # A cell that is not searched is drawn and signed off as committed
-            verdict = verify.verify(root, variant, rows, merged_sizing(sizings, committed), header,
+            verdict = verify.verify(root, variant, config, rows, merged_sizing(sizings, committed), header,
                                     root / "build" / "size" / variant / f"verify-{round_number + 1}", workers, tables,
                                     progress)
         except (verify.VerifyError, offset.OffsetError, spice.SpiceError, equations.EquationError) as error:

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import corners, kit, lut
+from ..config import own_cells
 from ..draw.devices import CELLS
 
 # Groups whose two devices are placed as common-centroid rows, searched by k with m = 2k
@@ -22,6 +23,9 @@ GUARD_KINDS = {
     "low_ua": "static",
     "high_ua": "static",
 }
+
+# Guard bands that each cell's rows use
+CELL_GUARDS = {"sense_latch": ("resolve", "supply"), "level_shifter": ("rise", "fall", "skew", "static")}
 
 SEARCH_KEYS = ("seed", "trials", "more_trials", "startup_trials", "rounds", "workers", "margin_factor",
                "margin_step", "contention_floor", "contention_sigma", "supply_um2_per_ua", "margin_um2_per_sigma",
@@ -146,12 +150,13 @@ def read_settings(config, grids=None):
     if not isinstance(search["start"], str) or not search["start"]:
         raise SearchError("search.start must name the sizing file of the hand-equation start")
 
-    # Guard bands, each with the sign-off runs that it came from
+    # Guard bands of the variant's own cells, each with the sign-off runs that it came from
     guard = config.get("guard")
     if not isinstance(guard, dict):
         raise SearchError("the configuration has no [guard] table")
+    cells = own_cells(config) if isinstance(config.get("cells"), list) else []
     guards, runs = {}, {}
-    for kind in sorted(set(GUARD_KINDS.values())):
+    for kind in sorted({kind for cell in cells for kind in CELL_GUARDS.get(cell, ())}):
         entry = guard.get(kind)
         if not isinstance(entry, dict) or "ratio" not in entry or not isinstance(entry.get("runs"), str):
             raise SearchError(f"guard.{kind} needs ratio = N and runs = \"the sign-off runs that it came from\"")
@@ -159,7 +164,7 @@ def read_settings(config, grids=None):
         runs[kind] = entry["runs"]
     unknown = sorted(set(guard) - set(guards))
     if unknown:
-        raise SearchError(f"[guard] has unknown kinds: {', '.join(unknown)}")
+        raise SearchError(f"[guard] has kinds that no own cell's rows use: {', '.join(unknown)}")
 
     settings = Settings(**whole, **real, start=search["start"], guards=guards, guard_runs=runs)
 
@@ -167,7 +172,7 @@ def read_settings(config, grids=None):
     bounds = config.get("bounds")
     if not isinstance(bounds, dict):
         raise SearchError("the configuration has no [bounds] table")
-    for cell in config.get("cells", []):
+    for cell in cells:
         groups = bounds.get(cell)
         if not isinstance(groups, dict):
             raise SearchError(f"the configuration has no [bounds.{cell}] tables")

@@ -140,7 +140,7 @@ def worst_offset(project, variant, rows, sizing, tables, workers, folder):
     return values[largest], samples[largest]
 
 
-def verify(root, variant, rows, sizings, header, folder, workers, tables, progress=print):
+def verify(root, variant, config, rows, sizings, header, folder, workers, tables, progress=print):
     """Draw the candidates in a scratch copy, sign them off there and read the verdict."""
     from ..draw.layout import draw_layouts
     from ..draw.schematic import draw_schematics
@@ -153,7 +153,8 @@ def verify(root, variant, rows, sizings, header, folder, workers, tables, progre
         (project / ".venv").symlink_to(venv)
 
     # Write and draw the candidates
-    config_sizing = project / "designs" / variant / "sizing.toml"
+    config_sizing = project / config["sizing"]
+    config_sizing.parent.mkdir(parents=True, exist_ok=True)
     config_sizing.write_text(sizing_text(header, sizings))
     try:
         draw_schematics(variant, project)

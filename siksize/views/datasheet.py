@@ -11,6 +11,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .. import corners
+from ..config import own_cells, taken_cells
 from ..draw.devices import SizingError, devices, load_sizing
 from .common import CORNERS, USES, DatasheetError, netlist_ports, read_pins
 
@@ -326,11 +327,9 @@ class Datasheet:
             f"spec/values.csv; edits are overwritten -->",
             f"# {self.variant} datasheet",
             "",
-            f"The {self.variant} variant contains a clocked sense latch, which decides which of two sensor branches "
-            f"carries more current, and a level shifter, which takes its decision from the 1.8 V core domain to the "
-            f"5 V I/O domain. Both are drawn on the SKY130 PDK and signed off after extraction over five process "
-            f"corners, two temperatures, two values of each supply and, where the limits ask for it, 40 mismatch "
-            f"samples.",
+            f"The {self.variant} variant contains {self.contents()}. {self.drawn_here()} drawn on the SKY130 PDK and "
+            f"signed off after extraction over five process corners, two temperatures, two values of each supply "
+            f"and, where the limits ask for it, 40 mismatch samples.",
             "",
             f"Every figure on this page comes from one sign-off run: `signoff run signoff/{self.variant}.toml` "
             f"(signoff {run['version']}), finished {run['finished']}. Its inputs and configurations equal the "
@@ -340,9 +339,47 @@ class Datasheet:
         if run["verdict"] != "PASS":
             lines += [f"The verdict is not PASS, so the variant is not signed off. The open items are listed in "
                       f"`signoff/pending`.", ""]
-        lines += self.cell_section("sense_latch", "Sense latch", pictures)
-        lines += self.cell_section("level_shifter", "Level shifter", pictures)
+        own = own_cells(self.config)
+        for cell, title in TITLES.items():
+            if cell in own:
+                lines += self.cell_section(cell, title, pictures)
+        lines += self.taken_section()
         return "\n".join(lines).rstrip() + "\n"
+
+    def contents(self):
+        """The variant's cells in words, the I/O domain from the level shifter's rows."""
+        parts = []
+        taken = taken_cells(self.config)
+        for cell in self.config["cells"]:
+            text = DESCRIPTIONS[cell]
+            if cell == "level_shifter":
+                text = text.format(domain=self.supply_range(cell, "VDDIO").replace("supply, ", "VDDIO "))
+            if cell in taken:
+                text += f" (taken unchanged from {taken[cell]})"
+            parts.append(text)
+        return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+
+    def drawn_here(self):
+        own = own_cells(self.config)
+        if len(own) == len(self.config["cells"]):
+            return "Both are" if len(own) == 2 else "Each is"
+        return "Its own cell, the " + ", ".join(TITLES[cell].lower() for cell in own) + ", is"
+
+    def taken_section(self):
+        """Where each taken cell comes from and where its figures are signed off."""
+        taken = taken_cells(self.config)
+        if not taken:
+            return []
+        lines = ["## Cells taken from other variants", "",
+                 f"{self.variant} takes these cells unchanged. It neither sizes nor draws them, and its own sign-off "
+                 f"run does not judge them, because their rows are signed off once, in the variant that draws them.",
+                 "", "| Cell | Taken from | Sizing, netlist and layout | Signed off by | Datasheet and views |",
+                 "|---|---|---|---|---|"]
+        for cell, source in taken.items():
+            lines.append(f"| {cell} | {source} | `siksize size {source}`, `siksize draw {source}` "
+                         f"(`designs/{source}/netlists/{cell}.spice`) | `signoff run signoff/{source}.toml` | "
+                         f"`doc/datasheets/{source}.md`, `views/{source}/{cell}.lef`, `views/{source}/{cell}.v` |")
+        return lines + [""]
 
     def cell_section(self, cell, title, pictures):
         area = self.report["figures"].get(f"{cell}.area_um2")
@@ -365,6 +402,14 @@ class Datasheet:
             if stem in pictures:
                 lines += [f"![{caption}]({pictures[stem]})", "", f"*{caption}*", ""]
         return lines
+
+
+TITLES = {"sense_latch": "Sense latch", "level_shifter": "Level shifter"}
+DESCRIPTIONS = {
+    "sense_latch": "a clocked sense latch, which decides which of two sensor branches carries more current",
+    "level_shifter": "a level shifter, which takes the decision from the 1.8 V core domain to the I/O domain "
+                     "({domain})",
+}
 
 
 def plots_of(cell):

@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from .. import corners  # noqa: E402
+from ..config import own_cells  # noqa: E402
 from ..spice import BENCH_SPICEINIT, scaled_number  # noqa: E402
 from .common import CORNERS, DatasheetError  # noqa: E402
 
@@ -47,7 +48,7 @@ def draw_all(sheet, folder, progress=print):
     written = []
     for cell, drawers in (("sense_latch", (latch_decision, latch_corners, latch_offset)),
                           ("level_shifter", (shifter_delays,))):
-        if cell not in sheet.config["cells"]:
+        if cell not in own_cells(sheet.config):
             continue
         for drawer in drawers:
             path = drawer(sheet, folder)

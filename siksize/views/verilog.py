@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from ..config import ConfigError, read_variant
+from ..config import ConfigError, load_variant, own_cells, taken_cells
 from ..draw.schematic import template_environment
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -144,14 +144,17 @@ def write_verilog(variant, root, folder, cells=None):
     root = Path(root).resolve()
     folder = root / folder
     try:
-        config = read_variant(variant, root)
+        variant, config = load_variant(variant, root)
     except ConfigError as error:
         raise VerilogError(str(error)) from None
-    chosen = list(config["cells"]) if cells is None else list(cells)
+    chosen = own_cells(config) if cells is None else list(cells)
     unknown = [cell for cell in chosen if cell not in config["cells"]]
     if unknown:
         raise VerilogError(f"{', '.join(unknown)} is not a cell of {variant}; "
                            f"its cells are {', '.join(config['cells'])}")
+    taken = [cell for cell in chosen if cell in taken_cells(config)]
+    if taken:
+        raise VerilogError(f"{', '.join(taken)} is taken from {taken_cells(config)[taken[0]]}, whose views model it")
 
     # Render every model before writing any
     timing_path = root / "views" / variant / "timing.toml"

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from ..config import ConfigError, read_variant
+from ..config import ConfigError, load_variant, own_cells, taken_cells
 from . import datasheet, verilog
 from .common import USES, ViewError, netlist_ports, read_pins
 
@@ -132,18 +132,18 @@ def ceil_ns(value):
     return math.ceil(round(value * 100, 6)) / 100
 
 
-def timing_text(figures, run):
-    """The signed-off delays of the behavioural models, from the figures of a sign-off report."""
+def timing_text(figures, run, cells=("sense_latch", "level_shifter")):
+    """The signed-off delays of the cells' behavioural models, from the figures of a sign-off report."""
     def figure(name):
         value = figures.get(f"spec.{name}")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ViewError(f"report.json has no positive figure spec.{name} for the behavioural models")
         return value
 
-    resolve = ceil_ns(figure("latch_resolve"))
-    rise = ceil_ns(max(figure("shifter_rise"), figure("shifter_rise_mismatch")))
-    fall = ceil_ns(max(figure("shifter_fall"), figure("shifter_fall_mismatch")))
-    return "\n".join([
+    unknown = [cell for cell in cells if cell not in ("sense_latch", "level_shifter")]
+    if unknown or not cells:
+        raise ViewError(f"no timing for the cells {', '.join(unknown) or 'none'}")
+    lines = [
         f"# Written by siksize views from build/signoff/{run['name']}/report.json; edits are overwritten",
         "# Each delay is the worst of its rows, with and without mismatch, rounded up to 10 ps.",
         "[run]",
@@ -151,14 +151,14 @@ def timing_text(figures, run):
         f"verdict = \"{run['verdict']}\"",
         f"commit = \"{run['commit']}\"",
         "",
-        "[sense_latch]",
-        f"resolve_ns = {resolve:.2f}",
-        "",
-        "[level_shifter]",
-        f"rise_ns = {rise:.2f}",
-        f"fall_ns = {fall:.2f}",
-        "",
-    ])
+    ]
+    if "sense_latch" in cells:
+        lines += ["[sense_latch]", f"resolve_ns = {ceil_ns(figure('latch_resolve')):.2f}", ""]
+    if "level_shifter" in cells:
+        rise = ceil_ns(max(figure("shifter_rise"), figure("shifter_rise_mismatch")))
+        fall = ceil_ns(max(figure("shifter_fall"), figure("shifter_fall_mismatch")))
+        lines += ["[level_shifter]", f"rise_ns = {rise:.2f}", f"fall_ns = {fall:.2f}", ""]
+    return "\n".join(lines)
 
 
 # Command
@@ -177,13 +177,17 @@ def write_views(variant, root, only, cells=None, progress=print):
     """Write the chosen views; returns the written paths."""
     root = Path(root).resolve()
     try:
-        config = read_variant(variant, root)
+        variant, config = load_variant(variant, root)
     except ConfigError as error:
         raise ViewError(str(error)) from None
-    cells = cells or config["cells"]
+    cells = cells or own_cells(config)
     unknown = [cell for cell in cells if cell not in config["cells"]]
     if unknown:
         raise ViewError(f"{', '.join(unknown)} is no cell of {variant}; its cells are {', '.join(config['cells'])}")
+    taken = [cell for cell in cells if cell in taken_cells(config)]
+    if taken:
+        source = taken_cells(config)[taken[0]]
+        raise ViewError(f"{', '.join(taken)} is taken from {source}; siksize views {source} writes its views")
     built = root / "build" / variant / "views"
     built.mkdir(parents=True, exist_ok=True)
     written = []
@@ -202,7 +206,7 @@ def write_views(variant, root, only, cells=None, progress=print):
                                 f"views/{variant} and no datasheet is written")
         path = root / "views" / variant / "timing.toml"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(timing_text(sheet.report["figures"], sheet.run))
+        path.write_text(timing_text(sheet.report["figures"], sheet.run, own_cells(config)))
         progress(f"siksize views: wrote {relative(path, root)}")
         written.append(path)
 
@@ -247,7 +251,7 @@ def main(args):
     try:
         only = parse_only(args.only)
         written = write_views(args.variant, Path.cwd(), only, args.cell)
-    except ViewError as error:
+    except (ViewError, ConfigError) as error:
         print(f"siksize views: {error}", file=sys.stderr)
         return 1
     print(f"siksize views: {len(written)} files for {args.variant}")
