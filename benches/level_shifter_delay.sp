@@ -12,7 +12,12 @@ VA A 0 PULSE(0 {vdd} 50n 1n 1n 99n 200n)
 Xdut A Y VDD VDDIO VSS level_shifter
 CY Y VSS 100f
 
+* KLU and saving only the measured nodes cut the CPU time of a run by about a tenth, with the same figures
+* (doc/hand/delay_deck_compare.py on the 520 delay runs of a whole mcu-3v3 sign-off)
+.option klu
+
 .control
+save a y vdd vddio
 tran 0.02n 252n 0 0.1n
 let window = 100e-9
 let last = length(time) - 1

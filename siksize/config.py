@@ -32,7 +32,7 @@ def known_variants(root):
 def _read_toml(path, root):
     if not path.is_file():
         listing = ", ".join(known_variants(root)) or "none"
-        raise ConfigError(f"{path} does not exist; every variant needs cfg/<variant>.toml (variants: {listing})")
+        raise ConfigError(f"the configuration {path} does not exist (the variants in cfg/ are {listing})")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

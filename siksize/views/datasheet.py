@@ -351,13 +351,13 @@ class Datasheet:
         parts = []
         taken = taken_cells(self.config)
         for cell in self.config["cells"]:
-            text = DESCRIPTIONS[cell]
+            noun, clause = DESCRIPTIONS[cell]
             if cell == "level_shifter":
-                text = text.format(domain=self.supply_range(cell, "VDDIO").replace("supply, ", "VDDIO "))
+                clause = clause.format(domain=self.supply_range(cell, "VDDIO").replace("supply, ", "VDDIO "))
             if cell in taken:
-                text += f" (taken unchanged from {taken[cell]})"
-            parts.append(text)
-        return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+                noun += f" taken unchanged from {taken[cell]}"
+            parts.append(f"{noun}, {clause}")
+        return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + ", and " + parts[-1]
 
     def drawn_here(self):
         own = own_cells(self.config)
@@ -406,9 +406,9 @@ class Datasheet:
 
 TITLES = {"sense_latch": "Sense latch", "level_shifter": "Level shifter"}
 DESCRIPTIONS = {
-    "sense_latch": "a clocked sense latch, which decides which of two sensor branches carries more current",
-    "level_shifter": "a level shifter, which takes the decision from the 1.8 V core domain to the I/O domain "
-                     "({domain})",
+    "sense_latch": ("a clocked sense latch", "which decides which of two sensor branches carries more current"),
+    "level_shifter": ("a level shifter", "which takes the decision from the 1.8 V core domain to the I/O domain "
+                                         "({domain})"),
 }
 
 

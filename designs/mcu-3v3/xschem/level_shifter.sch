@@ -21,7 +21,7 @@ C {iopin.sym} -260 80 0 0 {name=p3 lab=VDD sim_pinnumber=3}
 C {iopin.sym} -260 120 0 0 {name=p4 lab=VDDIO sim_pinnumber=4}
 C {iopin.sym} -260 160 0 0 {name=p5 lab=VSS sim_pinnumber=5}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNC
-W=0.42
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -37,7 +37,7 @@ C {lab_pin.sym} -40 0 0 0 {name=MNC_G sig_type=std_logic lab=A}
 N 20 0 140 0 {lab=VSS}
 C {lab_pin.sym} 140 0 0 1 {name=MNC_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MPC
-W=0.84
+W=0.66
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ C {lab_pin.sym} 320 0 0 0 {name=MPC_G sig_type=std_logic lab=A}
 N 380 0 500 0 {lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=MPC_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNT
-W=0.42
+W=0.52
 L=0.15
 nf=1
 mult=1
@@ -69,7 +69,7 @@ C {lab_pin.sym} 680 0 0 0 {name=MNT_G sig_type=std_logic lab=AB}
 N 740 0 860 0 {lab=VSS}
 C {lab_pin.sym} 860 0 0 1 {name=MNT_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MPT
-W=0.84
+W=0.98
 L=0.15
 nf=1
 mult=1
@@ -85,8 +85,8 @@ C {lab_pin.sym} 1040 0 0 0 {name=MPT_G sig_type=std_logic lab=AB}
 N 1100 0 1220 0 {lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=MPT_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 0 0 0 {name=MDX
-W=0.97
-L=0.5
+W=1.57
+L=0.62
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -101,8 +101,8 @@ C {lab_pin.sym} 1400 0 0 0 {name=MDX_G sig_type=std_logic lab=AT}
 N 1460 0 1580 0 {lab=VSS}
 C {lab_pin.sym} 1580 0 0 1 {name=MDX_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 220 0 0 {name=MDXB
-W=0.97
-L=0.5
+W=1.57
+L=0.62
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -117,8 +117,8 @@ C {lab_pin.sym} 1400 220 0 0 {name=MDXB_G sig_type=std_logic lab=AB}
 N 1460 220 1580 220 {lab=VSS}
 C {lab_pin.sym} 1580 220 0 1 {name=MDXB_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MLX
-W=0.42
-L=1
+W=0.58
+L=0.85
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -133,8 +133,8 @@ C {lab_pin.sym} 1760 0 0 0 {name=MLX_G sig_type=std_logic lab=XB}
 N 1820 0 1940 0 {lab=VDDIO}
 C {lab_pin.sym} 1940 0 0 1 {name=MLX_B sig_type=std_logic lab=VDDIO}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 220 0 0 {name=MLXB
-W=0.42
-L=1
+W=0.58
+L=0.85
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1760 220 0 0 {name=MLXB_G sig_type=std_logic lab=X}
 N 1820 220 1940 220 {lab=VDDIO}
 C {lab_pin.sym} 1940 220 0 1 {name=MLXB_B sig_type=std_logic lab=VDDIO}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2160 0 0 0 {name=MON
-W=1
+W=0.49
 L=0.5
 nf=1
 mult=1
@@ -165,7 +165,7 @@ C {lab_pin.sym} 2120 0 0 0 {name=MON_G sig_type=std_logic lab=X}
 N 2180 0 2300 0 {lab=VSS}
 C {lab_pin.sym} 2300 0 0 1 {name=MON_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2520 0 0 0 {name=MOP
-W=2.01
+W=0.86
 L=0.5
 nf=1
 mult=1
