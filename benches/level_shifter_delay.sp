@@ -13,7 +13,7 @@ Xdut A Y VDD VDDIO VSS level_shifter
 CY Y VSS 100f
 
 * KLU and saving only the measured nodes cut the CPU time of a run by about a tenth, with the same figures
-* (doc/hand/delay_deck_compare.py on the 520 delay runs of a whole mcu-3v3 sign-off)
+* (doc/hand/klu_deck_compare.py on the 520 delay runs of a whole mcu-3v3 sign-off)
 .option klu
 
 .control

@@ -25,6 +25,9 @@ IFR RIGHT VSS dc 0 trrandom(2 1u 0 {iflicker_sigma} 0)
 * draws its current from VSS through the latch and would corrupt the figure.
 ISTEER LEFT RIGHT 0
 
+* KLU halves the CPU time of a run with the same figures (doc/hand/klu_deck_compare.py)
+.option klu
+
 .control
 tran 1n 5u
 * mean currents over the last four cycles

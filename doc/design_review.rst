@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed, and R18 and R22 to R26 from the noise study.
+Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed, R18 and R22 to R26 from the noise study, and R27 to R29 from the mcu-3v3 variant, the first chip that siksize serves besides encoder-5v.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,21 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - medium
      - The deck change was accepted on stage A, which keeps the old time steps and draws and printed identical figures. The new noise moved single resolve times at 1.98 V by up to 43 % and each condition's worst value by 1.4 % or less, and it is reported as a change of the noise and not of the deck.
      - The comparison runs in the noise study, section Effect on the decisions, and the ``trnoise`` repeat run, in which two fresh ``trnoise`` draws moved single 8 % resolve times at sf, −40 °C, 1.98 V by up to 32 %.
+   * - R27
+     - The code took encoder-5v's layout for granted in eight places. A configuration given by its path was read from ``cfg/STEM.toml``. Verify wrote the candidate sizing to ``designs/VARIANT/sizing.toml`` whatever the configuration named. Every level shifter trial copied ``designs/VARIANT/noise.sp`` into its extraction project, so every trial of a variant without a latch would crash. The search settings asked for the latch's guard bands, and the timing view for the latch's resolve time, from a variant without a latch. The datasheet called every I/O domain 5 V. The run-cost benchmark was fixed to encoder-5v's files, and ``make`` signed off one variant.
+     - high
+     - One loader, ``siksize.config.load_variant``, reads a variant from its name or its path. A ``[taken]`` table takes a cell unchanged from another variant, and the sizing, drawing, views, noise check and datasheet work on the variant's own cells. Verify writes the configured sizing path, a trial copies only the includes that the configuration names, the guard bands and timing tables follow the own cells, the datasheet reads the I/O range from the limits, the benchmark takes ``--variant`` with encoder-5v as its default, and ``make`` loops over every variant in ``cfg/``.
+     - ``tests/test_variants.py``: the grep for ``encoder-5v`` in ``siksize/`` (only the benchmark's default may name it), the refused ``[taken]`` tables, the configuration read from a path outside ``cfg/``, the guard bands of the own cells, and the conditions that siksize expands for mcu-3v3 against those of a whole mcu-3v3 sign-off run (``tests/fixtures/mcu-3v3-values.csv``). The search, Verify and whole sign-off of mcu-3v3 (level shifter results, section mcu-3v3).
+   * - R28
+     - encoder-5v's guard bands do not carry over to another VDDIO. At the mcu-3v3 hand start the schematic's slowest rise is at ss, 125 °C, 1.62 V, 3.0 V, but after extraction it is at fs, −40 °C, 1.62 V, 3.6 V, the weakest contention, and 2.635 ns against 1.428 ns, a ratio of 1.845 where encoder-5v measured 1.439. A search with encoder-5v's bands would have judged the rise 28 % too short.
+     - medium
+     - Each variant measures its guard bands on its own first extraction, and ``cfg/mcu-3v3.toml`` names both runs of each band.
+     - The first extraction of the mcu-3v3 hand start and its schematic runs (level shifter results, section Guard bands under mcu-3v3), and ``test_search_settings_cover_only_the_shifter``, which reads the variant's own bands.
+   * - R29
+     - The hand equations' static current misses ngspice by more than 20 % at the mcu-3v3 hand start (−21.6 % and −21.9 %) and on its searched sizing (``shifter_static_low``, −36.5 %), as it does for encoder-5v, because the tables are swept 5 um wide and the narrow thin-oxide devices leak more per um.
+     - low
+     - The miss stands as ``siksize:prediction:mcu-3v3_shifter_static_low``. The static row is judged by sign-off and its guard band, and the searched shifter draws at most 0.21 uA against the 1 uA limit.
+     - The checks of ``siksize size cfg/mcu-3v3.toml --check`` on the hand start and after Verify (``designs/mcu-3v3/predictions.csv``).
 
 Cases of the second round
 -------------------------

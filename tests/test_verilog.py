@@ -55,7 +55,7 @@ def simulate(path, cell, defines=(), timing=TIMING):
     """Compile the model with its testbench in the model's folder and run it; returns vvp's output."""
     folder = path.parent
     compiled = folder / f"{cell}.vvp"
-    expected = [f"tb.{key.upper()}={value!r}" for key, value in read_timing(timing)[cell].items()]
+    expected = [f"tb.{key.upper()}={value!r}" for key, value in read_timing(timing, [cell])[cell].items()]
     arguments = [program("iverilog"), "-g2012", *defines]
     for parameter in expected:
         arguments += ["-P", parameter]
@@ -88,6 +88,15 @@ def test_committed_model_passes(tmp_path, cell):
     shutil.copy(committed, path)
     status, output = simulate(path, cell, MODES["power"], timing=ROOT / "views" / VARIANT / "timing.toml")
     assert status == 0 and "PASS" in output.splitlines(), f"the committed {cell} model failed:\n{output}"
+
+
+def test_committed_model_of_mcu_variant_passes(tmp_path):
+    committed = ROOT / "views" / "mcu-3v3" / "level_shifter.v"
+    assert committed.is_file(), f"{committed} does not exist; siksize views mcu-3v3 writes it after sign-off"
+    path = tmp_path / "level_shifter.v"
+    shutil.copy(committed, path)
+    status, output = simulate(path, "level_shifter", MODES["power"], timing=ROOT / "views" / "mcu-3v3" / "timing.toml")
+    assert status == 0 and "PASS" in output.splitlines(), f"the committed mcu-3v3 level shifter model failed:\n{output}"
 
 
 @pytest.mark.parametrize("fault", TEMPLATE_FAULTS)

@@ -1,8 +1,35 @@
 # CI timing
 
-CI must finish within 60 minutes on a two-core machine. The latest figures come from one run of `bash .ci/run` on a clean clone of commit 019cfed, in which the sense latch is extracted with wire resistance, the decision bench is the restructured deck of the noise study, and `make check` runs the static noise check before sign-off. The run was limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. The clone sat beside the shared lock folder, so the lock check ran. The other six cores carried only file edits. The output was not stamped line by line this time, so the step times below come from the durations that pytest and signoff print and from the modification times of the files that each step writes. The run exited 0 in 49 min 29 s of wall-clock time (2,969 s), with 4,579 s of user and 388 s of system CPU time. Its verdict was SIGNOFF PASS, and every fault was caught.
+CI must finish within 60 minutes on a two-core machine. Since commit 200cacb, `make check` draws, tests and signs off both variants, encoder-5v and mcu-3v3, and the figures below come from runs of `bash .ci/run` on a clean clone, limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time -v`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. Each clone sat beside the shared lock folder, so the lock checks ran. Each output line was stamped with the time at which it was printed, so the step times are read from the log.
 
-## This run
+The speed of this machine moves by a factor of two over hours. A fixed Python loop of 10⁷ additions, timed on a core that CI did not use, takes 0.99 to 1.35 s of CPU time when the machine is fast (Decision run, below) and took 1.38 to 2.70 s during and after the run on commit 200cacb.
+
+## Both variants, commit 200cacb
+
+The run exited 0 in 68 min 2 s of wall-clock time (4,082 s), with 6,469 s of user and 517 s of system CPU time. Both variants ended with SIGNOFF PASS and every fault was caught, but the run is 8 minutes over the hour. The same steps of encoder-5v took 21 to 33 % longer than in the run on commit 019cfed, whose deck costs were the same apart from the delay deck's, so most of the excess is the machine's speed (see below). The delay deck now uses KLU (Bench run cost, section Delay and power runs). The power deck's KLU came after this run.
+
+| Step | 200cacb, two cores | 019cfed, two cores, encoder-5v alone | Budget on 2 cores |
+|---|---|---|---|
+| Tool and PDK checks, system packages, `make venv` | 74 s | 49 s | 3 min with the next line |
+| `siksize draw` and `siksize views --only lef,verilog` of both variants | 8 s | about 3 s | |
+| pytest | 639 s, 764 passed and 7 listed misses | 505 s, 713 passed | 5 min |
+| `siksize noise --check` of both variants | 7 s (mcu-3v3 is N/A) | about 6 s | |
+| encoder-5v: lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 11 s | 0 s, 0 s, 0 s, 2 s, 4 s, 10 s | 3 min for both variants |
+| encoder-5v: spec | 1,255 s | 1,037 s | 9 min for the latch rows and 2 min for the shifter rows |
+| encoder-5v: faults | 1,804 s, five faults | 1,359 s | 16 min for the half-width fault, with the others beside it |
+| mcu-3v3: lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 1 s, 3 s, 10 s | | with the encoder-5v layout checks |
+| mcu-3v3: spec | 272 s, 560 runs | | 2 min |
+| `siksize views` of both variants (datasheets) | 9 s | 8 s | |
+| Total | 68 min 2 s | 49 min 29 s | under 55 min |
+
+In the faults check the best-corner fault's line ended 1,046 s after the check began (its search took about 1,000 s, against 586 s in the run on commit 019cfed), and the half-width fault's 800 decision runs took 1,804 s, 2.25 s a run against 1.61 to 1.79 s. The mcu-3v3 sign-off adds 283 s in all, of which its 560 shifter runs take 272 s, 0.97 s of CPU a run on two cores.
+
+The pytest step builds the gm/ID tables of all four devices at all five corners in the empty cache. A run of the same tests on two other cores of this machine, with `--durations`, spent 331 s of its 574 s in the two fixtures that build the tables (184 s for the level shifter's devices and 147 s for the latch's). The rest is spread over 764 tests, the slowest of which take 8 to 18 s.
+
+## encoder-5v alone, commit 019cfed
+
+This run, on commit 019cfed, had the sense latch extracted with wire resistance and the decision bench of the noise study, and the output was not stamped line by line, so its step times come from the durations that pytest and signoff print and from the modification times of the files that each step writes. It exited 0 in 49 min 29 s (2,969 s), with 4,579 s of user and 388 s of system CPU time.
+
 
 | Step | 019cfed, two cores | fe5464a, two cores | Budget on 2 cores |
 |---|---|---|---|

@@ -72,3 +72,68 @@ Until commit fe5464a the build set its own count of eight trials, all of them in
 ## Simulation cost
 
 In the run on commit dc12250 on this 8-core machine, the spec check took 240 s for all rows of both cells, and the faults check took 1247 s for the five faults. The faults ran side by side, each of their spec runs on one core. Of the faults check, the `latch_nfet_half_width` fault's 800 decision runs took 1181 s. The `best_corner_sizing` fault's eight-trial search took 177 s on two workers, and its spec run took 37 s. The `shifter_pulldown_min_width` fault simulates only the 40 conditions of the `shifter_fall` row, in 33 s. The whole run took 24 min 51 s of wall time and 53 min 39 s of user CPU. Another sign-off run of the project shared the machine during the last nine minutes of the faults check, so that check would be shorter on an idle machine.
+
+## mcu-3v3
+
+The mcu-3v3 variant draws its own level shifter for VDDIO 3.0 to 3.6 V, with the devices, load, benches and rows of encoder-5v at the new supply (`signoff/mcu-3v3.limits.toml`). Its sense latch is the encoder-5v cell, which encoder-5v signs off. The figures below come from these runs, in order:
+
+| Run | What it gave |
+|---|---|
+| `.venv/bin/python doc/hand/shifter_start.py cfg/mcu-3v3.toml --write` | the hand start, committed in e7c7e39 |
+| `siksize size cfg/mcu-3v3.toml --check` on the hand start (tree of e7c7e39) | the predictions at the hand start |
+| `signoff run signoff/mcu-3v3.toml --only drc,lvs,pex,spec` on the hand start (tree of e7c7e39) | the first extraction, for the guard bands |
+| `signoff sim signoff/mcu-3v3.toml delay` and `static`, each `--schematic --samples 0`, on the same tree | the schematic worsts of the guard bands |
+| `siksize size cfg/mcu-3v3.toml` (seed 15, 24 trials) on that tree | the searched sizing, its Verify and its check, committed in 200cacb |
+| `signoff run signoff/mcu-3v3.toml` on the tree of 200cacb | the sign-off figures below, `SIGNOFF PASS` |
+
+### Hand start
+
+The hand start applies the rules of the encoder-5v hand start at the new VDDIO (Variants, and the docstring of `doc/hand/shifter_start.py`). The pull-down is the smallest width whose current at VDDIO/2 is 1.61 times the load's at every condition. At 3.6 V the loads have 1.4 V less gate drive than at 5.0 V, so 0.97/0.5 um is enough, against 2.0/0.5 um in encoder-5v. The one step narrower, 0.96 um, gives 1.594 at the weakest condition, fs, −40 °C, 1.62 V, 3.6 V. The output pfet of 2.01/0.5 um gives the 1.0/0.5 um output nfet's current (209 uA) where that nfet is slowest, fs, 125 °C, 1.62 V, 3.0 V, and it moves 100 fF by VDDIO/2 there in 0.72 ns.
+
+The check on the hand start predicted every row within 20 % except the two static rows, 0.1146 against 0.1461 uA (−21.6 %) and 0.1151 against 0.1473 uA (−21.9 %), both at ff, 125 °C, 1.98 V, 3.6 V. The delay rows came out 14 to 17 % low. The drawn cell measured 69.1 um², 15.5 % above the area equation.
+
+### Guard bands
+
+Each guard band is the variant's own first extraction over its schematic. The rise is the one that differs most from encoder-5v: on the schematic it is slowest at ss, 125 °C, 1.62 V, 3.0 V (1.428 ns), but after extraction at fs, −40 °C, 1.62 V, 3.6 V (2.321 ns, and 2.635 ns with sample 12), the weakest contention, where the wiring of X is charged against the 0.97 um pull-down. The ratio is therefore 1.845, against 1.439 in encoder-5v.
+
+| Kind | Extracted worst | Schematic worst | Ratio |
+|---|---|---|---|
+| rise | 2.635 ns, fs, −40 °C, 1.62 V, 3.6 V, sample 12 | 1.428 ns, ss, 125 °C, 1.62 V, 3.0 V | 1.845 |
+| fall | 3.208 ns, ss, 125 °C, 1.62 V, 3.0 V, sample 18 | 1.916 ns, the same condition | 1.674 |
+| skew | 1.254 ns, ss, 125 °C, 1.62 V, 3.0 V, sample 18 | 0.632 ns, ss, 125 °C, 1.98 V, 3.0 V | 1.987 |
+| static | 0.1471 uA, ff, 125 °C, 1.98 V, 3.6 V | 0.1473 uA, the same condition | 1.0 |
+
+The extracted static current is 0.08 % below the schematic's, and a guard band is never below 1. The hand start's extracted cell carried 16.7 fF of wiring capacitance.
+
+### Searched sizing
+
+The search took its winner from trial 19, a guided trial, and Verify passed it in the first round with the guard bands above.
+
+| Group | Devices | Hand start W/L (um) | Searched W/L (um) |
+|---|---|---|---|
+| complement_nfet, complement_pfet | MNC, MPC | 0.42/0.15, 0.84/0.15 | 0.63/0.15, 0.66/0.15 |
+| true_nfet, true_pfet | MNT, MPT | 0.42/0.15, 0.84/0.15 | 0.52/0.15, 0.98/0.15 |
+| pulldown | MDX, MDXB | 0.97/0.5 | 1.57/0.62 |
+| load | MLX, MLXB | 0.42/1.0 | 0.58/0.85 |
+| output_nfet, output_pfet | MON, MOP | 1.0/0.5, 2.01/0.5 | 0.49/0.5, 0.86/0.5 |
+
+The cell shrank from 69.1 to 57.4 um² (4.71 by 12.19 um). As in encoder-5v, the search stopped near its contention screen. Its trip ratio with a 3 sigma threshold shift and the extracted wiring of X is 1.74 at the weakest condition, against 2.04 at the hand start and the floor of 1.5 (the search's trial table, `build/size/mcu-3v3/trials.csv`). The guarded worst of every delay and static row is at most 29 % of its limit. The pull-downs grew and lengthened and the loads became shorter and wider, which lowered the contention ratio, and the output inverter shrank to less than half of the hand start's width.
+
+The check after Verify predicted every row within 20 % except `shifter_static_low`, 0.1337 against 0.2105 uA at ff, 125 °C, 1.98 V, 3.6 V (−36.5 %), which stands as `siksize:prediction:mcu-3v3_shifter_static_low`. Its cause is that of the encoder-5v static rows: the tables are swept 5 um wide, and the narrow thin-oxide devices leak more per um. The skew rows came within 19 % and the delays within 11 %.
+
+The search and its check took 11 min 41 s of wall time and 2,146 s of user CPU on eight workers (`/usr/bin/time -v`). Helper test runs and a deck comparison shared the machine during most of it.
+
+### Sign-off
+
+| Row | Limit | After extraction | Where | Schematic |
+|---|---|---|---|---|
+| shifter_rise | at most 15 ns | 2.88 ns | ss, 125 °C, 1.62 V, 3.0 V | 2.35 ns |
+| shifter_fall | at most 15 ns | 3.35 ns | ss, 125 °C, 1.62 V, 3.0 V | 2.36 ns |
+| shifter_skew | at most 6 ns | 0.60 ns | fs, 125 °C, 1.98 V, 3.0 V | 0.21 ns |
+| shifter_static_low | at most 1 uA | 0.2103 uA | ff, 125 °C, 1.98 V, 3.6 V | 0.2105 uA |
+| shifter_static_high | at most 1 uA | 0.0772 uA | ff, 125 °C, 1.98 V, 3.6 V | 0.0773 uA |
+| shifter_rise_mismatch | at most 15 ns | 2.95 ns | ss, 125 °C, 1.62 V, 3.0 V, sample 40 | 2.45 ns, sample 15 |
+| shifter_fall_mismatch | at most 15 ns | 3.41 ns | ss, 125 °C, 1.62 V, 3.0 V, sample 17 | 2.44 ns, sample 18 |
+| shifter_skew_mismatch | at most 6 ns | 0.66 ns | fs, 125 °C, 1.62 V, 3.0 V, sample 16 | 0.27 ns at fs, −40 °C, 1.62 V, 3.6 V, sample 17 |
+
+The schematic column is the check after Verify (`designs/mcu-3v3/predictions.csv`). The cell passes both DRC decks, matches its schematic in LVS and carries 15.4 fF of extracted wiring capacitance. Every row holds with a wide margin, the slowest edge being the fall at 23 % of its limit. Both edges are slowest at ss, 125 °C, 1.62 V, 3.0 V, the lowest VDDIO, as the plan expects, and the fall is the slower edge, as the narrow output nfet (0.49 um) pulls Y down. Extraction lengthens the fall by 42 % and the rise by 23 % at that condition. The sign-off run on two cores in CI is given in CI timing.

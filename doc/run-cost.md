@@ -13,8 +13,10 @@ The condition of each bench is the first condition of the first row of that benc
 ## Running the benchmark
 
 ```
-.venv/bin/python -m siksize.size.benchmark [--samples N] [--cores J] [--benches decision,power,delay,static] [--folder DIR]
+.venv/bin/python -m siksize.size.benchmark [--samples N] [--cores J] [--benches decision,power,delay,static] [--folder DIR] [--variant NAME]
 ```
+
+The benchmark runs the cells of encoder-5v unless `--variant` names another. A variant that takes its sense latch can run only the level shifter's benches (`--benches delay,static`).
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -75,6 +77,12 @@ pinned to one core with `taskset -c 6`, on commit e4ce017. It runs both decks in
 | capacitance only | committed | 0.72 | 0.66 | 1.16 | 0.87 |
 
 The committed deck meets the 1.2 s budget with wire resistance at the median, with 3 % to spare. About 0.2 to 0.35 s of each run is the load of signoff's model files, which the deck can't change. The speed of this machine moves by up to 40 % within minutes, so a single timing says little. Ten rounds of the slowest sample alone (ss, −40 °C, 1.62 V, sample 1) gave a median of 1.25 s for the committed deck against 1.81 s for the old one, and the fastest rounds 1.10 s against 1.62 s. The two-core CI gives the cost of a run inside signoff (CI timing, section Decision run).
+
+## Delay and power runs
+
+Two CI sign-offs now run the level shifter's 560 rows, so the delay deck solves with KLU and saves only the four nodes that its figures read (`.option klu` and `save a y vdd vddio`). `doc/hand/klu_deck_compare.py` (bench delay) ran each of the 520 delay decks of the first mcu-3v3 extraction twice, as signoff wrote them and with the two lines added, one thread each with signoff's start-up options and three at a time. No rise, fall or skew changed (the script printed a largest change of 0.0000 ps for each), and the CPU time fell from 1.455 to 1.323 s a run, by 9 %, while a search shared the machine. A single deck on an otherwise idle core (ss, 125 °C, 1.62 V, 3.0 V, sample 37) spent 0.92 s in its transient analysis without the lines and 0.46 s with them, and about 0.8 s in loading signoff's model files either way. The whole mcu-3v3 sign-off on the searched sizing gave the same 1,640 values with the new deck as with the old one.
+
+The power deck solves with KLU as well (`.option klu`). `doc/hand/klu_deck_compare.py` (bench power) ran the 20 power decks of the two-core CI run of commit 200cacb both ways, two at a time on cores 6 and 7 while that run held cores 0 and 1. `supply_ua` and `held` did not change at any condition, and the CPU time fell from 10.76 to 6.63 s a run, by 38 %. Saving only the measured nodes as well did not make the power deck faster, so it saves every node.
 
 ## What the results mean
 

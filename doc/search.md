@@ -81,6 +81,16 @@ No latch trial beat the hand start. The latch has nine rows, six of them matched
 
 Verify on the winner gave every binding row met, with the worst bisected offset +3.50 % at ff, −40 °C, 1.98 V, sample 2, against the 8 % input.
 
+## Result for mcu-3v3
+
+`siksize size cfg/mcu-3v3.toml` (seed 15, 24 trials) searched the level shifter alone, because the variant takes its sense latch from encoder-5v. It began at the hand start of commit e7c7e39 with the guard bands of that hand start's first extraction (level shifter results, section mcu-3v3), passed Verify in its first round, and wrote the sizing of commit 200cacb.
+
+| Cell | Area | Trials simulated | Trials screened out | Chosen |
+|---|---|---|---|---|
+| level shifter | 57.4 um2, from 69.1 um2 | 19 | 5 (contention) | trial 19 |
+
+The winner's trip ratio is 1.74 against the floor of 1.5. Verify's sign-off of drc, lvs, pex and the 560 spec runs met every row. The run took 11 min 41 s of wall time and 2,146 s of user and 163 s of system CPU on eight workers (`/usr/bin/time -v`), read from the modification times of its folders as about 400 s for the 24 trials (17 s a trial), 210 s for Verify and 92 s for the check that follows. Other simulations shared the machine during most of it, so an idle machine takes less.
+
 ## Cost
 
 The run above, on this 8-core machine with the gm/ID tables already in the cache and 8 workers, took 715 s of wall time from start to a written sizing, and 17 min 34 s with the check that follows. The whole command used 106 min of CPU (user and system time of all its processes, from the shell's `time`).
