@@ -103,7 +103,7 @@ Each guard band is the variant's own first extraction over its schematic. The ri
 | skew | 1.254 ns, ss, 125 °C, 1.62 V, 3.0 V, sample 18 | 0.632 ns, ss, 125 °C, 1.98 V, 3.0 V | 1.987 |
 | static | 0.1471 uA, ff, 125 °C, 1.98 V, 3.6 V | 0.1473 uA, the same condition | 1.0 |
 
-The extracted static current is 0.08 % below the schematic's, and a guard band is never below 1. The hand start's extracted cell carried 16.7 fF of wiring capacitance.
+The extracted static current is 0.08 % below the schematic's, and a guard band is never below 1. The hand start's extracted cell carried 16.7 fF of wiring capacitance. In that run signoff noted that one operating point of the static bench converged only through ngspice's transient fallback, and the run did not say at which condition. The sign-off runs of the searched sizing gave no such note.
 
 ### Searched sizing
 
