@@ -392,3 +392,21 @@ def test_decision_deck_reading_another_include_fails(old, new, tmp_path):
     root = scratch_project(tmp_path / "project", decision_text=decision.replace(old, new))
     assert static.check(root, VARIANT, include=write_include(tmp_path / "noise.sp")) == 1
     assert not (root / "build").exists()
+
+
+# Variants that take their latch
+
+def test_variant_that_takes_its_latch_is_not_applicable():
+    lines = []
+    status = static.check(REPOSITORY, "mcu-3v3", progress=lines.append)
+    print("\n".join(lines))
+    assert status == 0
+    assert len(lines) == 1 and lines[0].startswith("noise check N/A: mcu-3v3 takes sense_latch from encoder-5v")
+
+
+def test_variant_without_a_configuration_cannot_run(tmp_path):
+    (tmp_path / "cfg").mkdir()
+    lines = []
+    status = static.check(tmp_path, "nokit-variant", progress=lines.append)
+    print("\n".join(lines))
+    assert status == 2 and "CAN'T RUN" in lines[0]
