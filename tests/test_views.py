@@ -446,6 +446,24 @@ def test_datasheet_marks_a_tree_with_changes(run_root):
     assert "with the changes to tracked files" in sheet.text([])
 
 
+def test_datasheet_ignores_views_that_another_datasheet_wrote(run_root):
+    root, _ = run_root
+    if not (root / ".git").exists():
+        pytest.fail(f"{root} is no git checkout")
+    for name in ("views/nokit-variant/timing.toml", "doc/datasheets/nokit-variant.md"):
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("first\n")
+        subprocess.run(["git", "-C", str(root), "add", name], check=True, capture_output=True)
+    subprocess.run(["git", "-C", str(root), "-c", "user.name=siksize", "-c", "user.email=siksize@localhost",
+                    "commit", "-q", "-m", "views of another variant"], check=True, capture_output=True)
+    for name in ("views/nokit-variant/timing.toml", "doc/datasheets/nokit-variant.md"):
+        (root / name).write_text("rewritten\n")
+    sheet = datasheet.Datasheet(VARIANT, root, config_of(root))
+    print(f"commit {sheet.run['commit']} with only the written views changed")
+    assert not sheet.run["commit"].endswith("+")
+
+
 def test_missed_row_is_reported_missed(run_root):
     root, rows = run_root
     values = run_values(rows)

@@ -48,14 +48,20 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+# Folders that siksize views writes after sign-off. Another variant's datasheet step may have rewritten them
+# already, and no sign-off run reads them.
+WRITTEN_BY_VIEWS = ("views", "doc/datasheets")
+
+
 def commit_of(root):
-    """The checked-out commit, and whether tracked files differ from it."""
+    """The checked-out commit, and whether tracked files other than the written views differ from it."""
     if shutil.which("git") is None:
         raise DatasheetError("git is not on PATH, so the datasheet can't name the commit of its figures")
     found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
     if found.returncode != 0:
         raise DatasheetError(f"{root} is no git checkout, so the datasheet can't name the commit of its figures")
-    changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+    changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              *(f":(exclude){folder}" for folder in WRITTEN_BY_VIEWS)],
                              capture_output=True, text=True)
     if changed.returncode != 0:
         raise DatasheetError(f"git status failed in {root}: {changed.stderr.strip()}")

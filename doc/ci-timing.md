@@ -2,29 +2,31 @@
 
 CI must finish within 60 minutes on a two-core machine. Since commit 200cacb, `make check` draws, tests and signs off both variants, encoder-5v and mcu-3v3, and the figures below come from runs of `bash .ci/run` on a clean clone, limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time -v`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. Each clone sat beside the shared lock folder, so the lock checks ran. Each output line was stamped with the time at which it was printed, so the step times are read from the log.
 
-The speed of this machine moves by a factor of two over hours. A fixed Python loop of 10⁷ additions, timed on a core that CI did not use, takes 0.99 to 1.35 s of CPU time when the machine is fast (Decision run, below) and took 1.38 to 2.70 s during and after the run on commit 200cacb.
+The speed of this machine moves by a factor of three over hours. A fixed Python loop of 10⁷ additions, timed on a core that CI did not use, takes 0.99 to 1.35 s of CPU time when the machine is fast (Decision run, below). It took 1.38 to 2.70 s during and after the run on commit 200cacb, and 1.38 to 3.10 s in the twelve samples taken every five minutes during the run on commit 5640023.
 
-## Both variants, commit 200cacb
+## Both variants
 
-The run exited 0 in 68 min 2 s of wall-clock time (4,082 s), with 6,469 s of user and 517 s of system CPU time. Both variants ended with SIGNOFF PASS and every fault was caught, but the run is 8 minutes over the hour. The same steps of encoder-5v took 21 to 33 % longer than in the run on commit 019cfed, whose deck costs were the same apart from the delay deck's, so most of the excess is the machine's speed (see below). The delay deck now uses KLU (Bench run cost, section Delay and power runs). The power deck's KLU came after this run.
+Both runs exited 0 with SIGNOFF PASS for encoder-5v and for mcu-3v3, and every fault was caught, but both took longer than the hour. The run on commit 5640023 took 68 min 43 s (4,123 s) with 6,391 s of user and 469 s of system CPU time, and the run on commit 200cacb 68 min 2 s (4,082 s) with 6,469 s and 517 s. The CI time of both variants together is therefore not yet shown under 60 minutes. The same steps of encoder-5v took 12 to 51 % longer than in the run on commit 019cfed, whose decks were the same apart from the delay deck (and, for 5640023, the power deck), both of which are now cheaper, so the excess comes from the machine's speed. The mcu-3v3 sign-off adds 283 to 332 s, and the new tests add about 50 tests to pytest.
 
-| Step | 200cacb, two cores | 019cfed, two cores, encoder-5v alone | Budget on 2 cores |
-|---|---|---|---|
-| Tool and PDK checks, system packages, `make venv` | 74 s | 49 s | 3 min with the next line |
-| `siksize draw` and `siksize views --only lef,verilog` of both variants | 8 s | about 3 s | |
-| pytest | 639 s, 764 passed and 7 listed misses | 505 s, 713 passed | 5 min |
-| `siksize noise --check` of both variants | 7 s (mcu-3v3 is N/A) | about 6 s | |
-| encoder-5v: lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 2 s, 4 s, 11 s | 0 s, 0 s, 0 s, 2 s, 4 s, 10 s | 3 min for both variants |
-| encoder-5v: spec | 1,255 s | 1,037 s | 9 min for the latch rows and 2 min for the shifter rows |
-| encoder-5v: faults | 1,804 s, five faults | 1,359 s | 16 min for the half-width fault, with the others beside it |
-| mcu-3v3: lock, rebuilt, lef, lvs, pex, drc | 0 s, 0 s, 0 s, 1 s, 3 s, 10 s | | with the encoder-5v layout checks |
-| mcu-3v3: spec | 272 s, 560 runs | | 2 min |
-| `siksize views` of both variants (datasheets) | 9 s | 8 s | |
-| Total | 68 min 2 s | 49 min 29 s | under 55 min |
+| Step | 5640023 | 200cacb | 019cfed, encoder-5v alone | Budget on 2 cores |
+|---|---|---|---|---|
+| Tool and PDK checks, system packages, `make venv` | 44 s | 74 s | 49 s | 3 min with the next line |
+| `siksize draw` and `siksize views --only lef,verilog` of both variants | 5 s | 8 s | about 3 s | |
+| pytest | 508 s, 767 passed and 7 listed misses | 639 s, 764 passed | 505 s, 713 passed | 5 min |
+| `siksize noise --check` of both variants (mcu-3v3 is N/A) | 4 s | 7 s | about 6 s | |
+| encoder-5v: lock, rebuilt, lef, lvs, pex, drc | 0, 0, 0, 3, 4, 8 s | 0, 0, 0, 2, 4, 11 s | 0, 0, 0, 2, 4, 10 s | 3 min for both variants |
+| encoder-5v: spec | 1,161 s | 1,255 s | 1,037 s | 9 min for the latch rows and 2 min for the shifter rows |
+| encoder-5v: faults | 2,055 s, five faults | 1,804 s | 1,359 s | 16 min for the half-width fault, with the others beside it |
+| mcu-3v3: lock, rebuilt, lef, lvs, pex, drc | 0, 0, 0, 2, 4, 12 s | 0, 0, 0, 1, 3, 10 s | | with the encoder-5v layout checks |
+| mcu-3v3: spec, 560 runs | 332 s | 272 s | | 2 min |
+| `siksize views` of both variants (datasheets) | 12 s | 9 s | 8 s | |
+| Total | 68 min 43 s | 68 min 2 s | 49 min 29 s | under 55 min |
 
-In the faults check the best-corner fault's line ended 1,046 s after the check began (its search took about 1,000 s, against 586 s in the run on commit 019cfed), and the half-width fault's 800 decision runs took 1,804 s, 2.25 s a run against 1.61 to 1.79 s. The mcu-3v3 sign-off adds 283 s in all, of which its 560 shifter runs take 272 s, 0.97 s of CPU a run on two cores.
+In both faults checks the half-width fault's 800 decision runs set the length, one at a time on one core: 2,052 s (2.57 s a run) on commit 5640023 and 1,804 s (2.25 s a run) on commit 200cacb, against 1.61 to 1.79 s a run on commit 019cfed. The other faults ran on the second core one after another, and that line ended 1,007 s and 1,046 s after the check began, so the second core stood idle for the last 1,047 s and 758 s of the check. The best-corner fault's search took about 1,000 s of those, against 586 s on commit 019cfed.
 
 The pytest step builds the gm/ID tables of all four devices at all five corners in the empty cache. A run of the same tests on two other cores of this machine, with `--durations`, spent 331 s of its 574 s in the two fixtures that build the tables (184 s for the level shifter's devices and 147 s for the latch's). The rest is spread over 764 tests, the slowest of which take 8 to 18 s.
+
+At the machine's speed of the run on commit 019cfed, the same steps would take about 53 minutes: that run's 49.5 minutes, plus the mcu-3v3 sign-off (283 s at the speed of the run on commit 200cacb), the new tests, and less the time that KLU saves in the delay and power decks (Bench run cost, section Delay and power runs). That is an estimate, and no run at that speed was made.
 
 ## encoder-5v alone, commit 019cfed
 
@@ -118,4 +120,4 @@ The first timed run, on a clean clone of commit acb970b in /tmp, took 19 min 52 
 
 ## Margin
 
-At 22 min 16 s the run leaves 37 minutes of the hour. The plan still adds the best-corner sizing fault with its tables and eight trials, which the plan budgets at 8 min on two cores, and the LEF and Verilog views. If a later run on a slower machine comes near the hour, the decision deck's CPU time per run is reduced first, and no sample, corner or condition is cut.
+The runs of both variants are over the hour at this machine's present speed, and the estimate at its speed of commit 019cfed leaves about 7 minutes. The longest line is the half-width fault's 800 decision runs on one core, while the second core stands idle for the last 12 to 17 minutes of the faults check, so a cheaper decision run shortens both the spec and the faults check. The gm/ID table sweep of pytest is the next largest part. No sample, corner or condition is cut to save time.
