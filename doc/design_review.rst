@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed, R18 and R22 to R26 from the noise study, and R27 to R29 from the mcu-3v3 variant, the first chip that siksize serves besides encoder-5v.
+Each finding against the plan of siksize is kept here with its failing case, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its work stands in ``signoff/pending``. Findings R1 to R7 came before any design work, R8 to R10 after the first sense latch was signed off, R11 while the level shifter was built, R12 to R16 from the third round, a reading of the plan's Sizing section after the level shifter and ``siksize lut`` had landed, R17 and R19 from the fourth round, after ``siksize size`` and ``siksize views`` had landed, R18 and R22 to R26 from the noise study, and R27 to R30 from the mcu-3v3 variant, the first chip that siksize serves besides encoder-5v.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,11 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - low
      - The miss stands as ``siksize:prediction:mcu-3v3_shifter_static_low``. The static row is judged by sign-off and its guard band, and the searched shifter draws at most 0.21 uA against the 1 uA limit.
      - The checks of ``siksize size cfg/mcu-3v3.toml --check`` on the hand start and after Verify (``designs/mcu-3v3/predictions.csv``).
+   * - R30
+     - With two variants, the second datasheet of a CI run named its commit as changed (``5640023+``), because the first variant's ``siksize views`` had just rewritten its own timing view and datasheet, which are tracked files.
+     - low
+     - A datasheet leaves ``views/`` and ``doc/datasheets/`` out when it asks git whether the tree differs from the commit. The sign-off inputs are still compared with the report by their hashes.
+     - ``test_datasheet_ignores_views_that_another_datasheet_wrote``, which fails on the earlier code, and ``test_datasheet_marks_a_tree_with_changes`` in ``tests/test_views.py``.
 
 Cases of the second round
 -------------------------
