@@ -84,6 +84,8 @@ Two CI sign-offs now run the level shifter's 560 rows, so the delay deck solves 
 
 The power deck solves with KLU as well (`.option klu`). `doc/hand/klu_deck_compare.py` (bench power) ran the 20 power decks of the two-core CI run of commit 200cacb both ways, two at a time on cores 6 and 7 while that run held cores 0 and 1. `supply_ua` and `held` did not change at any condition, and the CPU time fell from 10.76 to 6.63 s a run, by 38 %. Saving only the measured nodes as well did not make the power deck faster, so it saves every node.
 
+The two-core CI run on commit 5640023, with both decks changed, printed the same values of every encoder-5v row as the run on commit 200cacb, where only the delay deck had changed, and every figure of the encoder-5v datasheet equals that of the run on commit 019cfed, before either change.
+
 ## What the results mean
 
 siksize's runs must cost no more than signoff's, and they do, for every bench and both model sets, against the `signoff sim` figure. The transistor files save 0.2 to 0.4 s per run, which is the load time of the model files that they leave out. An earlier run of the same benchmark on the working tree before that commit gave 0.65, 1.73, 0.44 and 0.45 s with the transistor files, so the figures carry a spread of about 25 % on this shared machine, most of all on the power bench.
