@@ -2,27 +2,27 @@
 
 CI must finish within 60 minutes on a two-core machine. Since commit 200cacb, `make check` draws, tests and signs off both variants, encoder-5v and mcu-3v3, and the figures below come from runs of `bash .ci/run` on a clean clone, limited to two cores of this 8-core Intel Xeon machine (2.0 GHz) with `taskset -c 0,1`, under `/usr/bin/time -v`, with an empty HOME and with only PATH, PDK_ROOT, CI and TERM kept from the environment. Each clone sat beside the shared lock folder, so the lock checks ran. Each output line was stamped with the time at which it was printed, so the step times are read from the log.
 
-The speed of this machine moves by a factor of three over hours. A fixed Python loop of 10⁷ additions, timed on a core that CI did not use, takes 0.99 to 1.35 s of CPU time when the machine is fast (Decision run, below). It took 1.38 to 2.70 s during and after the run on commit 200cacb, and 1.38 to 3.10 s in the twelve samples taken every five minutes during the run on commit 5640023.
+The speed of this machine moves by a factor of three over hours. A fixed Python loop of 10⁷ additions, timed on a core that CI did not use, takes 0.99 to 1.35 s of CPU time when the machine is fast (Decision run, below). It took 1.38 to 2.70 s during and after the run on commit 200cacb, and 1.38 to 3.10 s and 1.45 to 3.21 s in the samples taken every five minutes during the runs on commits 5640023 and 183b62a.
 
 ## Both variants
 
-Both runs exited 0 with SIGNOFF PASS for encoder-5v and for mcu-3v3, and every fault was caught, but both took longer than the hour. The run on commit 5640023 took 68 min 43 s (4,123 s) with 6,391 s of user and 469 s of system CPU time, and the run on commit 200cacb 68 min 2 s (4,082 s) with 6,469 s and 517 s. The CI time of both variants together is therefore not yet shown under 60 minutes. The same steps of encoder-5v took 12 to 51 % longer than in the run on commit 019cfed, whose decks were the same apart from the delay deck (and, for 5640023, the power deck), both of which are now cheaper, so the excess comes from the machine's speed. The mcu-3v3 sign-off adds 283 to 332 s, and the new tests add about 50 tests to pytest.
+All three runs exited 0 with SIGNOFF PASS for encoder-5v and for mcu-3v3, and every fault was caught, but each took longer than the hour. The run on commit 183b62a took 67 min 55 s (4,076 s) with 6,370 s of user and 536 s of system CPU time, the run on commit 5640023 took 68 min 43 s (4,123 s) with 6,391 s of user and 469 s of system CPU time, and the run on commit 200cacb 68 min 2 s (4,082 s) with 6,469 s and 517 s. The CI time of both variants together is therefore not yet shown under 60 minutes. The same steps of encoder-5v took 12 to 51 % longer than in the run on commit 019cfed, whose decks were the same apart from the delay deck (and, from 5640023 on, the power deck), both of which are now cheaper, so the excess comes from the machine's speed. The mcu-3v3 sign-off adds 283 to 332 s, and the new tests add about 50 tests to pytest.
 
-| Step | 5640023 | 200cacb | 019cfed, encoder-5v alone | Budget on 2 cores |
-|---|---|---|---|---|
-| Tool and PDK checks, system packages, `make venv` | 44 s | 74 s | 49 s | 3 min with the next line |
-| `siksize draw` and `siksize views --only lef,verilog` of both variants | 5 s | 8 s | about 3 s | |
-| pytest | 508 s, 767 passed and 7 listed misses | 639 s, 764 passed | 505 s, 713 passed | 5 min |
-| `siksize noise --check` of both variants (mcu-3v3 is N/A) | 4 s | 7 s | about 6 s | |
-| encoder-5v: lock, rebuilt, lef, lvs, pex, drc | 0, 0, 0, 3, 4, 8 s | 0, 0, 0, 2, 4, 11 s | 0, 0, 0, 2, 4, 10 s | 3 min for both variants |
-| encoder-5v: spec | 1,161 s | 1,255 s | 1,037 s | 9 min for the latch rows and 2 min for the shifter rows |
-| encoder-5v: faults | 2,055 s, five faults | 1,804 s | 1,359 s | 16 min for the half-width fault, with the others beside it |
-| mcu-3v3: lock, rebuilt, lef, lvs, pex, drc | 0, 0, 0, 2, 4, 12 s | 0, 0, 0, 1, 3, 10 s | | with the encoder-5v layout checks |
-| mcu-3v3: spec, 560 runs | 332 s | 272 s | | 2 min |
-| `siksize views` of both variants (datasheets) | 12 s | 9 s | 8 s | |
-| Total | 68 min 43 s | 68 min 2 s | 49 min 29 s | under 55 min |
+| Step | 183b62a | 5640023 | 200cacb | 019cfed, encoder-5v alone | Budget on 2 cores |
+|---|---|---|---|---|---|
+| Tool and PDK checks, system packages, `make venv` | 85 s | 44 s | 74 s | 49 s | 3 min with the next line |
+| `siksize draw` and `siksize views --only lef,verilog` of both variants | 9 s | 5 s | 8 s | about 3 s | |
+| pytest | 636 s, 768 passed and 7 listed misses | 508 s, 767 passed | 639 s, 764 passed | 505 s, 713 passed | 5 min |
+| `siksize noise --check` of both variants (mcu-3v3 is N/A) | 8 s | 4 s | 7 s | about 6 s | |
+| encoder-5v: lock, rebuilt, lef, lvs, pex, drc | 0, 0, 0, 2, 4, 10 s | 0, 0, 0, 3, 4, 8 s | 0, 0, 0, 2, 4, 11 s | 0, 0, 0, 2, 4, 10 s | 3 min for both variants |
+| encoder-5v: spec | 1,206 s | 1,161 s | 1,255 s | 1,037 s | 9 min for the latch rows and 2 min for the shifter rows |
+| encoder-5v: faults | 1,798 s, five faults | 2,055 s | 1,804 s | 1,359 s | 16 min for the half-width fault, with the others beside it |
+| mcu-3v3: lock, rebuilt, lef, lvs, pex, drc | 0, 0, 0, 2, 3, 10 s | 0, 0, 0, 2, 4, 12 s | 0, 0, 0, 1, 3, 10 s | | with the encoder-5v layout checks |
+| mcu-3v3: spec, 560 runs | 318 s | 332 s | 272 s | | 2 min |
+| `siksize views` of both variants (datasheets) | 14 s | 12 s | 9 s | 8 s | |
+| Total | 67 min 55 s | 68 min 43 s | 68 min 2 s | 49 min 29 s | under 55 min |
 
-In both faults checks the half-width fault's 800 decision runs set the length, one at a time on one core: 2,052 s (2.57 s a run) on commit 5640023 and 1,804 s (2.25 s a run) on commit 200cacb, against 1.61 to 1.79 s a run on commit 019cfed. The other faults ran on the second core one after another, and that line ended 1,007 s and 1,046 s after the check began, so the second core stood idle for the last 1,047 s and 758 s of the check. The best-corner fault's search took about 1,000 s of those, against 586 s on commit 019cfed.
+In every faults check the half-width fault's 800 decision runs set the length, one at a time on one core: 1,798 s (2.25 s a run) on commit 183b62a, 2,052 s (2.57 s a run) on commit 5640023 and 1,804 s (2.25 s a run) on commit 200cacb, against 1.61 to 1.79 s a run on commit 019cfed. The other faults ran on the second core one after another, and that line ended 973 s, 1,007 s and 1,046 s after the check began, so the second core stood idle for the last 825 s, 1,047 s and 758 s of the check. The best-corner fault's search took about 1,000 s of those, against 586 s on commit 019cfed.
 
 The pytest step builds the gm/ID tables of all four devices at all five corners in the empty cache. A run of the same tests on two other cores of this machine, with `--durations`, spent 331 s of its 574 s in the two fixtures that build the tables (184 s for the level shifter's devices and 147 s for the latch's). The rest is spread over 764 tests, the slowest of which take 8 to 18 s.
 

@@ -136,4 +136,4 @@ The search and its check took 11 min 41 s of wall time and 2,146 s of user CPU o
 | shifter_fall_mismatch | at most 15 ns | 3.41 ns | ss, 125 °C, 1.62 V, 3.0 V, sample 17 | 2.44 ns, sample 18 |
 | shifter_skew_mismatch | at most 6 ns | 0.66 ns | fs, 125 °C, 1.62 V, 3.0 V, sample 16 | 0.27 ns at fs, −40 °C, 1.62 V, 3.6 V, sample 17 |
 
-The schematic column is the check after Verify (`designs/mcu-3v3/predictions.csv`). The cell passes both DRC decks, matches its schematic in LVS and carries 15.4 fF of extracted wiring capacitance. Every row holds with a wide margin, the slowest edge being the fall at 23 % of its limit. Both edges are slowest at ss, 125 °C, 1.62 V, 3.0 V, the lowest VDDIO, as the plan expects, and the fall is the slower edge, as the narrow output nfet (0.49 um) pulls Y down. Extraction lengthens the fall by 42 % and the rise by 23 % at that condition. The two-core CI runs on commits 200cacb and 5640023 printed the same 1,640 values as this run (CI timing).
+The schematic column is the check after Verify (`designs/mcu-3v3/predictions.csv`). The cell passes both DRC decks, matches its schematic in LVS and carries 15.4 fF of extracted wiring capacitance. Every row holds with a wide margin, the slowest edge being the fall at 23 % of its limit. Both edges are slowest at ss, 125 °C, 1.62 V, 3.0 V, the lowest VDDIO, as the plan expects, and the fall is the slower edge, as the narrow output nfet (0.49 um) pulls Y down. Extraction lengthens the fall by 42 % and the rise by 23 % at that condition. The two-core CI runs on commits 200cacb, 5640023 and 183b62a printed the same 1,640 values as this run (CI timing).

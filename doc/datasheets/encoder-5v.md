@@ -3,7 +3,7 @@
 
 The encoder-5v variant contains a clocked sense latch, which decides which of two sensor branches carries more current, and a level shifter, which takes the decision from the 1.8 V core domain to the I/O domain (VDDIO 4 to 5 V). Both are drawn on the SKY130 PDK and signed off after extraction over five process corners, two temperatures, two values of each supply and, where the limits ask for it, 40 mismatch samples.
 
-Every figure on this page comes from one sign-off run: `signoff run signoff/encoder-5v.toml` (signoff 1.6c), finished 2026-12-22 02:26 UTC. Its inputs and configurations equal the files of commit 5640023, and its verdict was SIGNOFF PASS.
+Every figure on this page comes from one sign-off run: `signoff run signoff/encoder-5v.toml` (signoff 1.6c), finished 2026-12-22 03:37 UTC. Its inputs and configurations equal the files of commit 183b62a, and its verdict was SIGNOFF PASS.
 
 ## Sense latch
 

@@ -3,7 +3,7 @@
 
 The mcu-3v3 variant contains a clocked sense latch taken unchanged from encoder-5v, which decides which of two sensor branches carries more current, and a level shifter, which takes the decision from the 1.8 V core domain to the I/O domain (VDDIO 3 to 3.6 V). Its own cell, the level shifter, is drawn on the SKY130 PDK and signed off after extraction over five process corners, two temperatures, two values of each supply and, where the limits ask for it, 40 mismatch samples.
 
-Every figure on this page comes from one sign-off run: `signoff run signoff/mcu-3v3.toml` (signoff 1.6c), finished 2026-12-22 02:32 UTC. Its inputs and configurations equal the files of commit 5640023+ with the changes to tracked files that the checkout holds, and its verdict was SIGNOFF PASS.
+Every figure on this page comes from one sign-off run: `signoff run signoff/mcu-3v3.toml` (signoff 1.6c), finished 2026-12-22 03:42 UTC. Its inputs and configurations equal the files of commit 183b62a, and its verdict was SIGNOFF PASS.
 
 ## Level shifter
 
