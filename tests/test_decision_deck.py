@@ -1,12 +1,12 @@
 """Restructured decision deck against the deck of commit 6c520c8"""
 
 import csv
-import importlib.util
 import math
 import re
 from pathlib import Path
 
 import pytest
+from scripts import load_script
 
 from siksize import spice
 from siksize.corners import Condition
@@ -22,13 +22,6 @@ SCHEMATIC = ROOT / "designs" / "encoder-5v" / "netlists" / "sense_latch.spice"
 NOISE_OR_STEERING = re.compile(
     r"^(I(NL|NR|FL|FR)\s|VMARK\s|ISTEER\s|\.include \S*noise\.sp|\.param (inoise_sigma|dfrac)=|"
     r"let unit = |let steer = |alter isteer |alterparam |reset$)", re.IGNORECASE)
-
-
-def load_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / "hand" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 compare_module = load_script("decision_deck_compare")

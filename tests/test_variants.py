@@ -1,7 +1,6 @@
 """Variants that take cells from one another"""
 
 import csv
-import importlib.util
 import math
 import shutil
 import tomllib
@@ -9,6 +8,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
+from scripts import load_script
 
 from siksize import cli, corners, lut
 from siksize.config import ConfigError, chosen_cells, load_variant, own_cells, read_variant, taken_cells
@@ -259,13 +259,6 @@ def tables():
 @pytest.fixture(scope="module")
 def hand_devices():
     return devices(SHIFTER, load_sizing(HAND_START))
-
-
-def load_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / "hand" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_hand_start_can_be_drawn(hand_devices, tmp_path):

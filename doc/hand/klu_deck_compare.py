@@ -19,7 +19,11 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from siksize.spice import BENCH_SPICEINIT  # noqa: E402
+
 
 # Each bench's figures with their tolerances, and the added lines with the line that each goes before
 BENCHES = {
@@ -59,7 +63,7 @@ def run(folder, deck_text, scratch, names):
     """Run one deck in a scratch copy of its folder; returns (figures, CPU seconds)."""
     shutil.copytree(folder, scratch)
     (scratch / "run.sp").write_text(deck_text)
-    (scratch / ".spiceinit").write_text(INIT)
+    (scratch / ".spiceinit").write_text(BENCH_SPICEINIT)
     done = subprocess.run(["/usr/bin/time", "-f", "cpu %U %S", "ngspice", "-b", "run.sp"], cwd=scratch,
                           capture_output=True, text=True, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
                                                                "OMP_NUM_THREADS": "1"})

@@ -101,7 +101,7 @@ def output_pfet_width(pulldown_w, conditions, tables):
         times.append((equations.SHIFTER_LOAD_F * bias.vddio / 2 / current * 1e9, current, condition))
     slowest_ns, nfet_a, slowest = max(times, key=lambda item: item[0])
     bias = equations.ShifterBias(found, slowest, tables)
-    per_um = bias.current("MOP", bias.vddio, bias.vddio / 2) / found[[d.name for d in found].index("MOP")].w
+    per_um = bias.current("MOP", bias.vddio, bias.vddio / 2) / bias.devices["MOP"].w
     return on_grid(nfet_a / per_um), slowest, slowest_ns, nfet_a
 
 
