@@ -153,6 +153,11 @@ Each finding against the plan of siksize is kept here with its failing case, its
      - low
      - A datasheet leaves ``views/`` and ``doc/datasheets/`` out when it asks git whether the tree differs from the commit. The sign-off inputs are still compared with the report by their hashes.
      - ``test_datasheet_ignores_views_that_another_datasheet_wrote``, which fails on the earlier code, and ``test_datasheet_marks_a_tree_with_changes`` in ``tests/test_views.py``.
+   * - R31
+     - The documents did not ask for equal loading of LEFT and RIGHT outside the cell, where a capacitance difference acts as an input current.
+     - medium
+     - The testbench document and the datasheet's port table say so.
+     - ``test_datasheet_of_a_whole_run`` (port text).
 
 Cases of the second round
 -------------------------

@@ -309,6 +309,11 @@ def test_datasheet_of_a_whole_run(run_root):
     for row in rows:
         assert f"| {row.name}" in text
     assert "| CLK | input | signal |" in text
+    committed = (ROOT / "doc" / "datasheets" / f"{VARIANT}.md").read_text()
+    for side, other in (("LEFT", "RIGHT"), ("RIGHT", "LEFT")):
+        line = f"| {side} | inout | signal | latch node, discharged by the {side.lower()} sensor drain, wire as a matched pair with {other} |"
+        assert line in text
+        assert line in committed
     assert "10.93 um wide and 22.445 um high" in text
     assert "| VDDIO | inout | power | supply, 4 to 5 V |" in text
 

@@ -22,8 +22,8 @@ REPORT_KEYS = ("version", "name", "verdict", "figures", "checks", "inputs")
 FUNCTIONS = {
     "sense_latch": {
         "CLK": "low precharges, high evaluates",
-        "LEFT": "latch node, discharged by the left sensor drain",
-        "RIGHT": "latch node, discharged by the right sensor drain",
+        "LEFT": "latch node, discharged by the left sensor drain, wire as a matched pair with RIGHT",
+        "RIGHT": "latch node, discharged by the right sensor drain, wire as a matched pair with LEFT",
         "Q": "high when the left branch carried more current",
         "QB": "high when the right branch carried more current",
         "VSS": "ground, also the substrate tap",

@@ -18,6 +18,8 @@ ngspice has no Hall effect, so both decks include the sensor model of the specif
 
 The sensor halves carry the kit's mismatch in every Monte Carlo sample, like every other device, so the decision figures include the sensor's own offset.
 
+The decision rows assume equal capacitance on LEFT and RIGHT, as in this model. A difference between them acts as an input current (Sense latch hand calculation, section Layout symmetry), so you must wire the sensor drains to LEFT and RIGHT as a matched pair.
+
 The branch noise sizes come from `.noise` on the sensor model. `siksize noise encoder-5v` runs `benches/sensor_noise.sp` at every condition of the decision rows and writes `designs/encoder-5v/noise.sp`, which both latch decks include. It holds the white density of one branch, its sigma for a 1 ns step, and the flicker noise of one branch integrated over the read-out band as the sigma of a draw per cycle. `siksize noise encoder-5v --check` runs `benches/sensor_noise_static.sp` and compares the noise that ngspice realises with the include. The noise study (`doc/studies/noise.md`) gives the figures. `trrandom` is used because it repeats under a fixed seed and `trnoise` does not.
 
 Two properties of ngspice 45 decide how the sources are written. `trrandom` type 1 is uniform between ±PARAM1, so only type 2 gives a Gaussian with PARAM1 as its sigma. A `trrandom` current source draws a new value only at a time point that falls on a step boundary, and only a delay of 0 makes it set those boundaries as breakpoints. With any other delay it may never draw at all.

@@ -14,8 +14,8 @@ The layout is 10.93 um wide and 22.445 um high (245.3 um2 as signoff measures it
 | Port | Direction | Use | Function |
 |---|---|---|---|
 | CLK | input | signal | low precharges, high evaluates |
-| LEFT | inout | signal | latch node, discharged by the left sensor drain |
-| RIGHT | inout | signal | latch node, discharged by the right sensor drain |
+| LEFT | inout | signal | latch node, discharged by the left sensor drain, wire as a matched pair with RIGHT |
+| RIGHT | inout | signal | latch node, discharged by the right sensor drain, wire as a matched pair with LEFT |
 | Q | output | signal | high when the left branch carried more current |
 | QB | output | signal | high when the right branch carried more current |
 | VDD | inout | power | supply, 1.62 to 1.98 V |
